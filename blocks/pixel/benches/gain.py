@@ -1,0 +1,92 @@
+"""Conversion-gain bench: injected charge packets, CDS at SG and at the column.
+
+CG at SG = slope of [CDS_FG(q) - CDS_FG(0)] against q (least squares through 0..15 ke-),
+i.e. the dark run is subtracted point by point; CG at the column likewise from the
+column samples. The SF gain is their ratio.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from elpix.bench import render, sim_netlist
+from elpix.runner import Job, Result
+
+from .. import drive
+
+Q_E = 1.602176634e-19
+PACKETS = (0, 2500, 5000, 10000, 15000)
+
+
+def sample(res: Result, node: str, t: float) -> float:
+    return float(np.interp(t, res["time"], res[node]))
+
+
+def cds(res: Result) -> tuple[float, float]:
+    """(FG, column) as SHS - SHR: the floating gate rises when its channel empties."""
+    t = res.job.meta["t"]
+    fg = sample(res, "v(xpix.fg)", t["shs"]) - sample(res, "v(xpix.fg)", t["shr"])
+    col = sample(res, "v(col)", t["shs"]) - sample(res, "v(col)", t["shr"])
+    return fg, col
+
+
+def jobs(points, packets=PACKETS, column: str = "mirror") -> list[Job]:
+    out = []
+    pix = sim_netlist("pixel")
+    op = drive.operating_point()
+    for p in points:
+        f = drive.frame(p.vdd, op)
+        for q in packets:
+            t_on, t_off = f.t["inject_on"], f.t["inject_off"]
+            deck = render("pixel", "gain.cir.j2", label=p.label, q=q, corner=p.corner,
+                          temp=p.temp, vdd=p.vdd, pixel=pix,
+                          drive={s: f.source(s) for s in f.pwl}, column=column,
+                          ibias=op["column"]["ibias"], ccol=op["column"]["ccol"],
+                          t_on=t_on, t_off=t_off, i_inj=q * Q_E / (t_off - t_on),
+                          tstop=f.t["tstop"])
+            out.append(Job(f"gain_{p.tag}_q{q}", deck, tstop=f.t["tstop"],
+                           meta={"point": p, "q": q, "t": f.t}))
+    return out
+
+
+def evaluate(results: list[Result]) -> list[dict]:
+    """One row per PVT point: CG at SG and column, SF gain, dark CDS, linearity."""
+    by_point: dict = {}
+    for r in results:
+        by_point.setdefault(r.job.meta["point"], []).append(r)
+    rows = []
+    for p, rs in by_point.items():
+        bad = [r for r in rs if not r.ok]
+        if bad:
+            rows.append({"point": p, "ok": False, "error": f"{bad[0].name}: {bad[0].error}"})
+            continue
+        rs.sort(key=lambda r: r.job.meta["q"])
+        q = np.array([r.job.meta["q"] for r in rs], float)
+        fg, col = np.array([cds(r) for r in rs]).T
+        dfg, dcol = fg - fg[0], col - col[0]          # dark run subtracted
+        cg_sg = float(np.sum(q * dfg) / np.sum(q * q)) * 1e6   # uV/e-, fit through origin
+        cg_col = float(np.sum(q * dcol) / np.sum(q * q)) * 1e6
+        lin = float(np.max(np.abs(dfg - cg_sg * 1e-6 * q)) / (cg_sg * 1e-6 * q[-1]) * 100)
+        rows.append({"point": p, "ok": True, "cg_sg": cg_sg, "cg_col": cg_col,
+                     "sf_gain": cg_col / cg_sg, "dark_fg": float(fg[0]), "dark_col": float(col[0]),
+                     "lin_pct": lin, "q": q, "dfg": dfg, "dcol": dcol,
+                     "seconds": max(r.seconds for r in rs)})
+    return rows
+
+
+def table(rows: list[dict], spec) -> tuple[list[str], list[list], bool]:
+    lim = spec["cg_sg"]
+    head = ["PVT", "CG@SG µV/e-", "CG@col µV/e-", "SF gain", "dark CDS@SG mV",
+            "lin. err %", "limit", "brief", "paper", "pass"]
+    body, ok_all = [], True
+    for r in rows:
+        if not r["ok"]:
+            body.append([r["point"].label, "FAIL: " + r["error"], "", "", "", "", lim.limit,
+                         lim.brief, lim.paper, "NO"])
+            ok_all = False
+            continue
+        ok = lim.passes(r["cg_sg"])
+        ok_all &= ok
+        body.append([r["point"].label, round(r["cg_sg"], 2), round(r["cg_col"], 2),
+                     round(r["sf_gain"], 3), round(r["dark_fg"] * 1e3, 1), round(r["lin_pct"], 2),
+                     lim.limit, lim.brief, lim.paper, "yes" if ok else "NO"])
+    return head, body, ok_all

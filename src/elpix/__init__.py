@@ -1,0 +1,8 @@
+"""elpix: analog/mixed-signal IP on IHP SG13G2 (shared engine; blocks live in blocks/)."""
+from pathlib import Path
+
+__version__ = "0.1.0"
+
+REPO = Path(__file__).resolve().parents[2]
+BLOCKS = REPO / "blocks"
+BUILD = REPO / "build"

@@ -1,0 +1,46 @@
+"""Bench plumbing shared by every block: load a block, render its ngspice decks from
+jinja2 templates, and place the simulation netlist of its cell under build/."""
+from __future__ import annotations
+
+import importlib
+import sys
+from pathlib import Path
+
+import jinja2
+
+from . import BLOCKS, BUILD
+from .kit import KitError
+from .netlist import sim_from_lvs
+
+
+def load_block(name: str):
+    """Import blocks/<name> as a package (its benches, drive, size live there)."""
+    if not (BLOCKS / name / "__init__.py").exists():
+        raise KitError(f"unknown block '{name}'")
+    if str(BLOCKS) not in sys.path:
+        sys.path.insert(0, str(BLOCKS))
+    return importlib.import_module(name)
+
+
+def workdir(block: str, bench: str) -> Path:
+    d = BUILD / "sim" / block / bench
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def sim_netlist(block: str, cell: str | None = None, lvs: Path | None = None) -> Path:
+    """Simulation netlist derived from the committed LVS netlist (sizes from the schematic)."""
+    cell = cell or block
+    lvs = lvs or BLOCKS / block / "netlist" / f"{cell}.spice"
+    out = BUILD / "sim" / block / f"{cell}_sim.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    text = sim_from_lvs(lvs.read_text())
+    if not out.exists() or out.read_text() != text:
+        out.write_text(text)
+    return out
+
+
+def render(block: str, template: str, **ctx) -> str:
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(BLOCKS / block / "benches"),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    return env.get_template(template).render(**ctx)

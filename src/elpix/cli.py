@@ -1,0 +1,76 @@
+"""elpix command line: size | sim | mc | layout | signoff | views | netlist."""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+
+from .kit import KitError
+
+
+def _p_sim(sub):
+    p = sub.add_parser("sim", help="run a bench over corners, temperatures and supplies")
+    p.add_argument("bench", help="bench name (gain)")
+    p.add_argument("--block", default="pixel")
+    p.add_argument("--corner", default="mos_tt")
+    p.add_argument("--temp", default="27")
+    p.add_argument("--vdd", default="3.3")
+    p.add_argument("--timeout", type=float, default=600.0, help="per-run time-out, s")
+    p.add_argument("--report", help="also write the markdown table to this file")
+
+
+def _p_mc(sub):
+    p = sub.add_parser("mc", help="fixed-seed mismatch Monte Carlo of the dark CDS output")
+    p.add_argument("--block", default="pixel")
+    p.add_argument("--runs", type=int, default=40)
+    p.add_argument("--seed", type=int, default=11)
+    p.add_argument("--corner", default="mos_tt")
+    p.add_argument("--temp", default="27")
+    p.add_argument("--vdd", default="3.3")
+    p.add_argument("--timeout", type=float, default=600.0)
+    p.add_argument("--plot", help="histogram PNG (default build/plots/mc_<seed>_<runs>.png)")
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="elpix", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    ps = sub.add_parser("size", help="hand analysis from the kit's model parameters")
+    ps.add_argument("--block", default="pixel")
+    ps.add_argument("--report", help="write the markdown report to this file")
+    _p_sim(sub)
+    _p_mc(sub)
+    sub.add_parser("netlist", help="rewrite each block's LVS netlist from its xschem schematic")
+    for name, issue in (("layout", 5), ("signoff", 6), ("views", 7)):
+        sub.add_parser(name, help=f"not built yet (issue {issue})")
+    argv = list(sys.argv[1:] if argv is None else argv)
+    # '--temp -20,27,85': argparse takes '-20,...' for an option; glue value to its flag
+    for i in range(len(argv) - 1):
+        if argv[i] in ("--temp", "--vdd", "--corner") and argv[i + 1].startswith("-"):
+            argv[i:i + 2] = [f"{argv[i]}={argv[i + 1]}", ""]
+    a = ap.parse_args([x for x in argv if x != ""])
+    t0 = time.time()
+    try:
+        if a.cmd == "size":
+            from .commands import size
+            rc = size(a)
+        elif a.cmd == "sim":
+            from .commands import sim
+            rc = sim(a)
+        elif a.cmd == "mc":
+            from .commands import mc
+            rc = mc(a)
+        elif a.cmd == "netlist":
+            from .commands import netlist
+            rc = netlist(a)
+        else:
+            print(f"elpix {a.cmd}: not built yet; see the open issues", file=sys.stderr)
+            return 2
+    except KitError as e:
+        print(f"elpix: error: {e}", file=sys.stderr)
+        return 2
+    print(f"({time.time() - t0:.1f} s)", file=sys.stderr)
+    return rc
+
+
+if __name__ == "__main__":
+    sys.exit(main())
