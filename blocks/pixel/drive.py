@@ -93,7 +93,7 @@ def frame(vdd: float = 3.3, op: dict | None = None, reads: int = 1,
         f.t[f"shs{k}"] = t
         t += 50e-9
         step("RST", t, L["vrsth"])     # FG back to vhold
-        t += 300e-9
+        t += T["t_reset_gap"]
     f.t["shr"], f.t["shs"] = f.t["shr0"], f.t["shs0"]
     step("ROW", t, 0.0)
     f.t["tstop"] = t + 200e-9

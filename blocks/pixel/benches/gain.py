@@ -29,22 +29,28 @@ def cds(res: Result) -> tuple[float, float]:
     return fg, col
 
 
-def jobs(points, packets=PACKETS, column: str = "mirror") -> list[Job]:
+def jobs(points, packets=PACKETS, column: str = "mirror", seed: int | None = None,
+         prefix: str = "gain", netlist=None) -> list[Job]:
+    """One run per (PVT point, packet). With `seed`, the corner's _mismatch section is
+    used and the draw is fixed by `setseed seed` (Monte Carlo). `netlist` replaces the
+    committed LVS netlist (planted faults)."""
     out = []
-    pix = sim_netlist("pixel")
+    pix = sim_netlist("pixel") if netlist is None else sim_netlist("pixel", netlist.stem, netlist)
     op = drive.operating_point()
+    extra = {} if seed is None else {"seed": seed}
     for p in points:
         f = drive.frame(p.vdd, op)
+        corner = p.corner if seed is None else f"{p.corner}_mismatch"
         for q in packets:
             t_on, t_off = f.t["inject_on"], f.t["inject_off"]
-            deck = render("pixel", "gain.cir.j2", label=p.label, q=q, corner=p.corner,
+            deck = render("pixel", "gain.cir.j2", label=p.label, q=q, corner=corner, **extra,
                           temp=p.temp, vdd=p.vdd, pixel=pix,
                           drive={s: f.source(s) for s in f.pwl}, column=column,
                           ibias=op["column"]["ibias"], ccol=op["column"]["ccol"],
                           t_on=t_on, t_off=t_off, i_inj=q * Q_E / (t_off - t_on),
                           tstop=f.t["tstop"])
-            out.append(Job(f"gain_{p.tag}_q{q}", deck, tstop=f.t["tstop"],
-                           meta={"point": p, "q": q, "t": f.t}))
+            name = f"{prefix}_{p.tag}_q{q}" + ("" if seed is None else f"_s{seed}")
+            out.append(Job(name, deck, tstop=f.t["tstop"], meta={"point": p, "q": q, "t": f.t, "seed": seed}))
     return out
 
 

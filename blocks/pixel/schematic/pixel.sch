@@ -13,12 +13,12 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=AB}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MTX l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MTX l=1u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=TX}
 C {lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MSG l=3u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MSG l=3.7u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=FG}
 C {lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=SN}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l17 sig_type=std_logic lab=VRST}
 C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 820 30 0 1 {name=l19 sig_type=std_logic lab=FG}
 C {lab_pin.sym} 820 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MSF l=0.6u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MSF l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=FG}
 C {lab_pin.sym} 1020 30 0 1 {name=l23 sig_type=std_logic lab=SFO}

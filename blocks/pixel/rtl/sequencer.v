@@ -1,0 +1,225 @@
+// elpix global-shutter pixel array sequencer (issue 4).
+//
+// One frame:
+//   idle/init : ab=1, all tx2=1, all rst=1 (every pixel node defined)
+//   global reset : ab falls; T_GUARD later txr pulses for T_TXPULSE with all tx2 high;
+//                  tx2 (all rows) fall T_TX2_LAG after txr falls -> exposure starts at txr fall
+//   exposure  : T_EXP from txr fall to txx rise; vrst_hi rises T_VRST_LEAD before txx
+//   transfer  : txx pulse T_TXPULSE; vrst_hi falls T_VRST_LAG after txx falls;
+//               ab rises T_GUARD after vrst_hi falls
+//   hold      : T_HOLD (from ab rise to the first row select)
+//   readout, for r = 0 .. N_ROWS-1:
+//     row[r] on, T_ROW_SETUP, rst[r] off, T_RST_SETTLE, shr (T_STROBE), T_GUARD,
+//     tx2[r] (T_CLEAR), T_SHS_SETTLE, shs (T_STROBE), T_GUARD, rst[r] on,
+//     T_ROW_HOLD, row[r] off, T_GUARD (break before make)
+//   then idle (init levels); a new frame starts when start=1 (level sensitive), or at
+//   once if FREE_RUN=1.
+//
+// All durations are in clock cycles (every one >= 1). Defaults are for a 10 ns clock and
+// follow blocks/pixel/operating_point.toml [timing] (ns):
+//   T_INIT 30 (300)  T_TXPULSE 100 (1000)  T_EXP 100 (1000)  T_TX2_LAG 10 (100)
+//   T_VRST_LEAD 40 (400 = t_vrst 300 + 100)  T_VRST_LAG 10 (100)  T_HOLD 93 (930;
+//   row select 1050 ns after txx falls, as drive.py)  T_ROW_SETUP 20 (200)
+//   T_RST_SETTLE 80 (800)  T_STROBE 5 (50)  T_CLEAR 100 (1000)  T_SHS_SETTLE 80 (800)
+//   T_ROW_HOLD 30 (300)  T_GUARD 2 (20 ns, > t_edge 10 ns: no analog edge overlap)
+// Settle times are counted to the strobe's rising edge; a sample-and-hold takes its
+// sample at the falling edge, T_STROBE later.
+// Constraint: T_EXP > T_TX2_LAG + T_VRST_LEAD (the exposure phase between them is
+// T_EXP - T_TX2_LAG - T_VRST_LEAD cycles).
+//
+// All outputs are registered (no decode glitches). Reset: asynchronous, active low.
+// Port order (d_cosim maps ports in this declaration order; buses MSB first):
+//   inputs  clk rst_n start
+//   outputs ab txr txx vrst_hi shr shs tx2[N-1:0] rst[N-1:0] row[N-1:0]
+`timescale 1ns/1ps
+`default_nettype none
+
+module sequencer #(
+    parameter integer N_ROWS       = 3,
+    parameter integer FREE_RUN     = 0,
+    parameter integer CW           = 16,   // duration counter width
+    parameter integer T_INIT       = 30,
+    parameter integer T_GUARD      = 2,
+    parameter integer T_TXPULSE    = 100,
+    parameter integer T_TX2_LAG    = 10,
+    parameter integer T_EXP        = 100,
+    parameter integer T_VRST_LEAD  = 40,
+    parameter integer T_VRST_LAG   = 10,
+    parameter integer T_HOLD       = 93,
+    parameter integer T_ROW_SETUP  = 20,
+    parameter integer T_RST_SETTLE = 80,
+    parameter integer T_STROBE     = 5,
+    parameter integer T_CLEAR      = 100,
+    parameter integer T_SHS_SETTLE = 80,
+    parameter integer T_ROW_HOLD   = 30
+) (
+    input  wire              clk,
+    input  wire              rst_n,
+    input  wire              start,
+    output reg               ab,
+    output reg               txr,
+    output reg               txx,
+    output reg               vrst_hi,
+    output reg               shr,
+    output reg               shs,
+    output reg  [N_ROWS-1:0] tx2,
+    output reg  [N_ROWS-1:0] rst,
+    output reg  [N_ROWS-1:0] row
+);
+
+    localparam integer RW = (N_ROWS > 1) ? $clog2(N_ROWS) : 1;
+
+    // states
+    localparam [4:0] S_IDLE     = 5'd0,
+                     S_INIT     = 5'd1,
+                     S_ABOFF    = 5'd2,   // ab low, before txr
+                     S_TXR      = 5'd3,   // global reset pulse
+                     S_TX2LAG   = 5'd4,   // txr low, tx2 still all high
+                     S_EXP      = 5'd5,   // exposure
+                     S_VLEAD    = 5'd6,   // vrst_hi up before txx
+                     S_TXX      = 5'd7,   // global transfer
+                     S_VLAG     = 5'd8,   // vrst_hi still up after txx
+                     S_ABGAP    = 5'd9,   // vrst_hi down, ab still low
+                     S_HOLD     = 5'd10,  // storage hold
+                     S_ROWON    = 5'd11,  // row selected, rst on
+                     S_RSTSET   = 5'd12,  // rst off, settling before SHR
+                     S_SHR      = 5'd13,
+                     S_PRECLR   = 5'd14,
+                     S_CLEAR    = 5'd15,  // tx2[row] on
+                     S_SHSSET   = 5'd16,
+                     S_SHS      = 5'd17,
+                     S_POSTSHS  = 5'd18,
+                     S_ROWHOLD  = 5'd19,  // rst on again, row still selected
+                     S_ROWGAP   = 5'd20;  // row off, before the next row
+
+    reg  [4:0]    state, nstate;
+    reg  [CW-1:0] cnt, ncnt;
+    reg  [RW-1:0] ridx, nridx;
+
+    localparam integer  LAST_ROW_I = N_ROWS - 1;
+    localparam [RW-1:0] LAST_ROW   = LAST_ROW_I[RW-1:0];
+    localparam [RW-1:0] ROW_ONE    = {{(RW-1){1'b0}}, 1'b1};
+
+    // duration of a state in cycles, minus one
+    function [CW-1:0] dur;
+        input [4:0] s;
+        integer d;
+        begin
+            case (s)
+                S_INIT:    d = T_INIT;
+                S_ABOFF:   d = T_GUARD;
+                S_TXR:     d = T_TXPULSE;
+                S_TX2LAG:  d = T_TX2_LAG;
+                S_EXP:     d = T_EXP - T_TX2_LAG - T_VRST_LEAD;
+                S_VLEAD:   d = T_VRST_LEAD;
+                S_TXX:     d = T_TXPULSE;
+                S_VLAG:    d = T_VRST_LAG;
+                S_ABGAP:   d = T_GUARD;
+                S_HOLD:    d = T_HOLD;
+                S_ROWON:   d = T_ROW_SETUP;
+                S_RSTSET:  d = T_RST_SETTLE;
+                S_SHR:     d = T_STROBE;
+                S_PRECLR:  d = T_GUARD;
+                S_CLEAR:   d = T_CLEAR;
+                S_SHSSET:  d = T_SHS_SETTLE;
+                S_SHS:     d = T_STROBE;
+                S_POSTSHS: d = T_GUARD;
+                S_ROWHOLD: d = T_ROW_HOLD;
+                S_ROWGAP:  d = T_GUARD;
+                default:   d = 1;
+            endcase
+            if (d < 1) d = 1;
+            dur = d[CW-1:0] - 1'b1;
+        end
+    endfunction
+
+    // next state
+    always @(*) begin
+        nstate = state;
+        nridx  = ridx;
+        ncnt   = cnt - 1'b1;
+        if (state == S_IDLE) begin
+            ncnt = cnt;
+            if (start || FREE_RUN != 0) begin
+                nstate = S_INIT;
+                ncnt   = dur(S_INIT);
+            end
+        end else if (cnt == {CW{1'b0}}) begin
+            case (state)
+                S_INIT:    nstate = S_ABOFF;
+                S_ABOFF:   nstate = S_TXR;
+                S_TXR:     nstate = S_TX2LAG;
+                S_TX2LAG:  nstate = S_EXP;
+                S_EXP:     nstate = S_VLEAD;
+                S_VLEAD:   nstate = S_TXX;
+                S_TXX:     nstate = S_VLAG;
+                S_VLAG:    nstate = S_ABGAP;
+                S_ABGAP:   nstate = S_HOLD;
+                S_HOLD:    begin nstate = S_ROWON; nridx = {RW{1'b0}}; end
+                S_ROWON:   nstate = S_RSTSET;
+                S_RSTSET:  nstate = S_SHR;
+                S_SHR:     nstate = S_PRECLR;
+                S_PRECLR:  nstate = S_CLEAR;
+                S_CLEAR:   nstate = S_SHSSET;
+                S_SHSSET:  nstate = S_SHS;
+                S_SHS:     nstate = S_POSTSHS;
+                S_POSTSHS: nstate = S_ROWHOLD;
+                S_ROWHOLD: nstate = S_ROWGAP;
+                S_ROWGAP:  begin
+                    if (ridx == LAST_ROW) begin
+                        nstate = S_IDLE;
+                    end else begin
+                        nstate = S_ROWON;
+                        nridx  = ridx + ROW_ONE;
+                    end
+                end
+                default:   nstate = S_IDLE;
+            endcase
+            if (nstate != S_IDLE) ncnt = dur(nstate);
+            else                  ncnt = {CW{1'b0}};
+        end
+    end
+
+    // output decode of the next state, registered below
+    wire [N_ROWS-1:0] one_hot = {{(N_ROWS-1){1'b0}}, 1'b1} << nridx;
+    wire n_global_tx2 = (nstate == S_IDLE)  || (nstate == S_INIT) || (nstate == S_ABOFF) ||
+                        (nstate == S_TXR)   || (nstate == S_TX2LAG);
+    wire n_ab    = (nstate == S_IDLE) || (nstate == S_INIT) || (nstate == S_HOLD) ||
+                   (nstate >= S_ROWON);
+    wire n_rowon = (nstate >= S_ROWON) && (nstate <= S_ROWHOLD);
+    wire n_rstof = (nstate >= S_RSTSET) && (nstate <= S_POSTSHS);
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state   <= S_IDLE;
+            cnt     <= {CW{1'b0}};
+            ridx    <= {RW{1'b0}};
+            ab      <= 1'b1;
+            txr     <= 1'b0;
+            txx     <= 1'b0;
+            vrst_hi <= 1'b0;
+            shr     <= 1'b0;
+            shs     <= 1'b0;
+            tx2     <= {N_ROWS{1'b1}};
+            rst     <= {N_ROWS{1'b1}};
+            row     <= {N_ROWS{1'b0}};
+        end else begin
+            state   <= nstate;
+            cnt     <= ncnt;
+            ridx    <= nridx;
+            ab      <= n_ab;
+            txr     <= (nstate == S_TXR);
+            txx     <= (nstate == S_TXX);
+            vrst_hi <= (nstate == S_VLEAD) || (nstate == S_TXX) || (nstate == S_VLAG);
+            shr     <= (nstate == S_SHR);
+            shs     <= (nstate == S_SHS);
+            tx2     <= n_global_tx2 ? {N_ROWS{1'b1}} :
+                       (nstate == S_CLEAR) ? one_hot : {N_ROWS{1'b0}};
+            rst     <= n_rstof ? ~one_hot : {N_ROWS{1'b1}};
+            row     <= n_rowon ? one_hot : {N_ROWS{1'b0}};
+        end
+    end
+
+endmodule
+
+`default_nettype wire

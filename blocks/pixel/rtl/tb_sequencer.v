@@ -1,0 +1,292 @@
+// Self-checking Icarus testbench of the pixel sequencer (sequencer.v).
+//
+// The checkers follow the frame rules of the global-shutter pixel, not the sequencer's
+// state machine: they watch only the output pins, sampled once per clock cycle (on the
+// falling clock edge; outputs change on the rising edge). "A after B" means strictly
+// after: on a later sample, never on the same clock edge (the analog edges are 10 ns).
+//
+//   TX_AB        txr or txx high while ab high; TX rising on the edge ab falls, or ab
+//                rising on the edge TX falls
+//   TXR_TXX      txr and txx both high
+//   TX2_TXR      not all tx2 high while txr is high, at its rising edge or at the first
+//                sample after it falls
+//   TX2_XFER     any tx2 high during txx, or rising between txr and the readout
+//   VRST         vrst_hi not high on the sample before txx rises, during txx and on the
+//                sample where txx falls; vrst_hi high during txr or the readout
+//   AB_EXP       ab high between txr rising and txx falling
+//   ROW_MULTI    more than one row selected
+//   ROW_ORDER    a row selected out of order 0..N-1, or outside the readout, or without ab
+//   READ_SEQ     per row: row on -> rst off -> SHR (rise, fall) -> tx2 (rise, fall) ->
+//                SHS (rise, fall) -> rst on -> row off, each strictly after the previous;
+//                rst low of an unselected row; tx2 of an unselected row in readout;
+//                SHR/SHS without a selected row
+//   SETTLE       rst off -> SHR rise or tx2 fall -> SHS rise shorter than MIN_SETTLE_NS
+//   WIDTH        txr width != txx width; exposure (txr fall -> txx rise) != T_EXP cycles
+//   FRAME        a frame starts (txr rises) before all N_ROWS rows were read; fewer than
+//                N_FRAMES complete frames before TIMEOUT_NS
+//   INIT         reset levels not safe (ab, all tx2, all rst high; everything else low)
+// Any violation prints "FAIL: <rule> ..." and the run ends with $fatal (non-zero exit).
+// A clean run prints "PASS" and the measured timing.
+`timescale 1ns/1ps
+`default_nettype none
+
+module tb_sequencer;
+    // DUT parameters (forwarded; override with iverilog -P tb_sequencer.NAME=value)
+    parameter integer N_ROWS       = 3;
+    parameter integer FREE_RUN     = 0;
+    parameter integer T_INIT       = 30;
+    parameter integer T_GUARD      = 2;
+    parameter integer T_TXPULSE    = 100;
+    parameter integer T_TX2_LAG    = 10;
+    parameter integer T_EXP        = 100;
+    parameter integer T_VRST_LEAD  = 40;
+    parameter integer T_VRST_LAG   = 10;
+    parameter integer T_HOLD       = 93;
+    parameter integer T_ROW_SETUP  = 20;
+    parameter integer T_RST_SETTLE = 80;
+    parameter integer T_STROBE     = 5;
+    parameter integer T_CLEAR      = 100;
+    parameter integer T_SHS_SETTLE = 80;
+    parameter integer T_ROW_HOLD   = 30;
+    // bench / rule parameters
+    parameter integer CLK_NS        = 10;
+    parameter integer MIN_SETTLE_NS = 300;   // column settling per step (rule)
+    parameter integer N_FRAMES      = 2;
+    parameter integer TIMEOUT_NS    = 200000;
+    parameter integer MAX_ERRORS    = 10;
+
+    reg clk = 1'b0, rst_n = 1'b0, start = 1'b0;
+    wire ab, txr, txx, vrst_hi, shr, shs;
+    wire [N_ROWS-1:0] tx2, rstv, row;
+
+    sequencer #(
+        .N_ROWS(N_ROWS), .FREE_RUN(FREE_RUN), .T_INIT(T_INIT), .T_GUARD(T_GUARD),
+        .T_TXPULSE(T_TXPULSE), .T_TX2_LAG(T_TX2_LAG), .T_EXP(T_EXP),
+        .T_VRST_LEAD(T_VRST_LEAD), .T_VRST_LAG(T_VRST_LAG), .T_HOLD(T_HOLD),
+        .T_ROW_SETUP(T_ROW_SETUP), .T_RST_SETTLE(T_RST_SETTLE), .T_STROBE(T_STROBE),
+        .T_CLEAR(T_CLEAR), .T_SHS_SETTLE(T_SHS_SETTLE), .T_ROW_HOLD(T_ROW_HOLD)
+    ) dut (
+        .clk(clk), .rst_n(rst_n), .start(start),
+        .ab(ab), .txr(txr), .txx(txx), .vrst_hi(vrst_hi), .shr(shr), .shs(shs),
+        .tx2(tx2), .rst(rstv), .row(row)
+    );
+
+    always #(CLK_NS / 2.0) clk = ~clk;
+
+    // ---------------------------------------------------------------- reporting
+    integer errors = 0;
+    task fail;
+        input [8*12-1:0]  rule;
+        input [8*96-1:0]  msg;
+        begin
+            errors = errors + 1;
+            $display("FAIL: %0s at %0t: %0s", rule, $time, msg);
+            if (errors >= MAX_ERRORS) begin
+                $display("FAIL: too many errors");
+                $fatal(1, "tb_sequencer: %0d rule violations", errors);
+            end
+        end
+    endtask
+
+    function integer popcount;
+        input [N_ROWS-1:0] v;
+        integer i;
+        begin
+            popcount = 0;
+            for (i = 0; i < N_ROWS; i = i + 1) popcount = popcount + v[i];
+        end
+    endfunction
+
+    function integer index_of;       // index of the (single) set bit, -1 if none
+        input [N_ROWS-1:0] v;
+        integer i;
+        begin
+            index_of = -1;
+            for (i = N_ROWS - 1; i >= 0; i = i - 1) if (v[i]) index_of = i;
+        end
+    endfunction
+
+    // ---------------------------------------------------------------- sampled history
+    reg p_ab, p_txr, p_txx, p_vrst, p_shr, p_shs;
+    reg [N_ROWS-1:0] p_tx2, p_rst, p_row;
+    reg have_prev = 1'b0;
+
+    // frame phase: 0 idle/init, 1 txr high, 2 exposure, 3 txx high, 4 after transfer
+    integer ph = 0;
+    integer frames_started = 0, frames_done = 0;
+    integer next_row = 0, rows_read = 0;
+    integer sel = -1;        // row whose read window is open
+    integer rp = 0;          // read-window step of row `sel`
+    real t_txr_rise = 0, t_txr_fall = 0, t_txx_rise = 0, t_rst_off = 0, t_tx2_off = 0;
+    real w_txr = 0, w_txx = 0, m_exp = 0, m_rst_settle = 0, m_shs_settle = 0;
+    real m_clear = 0, t_tx2_on = 0;
+
+    integer i, r;
+    reg txr_r, txr_f, txx_r, txx_f, ab_r, shr_r, shr_f, shs_r, shs_f;
+
+    always @(negedge clk) if (rst_n) begin
+        if (!have_prev) begin
+            // first sample out of reset: the idle levels
+            if (!(ab === 1'b1 && &tx2 === 1'b1 && &rstv === 1'b1 && row === {N_ROWS{1'b0}} &&
+                  {txr, txx, vrst_hi, shr, shs} === 5'b0))
+                fail("INIT", "idle levels not ab=1, tx2=1, rst=1, rest 0");
+        end else begin
+            txr_r = txr & ~p_txr;  txr_f = ~txr & p_txr;
+            txx_r = txx & ~p_txx;  txx_f = ~txx & p_txx;
+            ab_r  = ab & ~p_ab;
+            shr_r = shr & ~p_shr;  shr_f = ~shr & p_shr;
+            shs_r = shs & ~p_shs;  shs_f = ~shs & p_shs;
+
+            // X/Z on any output is a failure
+            if (^{ab, txr, txx, vrst_hi, shr, shs, tx2, rstv, row} === 1'bx)
+                fail("INIT", "X or Z on an output");
+
+            // ---- global shutter rules
+            if ((txr | txx) & ab)        fail("TX_AB", "TX high while AB high");
+            if ((txr_r | txx_r) & p_ab)  fail("TX_AB", "TX rises on the edge AB falls");
+            if (ab_r & (p_txr | p_txx))  fail("TX_AB", "AB rises on the edge TX falls");
+            if (txr & txx)               fail("TXR_TXX", "txr and txx both high");
+            if (txr & ~&tx2)             fail("TX2_TXR", "not all TX2 high during txr");
+            if (txr_r & ~&p_tx2)         fail("TX2_TXR", "TX2 not all high before txr rises");
+            if (txr_f & ~&tx2)           fail("TX2_TXR", "TX2 falls on the edge txr falls");
+            if (txx & |tx2)              fail("TX2_XFER", "TX2 high during the global transfer");
+            if (txx_r & ~p_vrst)         fail("VRST", "vrst_hi not up before txx rises");
+            if (txx & ~vrst_hi)          fail("VRST", "vrst_hi low during txx");
+            if (txx_f & ~vrst_hi)        fail("VRST", "vrst_hi falls on the edge txx falls");
+            if (vrst_hi & txr)           fail("VRST", "vrst_hi high during the global reset");
+            if (vrst_hi & |row)          fail("VRST", "vrst_hi high during the readout");
+            if (ph >= 1 && ph <= 3 && ab) fail("AB_EXP", "AB high between txr and txx");
+
+            // ---- frame phase
+            if (txr_r) begin
+                if (ph != 0 || (frames_started > 0 && rows_read != 0))
+                    fail("FRAME", "txr rises before the previous frame's readout ended");
+                ph = 1; frames_started = frames_started + 1;
+                next_row = 0; rows_read = 0; sel = -1; rp = 0;
+                t_txr_rise = $realtime;
+            end
+            if (txr_f) begin
+                if (ph != 1) fail("FRAME", "txr falls out of sequence");
+                ph = 2; t_txr_fall = $realtime; w_txr = t_txr_fall - t_txr_rise;
+            end
+            if (txx_r) begin
+                if (ph != 2) fail("FRAME", "txx without a preceding global reset");
+                ph = 3; t_txx_rise = $realtime; m_exp = t_txx_rise - t_txr_fall;
+                if (m_exp != T_EXP * CLK_NS) fail("WIDTH", "exposure txr fall -> txx rise != T_EXP");
+            end
+            if (txx_f) begin
+                if (ph != 3) fail("FRAME", "txx falls out of sequence");
+                ph = 4; w_txx = $realtime - t_txx_rise;
+                if (w_txx != w_txr) fail("WIDTH", "txx width differs from txr width");
+            end
+            if (ph == 2 && |(tx2 & ~p_tx2)) fail("TX2_XFER", "TX2 rises during exposure");
+
+            // ---- rows
+            if (popcount(row) > 1) fail("ROW_MULTI", "more than one row selected");
+            for (r = 0; r < N_ROWS; r = r + 1) begin
+                if (!row[r] && !rstv[r]) fail("READ_SEQ", "rst low on an unselected row");
+                if (row[r] && !p_row[r]) begin                       // row r selected
+                    if (ph != 4)       fail("ROW_ORDER", "row selected outside the readout");
+                    if (!ab)           fail("ROW_ORDER", "row selected with AB low");
+                    if (r != next_row) fail("ROW_ORDER", "row selected out of order (skipped?)");
+                    if (!rstv[r] || !p_rst[r])
+                        fail("READ_SEQ", "rst not high when the row is selected");
+                    if (sel != -1)     fail("ROW_MULTI", "row selected inside another row's window");
+                    sel = r; rp = 1; next_row = r + 1;
+                end
+            end
+            if (ph == 4 && sel == -1 && |tx2) fail("TX2_XFER", "TX2 high in hold/readout outside a read window");
+            if ((shr | shs) && sel == -1) fail("READ_SEQ", "SHR/SHS with no row selected");
+            if (sel != -1) begin
+                if (|(tx2 & ~({{(N_ROWS-1){1'b0}}, 1'b1} << sel)))
+                    fail("READ_SEQ", "TX2 of an unselected row during the readout");
+                // step 1: rst off
+                if (!rstv[sel] && p_rst[sel]) begin
+                    if (rp != 1 || !p_row[sel]) fail("READ_SEQ", "rst falls not strictly after row select");
+                    rp = 2; t_rst_off = $realtime;
+                end
+                // step 2: SHR
+                if (shr_r) begin
+                    if (rp != 2 || rstv[sel] || p_rst[sel])
+                        fail("READ_SEQ", "SHR before the selected row's RST opened");
+                    m_rst_settle = $realtime - t_rst_off;
+                    if (m_rst_settle < MIN_SETTLE_NS) fail("SETTLE", "rst off -> SHR shorter than MIN_SETTLE_NS");
+                    rp = 3;
+                end
+                if (shr_f) begin
+                    if (rp != 3) fail("READ_SEQ", "SHR falls out of sequence");
+                    rp = 4;
+                end
+                // step 3: TX2 clear strictly between SHR and SHS
+                if (tx2[sel] && !p_tx2[sel]) begin
+                    if (rp != 4 || shr) fail("READ_SEQ", "TX2 rises before SHR ended");
+                    rp = 5; t_tx2_on = $realtime;
+                end
+                if (tx2[sel] && (rp < 4 || rp > 5)) fail("READ_SEQ", "TX2 of the read row outside SHR..SHS");
+                if (!tx2[sel] && p_tx2[sel]) begin
+                    if (rp != 5) fail("READ_SEQ", "TX2 falls out of sequence");
+                    rp = 6; t_tx2_off = $realtime; m_clear = t_tx2_off - t_tx2_on;
+                end
+                // step 4: SHS
+                if (shs_r) begin
+                    if (rp != 6 || tx2[sel]) fail("READ_SEQ", "SHS before the TX2 clear ended");
+                    m_shs_settle = $realtime - t_tx2_off;
+                    if (m_shs_settle < MIN_SETTLE_NS) fail("SETTLE", "tx2 off -> SHS shorter than MIN_SETTLE_NS");
+                    rp = 7;
+                end
+                if (shs_f) begin
+                    if (rp != 7) fail("READ_SEQ", "SHS falls out of sequence");
+                    rp = 8;
+                end
+                if ((shr && !(rp == 3)) || (shs && !(rp == 7)))
+                    fail("READ_SEQ", "strobe high out of its step");
+                // step 5: rst on, after SHS
+                if (rstv[sel] && !p_rst[sel]) begin
+                    if (rp != 8 || shs) fail("READ_SEQ", "rst rises before SHS ended");
+                    rp = 9;
+                end
+                // step 6: row off, after rst on
+                if (!row[sel] && p_row[sel]) begin
+                    if (rp != 9 || !p_rst[sel]) fail("READ_SEQ", "row deselected before rst rose");
+                    rows_read = rows_read + 1;
+                    sel = -1; rp = 0;
+                    if (rows_read == N_ROWS) begin
+                        ph = 0; rows_read = 0; frames_done = frames_done + 1;
+                        $display("frame %0d done at %0t", frames_done, $time);
+                    end
+                end
+            end
+        end
+        p_ab = ab; p_txr = txr; p_txx = txx; p_vrst = vrst_hi; p_shr = shr; p_shs = shs;
+        p_tx2 = tx2; p_rst = rstv; p_row = row; have_prev = 1'b1;
+    end
+
+    // reset levels must be safe while rst_n is low
+    always @(negedge clk) if (!rst_n && $time > CLK_NS) begin
+        if (!(ab === 1'b1 && &tx2 === 1'b1 && &rstv === 1'b1 && row === {N_ROWS{1'b0}} &&
+              {txr, txx, vrst_hi, shr, shs} === 5'b0))
+            fail("INIT", "levels in reset not safe");
+    end
+
+    initial begin
+        $timeformat(-9, 0, " ns", 0);
+        if ($test$plusargs("vcd")) begin
+            $dumpfile("tb_sequencer.vcd");
+            $dumpvars(0, tb_sequencer);
+        end
+        #(3 * CLK_NS) rst_n = 1'b1;
+        #(5 * CLK_NS) start = 1'b1;           // level: frames back to back
+        while (frames_done < N_FRAMES && $time < TIMEOUT_NS) #(CLK_NS);
+        #(5 * CLK_NS);
+        if (frames_done < N_FRAMES)
+            fail("FRAME", "fewer complete frames than N_FRAMES before the time-out");
+        if (errors != 0)
+            $fatal(1, "tb_sequencer: %0d rule violations", errors);
+        $display("timing ns: txr %0.0f txx %0.0f exposure %0.0f rst->SHR %0.0f clear %0.0f tx2->SHS %0.0f",
+                 w_txr, w_txx, m_exp, m_rst_settle, m_clear, m_shs_settle);
+        $display("PASS: %0d frames of %0d rows", frames_done, N_ROWS);
+        $finish;
+    end
+endmodule
+
+`default_nettype wire
