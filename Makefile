@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 # gcc 12.2 miscompiles under -march=native on some hosts: never let it in.
 export CFLAGS := $(filter-out -march=native,$(CFLAGS))
 
-.PHONY: setup test test-all size gain mc mc-long netlist clean
+.PHONY: setup test test-all size gain mc mc-long netlist layout drc lvs clean
 
 setup: $(BIN)/elpix
 
@@ -40,6 +40,16 @@ mc-long: setup
 # LVS netlist of each block, written headlessly from its xschem schematic
 netlist: setup
 	$(BIN)/elpix netlist
+
+# layout: GDS + pictures under build/; drc / lvs on one cell: CELL=pixel (default) or
+# CELL=array (ARRAY=3x3). Verdicts are read from the kit's reports (its exit code lies).
+ARRAY ?= 3x3
+CELL ?= pixel
+layout: setup
+	$(BIN)/elpix layout --array $(ARRAY)
+
+drc lvs: layout
+	$(BIN)/python -m elpix.layoutrun $@ $(CELL) $(ARRAY)
 
 clean:
 	rm -rf build

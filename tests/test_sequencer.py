@@ -4,6 +4,7 @@ run of the Verilator build in ngspice. All generated files go under build/."""
 from __future__ import annotations
 
 import json
+import re
 import shutil
 import time
 from pathlib import Path
@@ -14,7 +15,8 @@ from elpix import cosim
 
 REPO = Path(__file__).resolve().parents[1]
 BUILD = REPO / "build"
-CASES = json.loads((REPO / "tests" / "cases" / "sequencer_mutants.json").read_text())["mutants"]
+CASES = [c for f in sorted((REPO / "tests" / "cases").glob("sequencer_mutants*.json"))
+         for c in json.loads(f.read_text())["mutants"]]
 
 needs_iverilog = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
                                     reason="iverilog/vvp not installed")
@@ -30,7 +32,34 @@ def test_sequencer_passes():
     proc = cosim.run_tb(BUILD, "real")
     ok, out = _verdict(proc)
     assert ok, out
-    assert "timing ns: txr 1000 txx 1000 exposure 1000 rst->SHR 800 clear 1000 tx2->SHS 800" in out
+    assert "timing ns: txr 500 txx 500 exposure 500 rst->SHR 800 clear 1000 tx2->SHS 800" in out
+
+
+def test_rtl_defaults_follow_operating_point():
+    """One file rules the timing: the RTL defaults equal what cosim.sequencer_params()
+    derives from operating_point.toml (the -G overrides the co-simulation passes)."""
+    text = cosim.SEQ_V.read_text()
+    for name, cycles in cosim.sequencer_params().items():
+        m = re.search(rf"parameter integer {name}\s*=\s*(\d+)", text)
+        assert m and int(m.group(1)) == cycles, (name, cycles, m and m.group(1))
+    tb = cosim.TB_V.read_text()
+    for name, cycles in cosim.sequencer_params().items():
+        m = re.search(rf"parameter integer {name}\s*=\s*(\d+)", tb)
+        assert m and int(m.group(1)) == cycles, ("tb", name, cycles)
+
+
+def test_active_low_pins_reset_to_zero():
+    """t = 0: every output pin's reset value is 0 (d_cosim reports 0 before the first clock
+    edge); the active-low pins carry the lines that must start high."""
+    assert cosim.pin_names(3) == ["ab_n", "txr", "txx", "vrst_hi", "shr", "shs",
+                                  "tx2_n_2", "tx2_n_1", "tx2_n_0", "prst_n_2", "prst_n_1",
+                                  "prst_n_0", "row_2", "row_1", "row_0"]
+    text = cosim.SEQ_V.read_text()
+    reset = text[text.index("if (!rst_n) begin"):text.index("end else begin", text.index("if (!rst_n) begin"))]
+    for port in ["ab_n", "txr", "txx", "vrst_hi", "shr", "shs", "tx2_n", "prst_n", "row"]:
+        m = re.search(rf"\b{port}\s*<=\s*([^;]+);", reset)
+        assert m, port
+        assert "1'b1" not in m.group(1), (port, m.group(1))
 
 
 @needs_iverilog
@@ -68,20 +97,25 @@ needs_cosim = pytest.mark.skipif(
 def test_cosim_smoke():
     from elpix import runner
     t0 = time.time()
-    so = cosim.build_sequencer_so(BUILD)          # cached by source hash (~12 s cold)
+    so = cosim.build_sequencer_so(BUILD)          # toml timing via -G; cached (~12 s cold)
     t_build = time.time() - t0
     ins, outs = cosim.port_order(so)
     assert ins == cosim.INPUTS
-    assert outs == cosim.output_names(3)
+    assert outs == cosim.pin_names(3)
     tstop = 15e-6
+    t = cosim.sequencer_params()
     res = runner.run([runner.Job("seq_smoke", cosim.smoke_deck(so, tstop=tstop), tstop=tstop)],
                      BUILD / "cosim" / "smoke", timeout=120, progress=False)[0]
     assert res.ok, res.error
     bad, T = cosim.check_frame(res.data)
     assert not bad, bad
     # instants against the documented defaults (10 ns clock, +-1 clock + bridge delay)
-    assert abs((T["txr_fall"] - T["txr_rise"]) - 1000) < 2
-    assert abs((T["txx_rise"] - T["txr_fall"]) - 1000) < 2
-    assert abs((T["shr0_rise"] - T["rst0_off"]) - 800) < 2
-    assert abs((T["shs0_rise"] - T["clr0_off"]) - 800) < 2
+    assert abs((T["txr_fall"] - T["txr_rise"]) - 10 * t["T_TXPULSE"]) < 2
+    assert abs((T["txx_rise"] - T["txr_fall"]) - 10 * t["T_EXP"]) < 2
+    assert abs((T["shr0_rise"] - T["rst0_off"]) - 10 * t["T_RST_SETTLE"]) < 2
+    assert abs((T["shs0_rise"] - T["clr0_off"]) - 10 * t["T_SHS_SETTLE"]) < 2
+    # t = 0: the lines that must start high are high from the operating point on
+    for line in ["ab", "tx2_0", "tx2_1", "tx2_2", "rst_0", "rst_1", "rst_2"]:
+        assert res[f"v({line})"][0] > 3.2, (line, res[f"v({line})"][0])
+        assert res[f"v({line})"][res["time"] < T["ab_fall"] * 1e-9 - 5e-9].min() > 3.2, line
     print(f"cosim: build {t_build:.1f} s, ngspice {res.seconds:.1f} s, frame end {T['row2_off']:.0f} ns")

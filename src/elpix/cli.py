@@ -40,7 +40,11 @@ def main(argv: list[str] | None = None) -> int:
     _p_sim(sub)
     _p_mc(sub)
     sub.add_parser("netlist", help="rewrite each block's LVS netlist from its xschem schematic")
-    for name, issue in (("layout", 5), ("signoff", 6), ("views", 7)):
+    pl = sub.add_parser("layout", help="cell and array GDS + pictures; --check: DRC, LVS, layout check")
+    pl.add_argument("--block", default="pixel")
+    pl.add_argument("--array", default="3x3", help="rows x columns, e.g. 1x1, 3x3, 4x4")
+    pl.add_argument("--check", action="store_true", help="also run kit DRC/LVS and our layout check")
+    for name, issue in (("signoff", 6), ("views", 7)):
         sub.add_parser(name, help=f"not built yet (issue {issue})")
     argv = list(sys.argv[1:] if argv is None else argv)
     # '--temp -20,27,85': argparse takes '-20,...' for an option; glue value to its flag
@@ -59,6 +63,9 @@ def main(argv: list[str] | None = None) -> int:
         elif a.cmd == "mc":
             from .commands import mc
             rc = mc(a)
+        elif a.cmd == "layout":
+            from .commands import layout
+            rc = layout(a)
         elif a.cmd == "netlist":
             from .commands import netlist
             rc = netlist(a)

@@ -10,7 +10,25 @@ second the outputs, the third inouts (`null` here), each in the module's port de
 order, a bus MSB first:
 
     inputs  [clk rst_n start]
-    outputs [ab txr txx vrst_hi shr shs tx2[N-1]..tx2[0] rst[N-1]..rst[0] row[N-1]..row[0]]
+    outputs [ab_n txr txx vrst_hi shr shs tx2_n[N-1]..tx2_n[0] prst_n[N-1]..prst_n[0]
+             row[N-1]..row[0]]
+
+t = 0: d_cosim reports every output as 0 until the model first runs (the shim's
+previous_output table starts at 0 and only changes are sent), i.e. until the first clock
+edge. The three lines that must be high at power-up (AB, TX2, RST: every pixel node defined
+at the DC operating point, toolchain note) therefore leave the RTL active low (ab_n, tx2_n,
+prst_n) with reset value 0: all-zero is the safe state, at t = 0, in reset and in idle. The
+bench turns them back into logical lines: a normal dac_bridge (logic 0 -> 0 V, ramped) and
+an inverting B source (V = high - v(pin)); every analog node is then named and valued
+logically (ab, tx2_0, rst_0, ...) and `check_frame` reads logical levels. (A dac_bridge with
+out_low > out_high also inverts, but ngspice 45 then switches without its t_rise/t_fall
+ramp - a full step in ~0.1 ns, which raised the RST charge injection on the FG by 56 mV in
+the frame bench. Checked in a probe deck.)
+
+Timing: `sequencer_params()` maps blocks/pixel/operating_point.toml [timing] to the RTL
+parameters (cycles of CLK_NS); `build_sequencer_so` passes them with -G by default, so the
+toml file rules the timing of the co-simulation (the RTL defaults equal the mapping; a test
+checks it).
 
 The shim moves bits with `1 << i` on int, so buses must stay below 32 bits (N_ROWS <= 31);
 Verilator is two-state (an UNKNOWN input is ignored). The compile uses Verilator's default
@@ -42,14 +60,69 @@ N_ROWS = 3
 INPUTS = ["clk", "rst_n", "start"]
 GLOBAL_OUTPUTS = ["ab", "txr", "txx", "vrst_hi", "shr", "shs"]
 ROW_BUSES = ["tx2", "rst", "row"]
+# logical line -> RTL port of an active-low output (reset value 0 = line high)
+ACTIVE_LOW = {"ab": "ab_n", "tx2": "tx2_n", "rst": "prst_n"}
 
 
 def output_names(n_rows: int = N_ROWS) -> list[str]:
-    """d_cosim output order: declaration order, buses MSB first (tx2_2 tx2_1 tx2_0 ...)."""
+    """Logical output lines in d_cosim order: declaration order, buses MSB first
+    (tx2_2 tx2_1 tx2_0 ...). These are the analog node names a bench sees."""
     names = list(GLOBAL_OUTPUTS)
     for bus in ROW_BUSES:
         names += [f"{bus}_{i}" for i in range(n_rows - 1, -1, -1)]
     return names
+
+
+def pin_name(line: str) -> str:
+    """RTL port bit of a logical line ('ab' -> 'ab_n', 'rst_2' -> 'prst_n_2')."""
+    base, _, idx = line.rpartition("_") if line[-1].isdigit() else (line, "", "")
+    if base in ACTIVE_LOW:
+        return ACTIVE_LOW[base] + (f"_{idx}" if idx else "")
+    return line
+
+
+def pin_names(n_rows: int = N_ROWS) -> list[str]:
+    """d_cosim output bits as the RTL names them (what port_order() reads back)."""
+    return [pin_name(n) for n in output_names(n_rows)]
+
+
+def active_low(line: str) -> bool:
+    return pin_name(line) != line
+
+
+def sequencer_params(op: dict | None = None, clk_ns: float = CLK_NS) -> dict[str, int]:
+    """RTL timing parameters (cycles) from operating_point.toml [timing] (ns), matching the
+    instants of blocks/pixel/drive.py (the single-pixel frame). Constants that drive.py
+    writes as literals (TX2 lag 100 ns, VRST lag 100 ns, row setup 200 ns, strobe 50 ns,
+    guard 20 ns) stay RTL defaults."""
+    if op is None:
+        import tomllib
+        op = tomllib.loads((REPO / "blocks" / "pixel" / "operating_point.toml").read_text())
+    t = op["timing"]
+    ns = {
+        "T_INIT": t["t_init"],
+        "T_TXPULSE": t["t_txpulse"],
+        "T_EXP": t["t_exp"],
+        # drive.py starts the VRST ramp t_vrst + 100 ns before TX rises, TX rising t_edge
+        # after the exposure start (TX fall end): relative to txx rise that is
+        "T_VRST_LEAD": t["t_vrst"] + 100 - t["t_edge"],
+        # drive.py: row on 100 + t_vrst + 50 + t_hold after TX falls; the RTL spends
+        # T_VRST_LAG (100 ns) + T_GUARD (20 ns) of it before the hold state
+        "T_HOLD": t["t_vrst"] + 150 + t["t_hold"] - 100 - 20,
+        "T_RST_SETTLE": t["t_rst_settle"],
+        "T_CLEAR": t["t_clear"],
+        "T_SHS_SETTLE": t["t_shs_settle"],
+        "T_ROW_HOLD": t["t_reset_gap"],
+    }
+    out = {}
+    for k, v in ns.items():
+        c = v / clk_ns
+        if abs(c - round(c)) > 1e-9 or round(c) < 1:
+            raise CosimError(f"{k}: {v} ns is not a positive multiple of the {clk_ns:g} ns clock")
+        out[k] = int(round(c))
+    if out["T_EXP"] <= 10 + out["T_VRST_LEAD"]:
+        raise CosimError("t_exp too short for T_TX2_LAG + T_VRST_LEAD (RTL constraint)")
+    return out
 
 
 class CosimError(RuntimeError):
@@ -77,11 +150,13 @@ def build_sequencer_so(build_dir: Path | str, params: dict[str, int] | None = No
                        source: Path | str = SEQ_V, timeout: float = 300.0) -> Path:
     """Build (or reuse) the Verilator shared object of the sequencer for d_cosim.
 
+    params None (default): the timing of operating_point.toml (sequencer_params()), passed
+    with -G; {} builds with the RTL defaults; a dict overrides what it names.
     Output: <build_dir>/cosim/sequencer_<hash>/sequencer.so; the hash covers the Verilog
     source, the parameter overrides (-G) and the Verilator/ngspice versions.
     """
     source = Path(source).resolve()
-    params = dict(params or {})
+    params = sequencer_params() if params is None else dict(params)
     gargs = [f"-G{k}={int(v)}" for k, v in sorted(params.items())]
     h = hashlib.sha256()
     h.update(source.read_bytes())
@@ -132,22 +207,52 @@ def port_order(so: Path | str) -> tuple[list[str], list[str]]:
     return out[0], out[1]
 
 
+def digital_inputs(vhigh: float = 3.3, prefix: str = "") -> str:
+    """Netlist lines giving the digital inputs d_clk d_rst_n d_start (with `prefix`): the
+    clock is an XSPICE d_osc (period CLK_NS, first rising edge at CLK_NS/2, like a PULSE
+    source starting low), rst_n and start come from analog nodes through an adc_bridge.
+    A digital clock keeps 2 analog breakpoints per cycle out of the transient: the 3x3
+    frame ran 4694 instead of 36920 time points, 13 s instead of 50 s, same CDS within
+    0.02 mV (an analog PULSE clock with 0.1 ns edges restarts the time step at each edge)."""
+    per = CLK_NS * 1e-9
+    return f"""\
+vseq_{prefix}clkc {prefix}clk_cntl 0 0
+aseq_{prefix}clk {prefix}clk_cntl d_{prefix}clk seq_clk
+.model seq_clk d_osc cntl_array=[-1 1] freq_array=[{1 / per:.6g} {1 / per:.6g}] duty_cycle=0.5
++ init_phase=0 rise_delay=1e-10 fall_delay=1e-10
+aseq_{prefix}in [{prefix}rst_n {prefix}start] [d_{prefix}rst_n d_{prefix}start] seq_adc
+.model seq_adc adc_bridge in_low={vhigh * 0.3:.3g} in_high={vhigh * 0.7:.3g}
+"""
+
+
 def cosim_block(so: Path | str, n_rows: int = N_ROWS, vhigh: float = 3.3,
                 prefix: str = "") -> str:
-    """Netlist lines: adc_bridge on clk/rst_n/start, the d_cosim instance, dac_bridge on
-    every output. Analog nodes: clk rst_n start (in) and the output names (out), each with
-    `prefix` prepended."""
+    """Netlist lines: the digital clock and the adc_bridge on rst_n/start
+    (digital_inputs), the d_cosim instance, dac_bridge on
+    every output (inverted by a B source on the active-low pins, so every analog node carries the
+    logical level). Analog nodes: rst_n start (in) and the logical output names (out),
+    each with `prefix` prepended."""
     ins = [prefix + n for n in INPUTS]
-    outs = [prefix + n for n in output_names(n_rows)]
+    lines = output_names(n_rows)
     d_in = " ".join(f"d_{n}" for n in ins)
-    d_out = " ".join(f"d_{n}" for n in outs)
-    loads = "\n".join(f"rl_{n} {n} 0 1meg" for n in outs)
+    d_out = " ".join(f"d_{prefix}{pin_name(n)}" for n in lines)
+    # an active-low pin is bridged to <line>_pin (0..vhigh, ramped) and inverted by a
+    # B source (not by a dac_bridge with out_low > out_high: ngspice 45 then jumps without
+    # the ramp, checked in build/probe)
+    bl = []
+    for n in lines:
+        if active_low(n):
+            bl.append(f"aseq_o_{prefix}{n} [d_{prefix}{pin_name(n)}] [{prefix}{n}_pin] seq_dac")
+            bl.append(f"bseq_inv_{prefix}{n} {prefix}{n} 0 V={vhigh:g}-v({prefix}{n}_pin)")
+        else:
+            bl.append(f"aseq_o_{prefix}{n} [d_{prefix}{pin_name(n)}] [{prefix}{n}] seq_dac")
+    bridges = "\n".join(bl)
+    loads = "\n".join(f"rl_{prefix}{n} {prefix}{n} 0 1meg" for n in lines)
+    loads += "".join(f"\nrl_{prefix}{n}_pin {prefix}{n}_pin 0 1meg" for n in lines if active_low(n))
     return f"""\
-aseq_in [{' '.join(ins)}] [{d_in}] seq_adc
-.model seq_adc adc_bridge in_low={vhigh * 0.3:.3g} in_high={vhigh * 0.7:.3g}
-aseq [{d_in}] [{d_out}] null seqmodel
+{digital_inputs(vhigh, prefix)}aseq [{d_in}] [{d_out}] null seqmodel
 .model seqmodel d_cosim simulation="{Path(so).resolve()}"
-aseq_out [{d_out}] [{' '.join(outs)}] seq_dac
+{bridges}
 .model seq_dac dac_bridge out_low=0 out_high={vhigh:g} t_rise=1n t_fall=1n
 {loads}
 """
@@ -155,13 +260,12 @@ aseq_out [{d_out}] [{' '.join(outs)}] seq_dac
 
 def smoke_deck(so: Path | str, n_rows: int = N_ROWS, tstop: float = 15.0e-6,
                vhigh: float = 3.3) -> str:
-    """A pure-digital deck: clock, reset and start sources, the sequencer, one frame.
-    Writes the outputs to @RAW@ (runner convention)."""
+    """A pure-digital deck: clock (d_osc), reset and start sources, the sequencer, one
+    frame. Writes the outputs to @RAW@ (runner convention)."""
     per = CLK_NS * 1e-9
     sigs = " ".join(output_names(n_rows))
     return f"""\
 * elpix sequencer d_cosim smoke (one frame, N_ROWS={n_rows})
-vclk clk 0 PULSE(0 {vhigh} {per / 2:.4g} 0.1n 0.1n {per / 2 - 0.1e-9:.4g} {per:.4g})
 vrstn rst_n 0 PWL(0 0 {2.6 * per:.4g} 0 {2.6 * per + 0.1e-9:.4g} {vhigh})
 vstart start 0 PWL(0 0 {5.6 * per:.4g} 0 {5.6 * per + 0.1e-9:.4g} {vhigh})
 {cosim_block(so, n_rows, vhigh)}

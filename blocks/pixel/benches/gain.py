@@ -8,6 +8,8 @@ from __future__ import annotations
 
 import numpy as np
 
+from pathlib import Path
+
 from elpix.bench import render, sim_netlist
 from elpix.runner import Job, Result
 
@@ -29,28 +31,40 @@ def cds(res: Result) -> tuple[float, float]:
     return fg, col
 
 
+def deck_job(name: str, p, f, q_inj: float = 0.0, q_light: float = 0.0, light: str = "light",
+             netlist=None, seed: int | None = None, column: str = "mirror", meta: dict | None = None,
+             maxstep: float = 5e-9) -> Job:
+    """One single-pixel frame run (single.cir.j2): packet q_inj e- into SN during the hold,
+    photo-charge q_light e- into the PD over window `light` ('light' = exposure,
+    'hold_light' = during the hold with AB on). Shared by the single-pixel benches."""
+    op = drive.operating_point()
+    pix = sim_netlist("pixel") if netlist is None else sim_netlist("pixel", Path(netlist).stem, Path(netlist))
+    inj, lw = f.window("inject"), f.window(light)
+    corner = p.corner if seed is None else f"{p.corner}_mismatch"
+    extra = {} if seed is None else {"seed": seed}
+    deck = render("pixel", "single.cir.j2", label=f"{name} | {p.label}", corner=corner, temp=p.temp,
+                  vdd=p.vdd, pixel=pix, drive={s: f.source(s) for s in f.pwl}, column=column,
+                  ibias=op["column"]["ibias"], ccol=op["column"]["ccol"],
+                  inj=inj, i_inj=q_inj * Q_E / (inj[1] - inj[0]),
+                  light=lw, i_light=q_light * Q_E / (lw[1] - lw[0]),
+                  step=2e-9, maxstep=maxstep, tstop=f.t["tstop"], **extra)
+    m = {"point": p, "q": q_inj, "q_light": q_light, "t": f.t, "seed": seed}
+    m.update(meta or {})
+    return Job(name, deck, tstop=f.t["tstop"], meta=m)
+
+
 def jobs(points, packets=PACKETS, column: str = "mirror", seed: int | None = None,
          prefix: str = "gain", netlist=None) -> list[Job]:
     """One run per (PVT point, packet). With `seed`, the corner's _mismatch section is
     used and the draw is fixed by `setseed seed` (Monte Carlo). `netlist` replaces the
     committed LVS netlist (planted faults)."""
     out = []
-    pix = sim_netlist("pixel") if netlist is None else sim_netlist("pixel", netlist.stem, netlist)
     op = drive.operating_point()
-    extra = {} if seed is None else {"seed": seed}
     for p in points:
         f = drive.frame(p.vdd, op)
-        corner = p.corner if seed is None else f"{p.corner}_mismatch"
         for q in packets:
-            t_on, t_off = f.t["inject_on"], f.t["inject_off"]
-            deck = render("pixel", "gain.cir.j2", label=p.label, q=q, corner=corner, **extra,
-                          temp=p.temp, vdd=p.vdd, pixel=pix,
-                          drive={s: f.source(s) for s in f.pwl}, column=column,
-                          ibias=op["column"]["ibias"], ccol=op["column"]["ccol"],
-                          t_on=t_on, t_off=t_off, i_inj=q * Q_E / (t_off - t_on),
-                          tstop=f.t["tstop"])
             name = f"{prefix}_{p.tag}_q{q}" + ("" if seed is None else f"_s{seed}")
-            out.append(Job(name, deck, tstop=f.t["tstop"], meta={"point": p, "q": q, "t": f.t, "seed": seed}))
+            out.append(deck_job(name, p, f, q_inj=q, netlist=netlist, seed=seed, column=column))
     return out
 
 

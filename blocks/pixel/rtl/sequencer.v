@@ -1,6 +1,6 @@
 // elpix global-shutter pixel array sequencer (issue 4).
 //
-// One frame:
+// One frame (logical levels; see "Active-low outputs" below for the pins):
 //   idle/init : ab=1, all tx2=1, all rst=1 (every pixel node defined)
 //   global reset : ab falls; T_GUARD later txr pulses for T_TXPULSE with all tx2 high;
 //                  tx2 (all rows) fall T_TX2_LAG after txr falls -> exposure starts at txr fall
@@ -15,13 +15,26 @@
 //   then idle (init levels); a new frame starts when start=1 (level sensitive), or at
 //   once if FREE_RUN=1.
 //
-// All durations are in clock cycles (every one >= 1). Defaults are for a 10 ns clock and
-// follow blocks/pixel/operating_point.toml [timing] (ns):
-//   T_INIT 30 (300)  T_TXPULSE 100 (1000)  T_EXP 100 (1000)  T_TX2_LAG 10 (100)
-//   T_VRST_LEAD 40 (400 = t_vrst 300 + 100)  T_VRST_LAG 10 (100)  T_HOLD 93 (930;
-//   row select 1050 ns after txx falls, as drive.py)  T_ROW_SETUP 20 (200)
-//   T_RST_SETTLE 80 (800)  T_STROBE 5 (50)  T_CLEAR 100 (1000)  T_SHS_SETTLE 80 (800)
-//   T_ROW_HOLD 30 (300)  T_GUARD 2 (20 ns, > t_edge 10 ns: no analog edge overlap)
+// Active-low outputs: the three lines that must be HIGH at power-up and in reset (AB, TX2,
+// RST: every pixel node defined, toolchain note) leave the module inverted, as ab_n,
+// tx2_n and prst_n, each from its own flip-flop (no decode glitch). So the reset/idle state
+// of EVERY output pin is 0 - the same value that XSPICE d_cosim reports (and the
+// dac_bridges drive) at t=0 and before the first clock edge, and the value Verilator's
+// zero-initialised registers hold before reset. The row driver (dac_bridge with
+// out_low = the high level) turns a 0 into the line's high level, so the analog lines
+// are safe from the DC operating point on, with no glitch at the first clock edge.
+//
+// All durations are in clock cycles (every one >= 1). The defaults are for a 10 ns clock
+// and equal blocks/pixel/operating_point.toml [timing] (ns) as mapped by
+// elpix.cosim.sequencer_params(), which passes them to Verilator with -G (one file rules):
+//   T_INIT 30 (t_init 300)  T_TXPULSE 50 (t_txpulse 500)  T_EXP 50 (t_exp 500)
+//   T_TX2_LAG 10 (100, drive.py)  T_VRST_LEAD 39 (t_vrst 300 + 100 - t_edge 10: the VRST
+//   ramp starts 110 ns after txr falls, as in drive.py)  T_VRST_LAG 10 (100, drive.py)
+//   T_HOLD 93 ((t_vrst + t_hold + 150)/10 - T_VRST_LAG - T_GUARD: row select 1050 ns
+//   after txx falls; drive.py: 1050-1060 ns)  T_ROW_SETUP 20 (200, drive.py)
+//   T_RST_SETTLE 80 (t_rst_settle 800)  T_STROBE 5 (50)  T_CLEAR 100 (t_clear 1000)
+//   T_SHS_SETTLE 80 (t_shs_settle 800)  T_ROW_HOLD 40 (t_reset_gap 400: rst on -> row off)
+//   T_GUARD 2 (20 ns, > t_edge 10 ns: no analog edge overlap)
 // Settle times are counted to the strobe's rising edge; a sample-and-hold takes its
 // sample at the falling edge, T_STROBE later.
 // Constraint: T_EXP > T_TX2_LAG + T_VRST_LEAD (the exposure phase between them is
@@ -30,7 +43,7 @@
 // All outputs are registered (no decode glitches). Reset: asynchronous, active low.
 // Port order (d_cosim maps ports in this declaration order; buses MSB first):
 //   inputs  clk rst_n start
-//   outputs ab txr txx vrst_hi shr shs tx2[N-1:0] rst[N-1:0] row[N-1:0]
+//   outputs ab_n txr txx vrst_hi shr shs tx2_n[N-1:0] prst_n[N-1:0] row[N-1:0]
 `timescale 1ns/1ps
 `default_nettype none
 
@@ -40,10 +53,10 @@ module sequencer #(
     parameter integer CW           = 16,   // duration counter width
     parameter integer T_INIT       = 30,
     parameter integer T_GUARD      = 2,
-    parameter integer T_TXPULSE    = 100,
+    parameter integer T_TXPULSE    = 50,
     parameter integer T_TX2_LAG    = 10,
-    parameter integer T_EXP        = 100,
-    parameter integer T_VRST_LEAD  = 40,
+    parameter integer T_EXP        = 50,
+    parameter integer T_VRST_LEAD  = 39,
     parameter integer T_VRST_LAG   = 10,
     parameter integer T_HOLD       = 93,
     parameter integer T_ROW_SETUP  = 20,
@@ -51,19 +64,19 @@ module sequencer #(
     parameter integer T_STROBE     = 5,
     parameter integer T_CLEAR      = 100,
     parameter integer T_SHS_SETTLE = 80,
-    parameter integer T_ROW_HOLD   = 30
+    parameter integer T_ROW_HOLD   = 40
 ) (
     input  wire              clk,
     input  wire              rst_n,
     input  wire              start,
-    output reg               ab,
+    output reg               ab_n,     // AB, active low
     output reg               txr,
     output reg               txx,
     output reg               vrst_hi,
     output reg               shr,
     output reg               shs,
-    output reg  [N_ROWS-1:0] tx2,
-    output reg  [N_ROWS-1:0] rst,
+    output reg  [N_ROWS-1:0] tx2_n,    // TX2 per row, active low
+    output reg  [N_ROWS-1:0] prst_n,   // pixel RST per row, active low
     output reg  [N_ROWS-1:0] row
 );
 
@@ -188,34 +201,37 @@ module sequencer #(
                    (nstate >= S_ROWON);
     wire n_rowon = (nstate >= S_ROWON) && (nstate <= S_ROWHOLD);
     wire n_rstof = (nstate >= S_RSTSET) && (nstate <= S_POSTSHS);
+    // logical (active-high) next values of the row lines
+    wire [N_ROWS-1:0] n_tx2 = n_global_tx2 ? {N_ROWS{1'b1}} :
+                              (nstate == S_CLEAR) ? one_hot : {N_ROWS{1'b0}};
+    wire [N_ROWS-1:0] n_rst = n_rstof ? ~one_hot : {N_ROWS{1'b1}};
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state   <= S_IDLE;
             cnt     <= {CW{1'b0}};
             ridx    <= {RW{1'b0}};
-            ab      <= 1'b1;
+            ab_n    <= 1'b0;              // every output pin 0 in reset
             txr     <= 1'b0;
             txx     <= 1'b0;
             vrst_hi <= 1'b0;
             shr     <= 1'b0;
             shs     <= 1'b0;
-            tx2     <= {N_ROWS{1'b1}};
-            rst     <= {N_ROWS{1'b1}};
+            tx2_n   <= {N_ROWS{1'b0}};
+            prst_n  <= {N_ROWS{1'b0}};
             row     <= {N_ROWS{1'b0}};
         end else begin
             state   <= nstate;
             cnt     <= ncnt;
             ridx    <= nridx;
-            ab      <= n_ab;
+            ab_n    <= ~n_ab;
             txr     <= (nstate == S_TXR);
             txx     <= (nstate == S_TXX);
             vrst_hi <= (nstate == S_VLEAD) || (nstate == S_TXX) || (nstate == S_VLAG);
             shr     <= (nstate == S_SHR);
             shs     <= (nstate == S_SHS);
-            tx2     <= n_global_tx2 ? {N_ROWS{1'b1}} :
-                       (nstate == S_CLEAR) ? one_hot : {N_ROWS{1'b0}};
-            rst     <= n_rstof ? ~one_hot : {N_ROWS{1'b1}};
+            tx2_n   <= ~n_tx2;
+            prst_n  <= ~n_rst;
             row     <= n_rowon ? one_hot : {N_ROWS{1'b0}};
         end
     end

@@ -24,7 +24,8 @@
 //   WIDTH        txr width != txx width; exposure (txr fall -> txx rise) != T_EXP cycles
 //   FRAME        a frame starts (txr rises) before all N_ROWS rows were read; fewer than
 //                N_FRAMES complete frames before TIMEOUT_NS
-//   INIT         reset levels not safe (ab, all tx2, all rst high; everything else low)
+//   INIT         reset/idle levels not safe: every output pin must be 0 (ab_n, tx2_n, prst_n
+//                active low, so AB, all TX2, all RST high; everything else low)
 // Any violation prints "FAIL: <rule> ..." and the run ends with $fatal (non-zero exit).
 // A clean run prints "PASS" and the measured timing.
 `timescale 1ns/1ps
@@ -36,10 +37,10 @@ module tb_sequencer;
     parameter integer FREE_RUN     = 0;
     parameter integer T_INIT       = 30;
     parameter integer T_GUARD      = 2;
-    parameter integer T_TXPULSE    = 100;
+    parameter integer T_TXPULSE    = 50;
     parameter integer T_TX2_LAG    = 10;
-    parameter integer T_EXP        = 100;
-    parameter integer T_VRST_LEAD  = 40;
+    parameter integer T_EXP        = 50;
+    parameter integer T_VRST_LEAD  = 39;
     parameter integer T_VRST_LAG   = 10;
     parameter integer T_HOLD       = 93;
     parameter integer T_ROW_SETUP  = 20;
@@ -47,7 +48,7 @@ module tb_sequencer;
     parameter integer T_STROBE     = 5;
     parameter integer T_CLEAR      = 100;
     parameter integer T_SHS_SETTLE = 80;
-    parameter integer T_ROW_HOLD   = 30;
+    parameter integer T_ROW_HOLD   = 40;
     // bench / rule parameters
     parameter integer CLK_NS        = 10;
     parameter integer MIN_SETTLE_NS = 300;   // column settling per step (rule)
@@ -56,8 +57,11 @@ module tb_sequencer;
     parameter integer MAX_ERRORS    = 10;
 
     reg clk = 1'b0, rst_n = 1'b0, start = 1'b0;
-    wire ab, txr, txx, vrst_hi, shr, shs;
-    wire [N_ROWS-1:0] tx2, rstv, row;
+    wire ab_n, txr, txx, vrst_hi, shr, shs;
+    wire [N_ROWS-1:0] tx2_n, prst_n, row;
+    // the checkers work on logical levels: AB, TX2 and RST leave the DUT active low
+    wire ab = ~ab_n;
+    wire [N_ROWS-1:0] tx2 = ~tx2_n, rstv = ~prst_n;
 
     sequencer #(
         .N_ROWS(N_ROWS), .FREE_RUN(FREE_RUN), .T_INIT(T_INIT), .T_GUARD(T_GUARD),
@@ -67,8 +71,8 @@ module tb_sequencer;
         .T_CLEAR(T_CLEAR), .T_SHS_SETTLE(T_SHS_SETTLE), .T_ROW_HOLD(T_ROW_HOLD)
     ) dut (
         .clk(clk), .rst_n(rst_n), .start(start),
-        .ab(ab), .txr(txr), .txx(txx), .vrst_hi(vrst_hi), .shr(shr), .shs(shs),
-        .tx2(tx2), .rst(rstv), .row(row)
+        .ab_n(ab_n), .txr(txr), .txx(txx), .vrst_hi(vrst_hi), .shr(shr), .shs(shs),
+        .tx2_n(tx2_n), .prst_n(prst_n), .row(row)
     );
 
     always #(CLK_NS / 2.0) clk = ~clk;
@@ -127,9 +131,8 @@ module tb_sequencer;
     always @(negedge clk) if (rst_n) begin
         if (!have_prev) begin
             // first sample out of reset: the idle levels
-            if (!(ab === 1'b1 && &tx2 === 1'b1 && &rstv === 1'b1 && row === {N_ROWS{1'b0}} &&
-                  {txr, txx, vrst_hi, shr, shs} === 5'b0))
-                fail("INIT", "idle levels not ab=1, tx2=1, rst=1, rest 0");
+            if ({ab_n, txr, txx, vrst_hi, shr, shs, tx2_n, prst_n, row} !== {(6 + 3 * N_ROWS){1'b0}})
+                fail("INIT", "idle pins not all 0 (ab=1, tx2=1, rst=1, rest 0)");
         end else begin
             txr_r = txr & ~p_txr;  txr_f = ~txr & p_txr;
             txx_r = txx & ~p_txx;  txx_f = ~txx & p_txx;
@@ -138,7 +141,7 @@ module tb_sequencer;
             shs_r = shs & ~p_shs;  shs_f = ~shs & p_shs;
 
             // X/Z on any output is a failure
-            if (^{ab, txr, txx, vrst_hi, shr, shs, tx2, rstv, row} === 1'bx)
+            if (^{ab_n, txr, txx, vrst_hi, shr, shs, tx2_n, prst_n, row} === 1'bx)
                 fail("INIT", "X or Z on an output");
 
             // ---- global shutter rules
@@ -263,9 +266,8 @@ module tb_sequencer;
 
     // reset levels must be safe while rst_n is low
     always @(negedge clk) if (!rst_n && $time > CLK_NS) begin
-        if (!(ab === 1'b1 && &tx2 === 1'b1 && &rstv === 1'b1 && row === {N_ROWS{1'b0}} &&
-              {txr, txx, vrst_hi, shr, shs} === 5'b0))
-            fail("INIT", "levels in reset not safe");
+        if ({ab_n, txr, txx, vrst_hi, shr, shs, tx2_n, prst_n, row} !== {(6 + 3 * N_ROWS){1'b0}})
+            fail("INIT", "pins in reset not all 0 (levels not safe)");
     end
 
     initial begin

@@ -43,7 +43,7 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l25 sig_type=std_logic lab=SFO}
 C {lab_pin.sym} 1180 0 0 0 {name=l26 sig_type=std_logic lab=ROW}
 C {lab_pin.sym} 1220 30 0 1 {name=l27 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 1220 0 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/dantenna.sym} 1400 0 0 0 {name=DPD model=dantenna l=5u w=5u spiceprefix=X}
+C {sg13g2_pr/dantenna.sym} 1400 0 0 0 {name=DPD model=dantenna l=3u w=3u spiceprefix=X}
 C {lab_pin.sym} 1400 30 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1400 -30 0 0 {name=l30 sig_type=std_logic lab=PD}
 C {iopin.sym} -200 -200 0 0 {name=p31 lab=VDD}
@@ -55,3 +55,15 @@ C {iopin.sym} -200 -100 0 0 {name=p36 lab=TX2}
 C {iopin.sym} -200 -80 0 0 {name=p37 lab=RST}
 C {iopin.sym} -200 -60 0 0 {name=p38 lab=ROW}
 C {iopin.sym} -200 -40 0 0 {name=p39 lab=COL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=MDSF l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 200 0 0 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 230 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 200 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=MDSG l=3.7u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 170 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 200 0 0 {name=l45 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 230 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 200 0 1 {name=l47 sig_type=std_logic lab=VSS}
+T {layout dummies (matching): MDSF beside MSF, MDSG beside MSG; gate on VDD, D=S=B on VSS (MOS decap), off FG and SN.
+Not all on VSS: the kit LVS purges layout devices whose terminals are all on one net.} 380 260 0 0 0.2 0.2 {}

@@ -1,0 +1,60 @@
+"""3x3 frame bench (issue 4): the array driven by the Verilog sequencer through d_cosim
+reads the photocurrent pattern back in pixel order, each pixel within 2 % of the
+single-pixel prediction (dark-subtracted), at tt/27C/3.3V, ss/-20C/2.97V and ff/85C/3.63V.
+Run time: 6 co-simulated frames + 30 single-pixel runs, about 4-5 min on 8 cores."""
+import shutil
+import time
+
+import numpy as np
+import pytest
+
+from elpix import BUILD, cosim, runner
+from elpix.bench import workdir
+
+from pixel.benches import frame
+
+needs_cosim = pytest.mark.skipif(
+    any(shutil.which(t) is None for t in ("ngspice", "verilator", "g++")) or not cosim.VLNGGEN.exists(),
+    reason="ngspice/verilator/vlnggen not installed")
+
+
+@pytest.fixture(scope="module")
+def rows(ci_points):
+    t0 = time.time()
+    res = runner.run(frame.jobs(ci_points), workdir("pixel", "test_frame"), timeout=900,
+                     progress=False)
+    out = frame.evaluate(res)
+    print(f"frame bench: {len(res)} runs, {time.time() - t0:.0f} s wall")
+    return out
+
+
+@needs_cosim
+def test_frame_pattern_in_order_within_2pct(rows):
+    assert len(rows) == 3
+    for r in rows:
+        assert r["ok"], r.get("error")
+        label = r["point"].label
+        assert not r["violations"], (label, r["violations"])
+        assert r["order_col"] and r["order_fg"], label
+        # pattern back in pixel order: ranks of the image = ranks of the charges
+        assert np.array_equal(np.argsort(r["col"].ravel()), np.argsort(r["q"].ravel())), label
+        assert np.nanmax(np.abs(r["err_col"])) <= frame.TOL_PCT, (label, r["err_col"])
+        assert np.nanmax(np.abs(r["err_fg"])) <= frame.TOL_PCT, (label, r["err_fg"])
+        assert r["pass"]
+    _, _, ok = frame.table(rows)
+    assert ok
+
+
+@needs_cosim
+def test_frame_check_catches_swapped_pixels(rows):
+    """The order check is live: swapping two pixels of the measured image fails it."""
+    r = dict(rows[0])
+    img = r["col"].copy()
+    img[0, 0], img[2, 2] = img[2, 2], img[0, 0]
+    assert not frame._order_ok(img, r["q"], r["pred_col"])
+
+
+@needs_cosim
+def test_frame_plot(rows):
+    png = frame.plot(rows, BUILD / "plots" / "test_frame.png")
+    assert png.exists() and png.stat().st_size > 1000

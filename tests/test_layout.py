@@ -1,0 +1,112 @@
+"""Pixel layout (issue 5): generators, kit DRC / LVS, and our layout check.
+
+One build of the pixel, a 1x1 and a 3x3 array under build/test_layout/; the kit's DRC
+(full deck, --no_density) and LVS (deep) run in parallel threads (about 30 s wall).
+"""
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from elpix import BUILD
+from elpix.drc import run_drc
+from elpix.lvs import run_lvs
+from elpix.netlist import devices
+
+LAYOUT = Path(__file__).resolve().parents[1] / "blocks" / "pixel" / "layout"
+sys.path.insert(0, str(LAYOUT))
+
+import array_layout  # noqa: E402
+import layout_check  # noqa: E402
+import pixel_layout  # noqa: E402
+
+OUT = BUILD / "test_layout"
+
+
+@pytest.fixture(scope="module")
+def built():
+    a11 = array_layout.build((1, 1), OUT / "a1x1", pictures=False)
+    a33 = array_layout.build((3, 3), OUT / "a3x3", pictures=True)
+    return {"1x1": a11, "3x3": a33}
+
+
+@pytest.fixture(scope="module")
+def signoff(built):
+    """DRC and LVS of the pixel, the 1x1 and the 3x3 array, run concurrently."""
+    a11, a33 = built["1x1"], built["3x3"]
+    # a netlist with one size changed only in the "schematic": LVS must catch it
+    bad = OUT / "pixel_sf_w_changed.spice"
+    bad.write_text(pixel_layout.NETLIST.read_text().replace(
+        "MMSF VDD FG SFO VSS sg13_hv_nmos w=", "MMSF VDD FG SFO VSS sg13_hv_nmos w=0.5", 1))
+    jobs = {
+        "drc_pixel": (run_drc, a33["pixel_gds"], "pixel", OUT / "drc_pixel"),
+        "drc_1x1": (run_drc, a11["array_gds"], a11["array_cell"], OUT / "drc_1x1"),
+        "drc_3x3": (run_drc, a33["array_gds"], a33["array_cell"], OUT / "drc_3x3"),
+        "lvs_pixel": (run_lvs, a33["pixel_gds"], pixel_layout.NETLIST, "pixel", OUT / "lvs_pixel"),
+        "lvs_1x1": (run_lvs, a11["array_gds"], a11["array_netlist"], a11["array_cell"], OUT / "lvs_1x1"),
+        "lvs_3x3": (run_lvs, a33["array_gds"], a33["array_netlist"], a33["array_cell"], OUT / "lvs_3x3"),
+        "lvs_bad": (run_lvs, a33["pixel_gds"], bad, "pixel", OUT / "lvs_bad"),
+    }
+    with ThreadPoolExecutor(max_workers=4) as ex:
+        futs = {k: ex.submit(f, *args) for k, (f, *args) in jobs.items()}
+        return {k: f.result() for k, f in futs.items()}
+
+
+def test_geometry_from_schematic(built):
+    a = built["3x3"]
+    assert a["pitch_um"] <= 10.0
+    devs = devices(pixel_layout.NETLIST.read_text())
+    pd = devs["DDPD"]
+    assert a["pd_area_um2"] == pytest.approx(pd["w"] * pd["l"] * 1e12)
+    assert a["fill_factor"] == pytest.approx(a["pd_area_um2"] / a["pitch_um"] ** 2)
+    assert a["array_png"].stat().st_size > 10_000
+    assert "Xr2c2 " in a["array_netlist"].read_text()
+
+
+@pytest.mark.parametrize("which", ["drc_pixel", "drc_1x1", "drc_3x3"])
+def test_drc_clean(signoff, which):
+    n_err, by_rule, n_rules = signoff[which]
+    assert n_rules > 800, "full deck (main + maximal) expected"
+    assert n_err == 0, by_rule
+
+
+@pytest.mark.parametrize("which", ["lvs_pixel", "lvs_1x1", "lvs_3x3"])
+def test_lvs_match(signoff, which):
+    match, summary = signoff[which]
+    assert match, summary
+
+
+def test_lvs_catches_a_size_change(signoff):
+    match, summary = signoff["lvs_bad"]
+    assert not match and "MSF" in summary
+
+
+@pytest.mark.parametrize("which", ["1x1", "3x3"])
+def test_layout_check_clean(built, which):
+    a = built[which]
+    res = layout_check.check(a["array_gds"], a["array_cell"])
+    assert res.ok, res.problems
+    n = int(which[0]) * int(which[2])
+    assert res.info["fg_nets"] == n and res.info["dummies"] == 2 * n and res.info["rings"] == 1
+    assert layout_check.check(a["pixel_gds"], "pixel").ok
+
+
+@pytest.fixture(scope="module")
+def faulty(built):
+    a = built["3x3"]
+    return a["array_cell"], layout_check.make_variants(a["array_gds"], a["array_cell"], OUT / "faulty")
+
+
+@pytest.mark.parametrize("variant,expect", [
+    ("no_shield", "not covered by the VSS Metal2 shield"),
+    ("no_ring", "no closed p+ substrate-tap ring"),
+    ("open_ring", "no closed p+ substrate-tap ring"),
+    ("no_dummy", "has no dummy"),
+    ("rst_beside_fg", "beside FG"),
+])
+def test_layout_check_fails_on_faults(faulty, variant, expect):
+    cell, paths = faulty
+    res = layout_check.check(paths[variant], cell)
+    assert not res.ok
+    assert any(expect in p for p in res.problems), res.problems

@@ -1,0 +1,70 @@
+"""CDS read-noise bench, short form, at tt and the two extreme PVT points: read noise below
+the spec limit, and the transient-noise figure agrees with the small-signal one.
+
+Short form: SHORT_FRAMES = 40 frames per point (fixed seeds, so the test repeats to the
+last digit). The agreement tolerance is statistical: with n = 40 the sample std s of a
+Gaussian with true sigma has (n-1) s^2 / sigma^2 ~ chi2(39), so s / sigma lies in
+0.65..1.38 with 99.9 % probability (0.72..1.30 at 99 %, 0.78..1.22 at 95 %).
+SHORT_TOL = 0.40 covers that 99.9 % band plus the small-signal side's own error (the fit
+of the current-noise spectrum reproduces its CDS integral within 1 %); over three points
+the family-wise false-alarm probability is below 0.3 %. The full form (200 frames,
+`elpix sim noise`, 99.9 % band 0.84..1.17) is held to the issue's 20 %.
+"""
+import time
+
+import numpy as np
+from scipy.stats import chi2
+
+from elpix import runner, spec
+from elpix.bench import workdir
+
+from pixel.benches import noise
+
+SHORT_TOL = noise.AGREE_TOL_SHORT
+
+
+def test_short_tolerance_is_the_999_band():
+    n = noise.SHORT_FRAMES
+    lo = np.sqrt(chi2.ppf(0.0005, n - 1) / (n - 1))
+    hi = np.sqrt(chi2.ppf(0.9995, n - 1) / (n - 1))
+    assert 1 - SHORT_TOL < lo and hi < 1 + SHORT_TOL, (lo, hi)
+    n = noise.FULL_FRAMES
+    lo = np.sqrt(chi2.ppf(0.0005, n - 1) / (n - 1))
+    hi = np.sqrt(chi2.ppf(0.9995, n - 1) / (n - 1))
+    assert 1 - noise.AGREE_TOL < lo and hi < 1 + noise.AGREE_TOL, (lo, hi)
+
+
+def test_trnoise_sizing_roundtrip():
+    """NA and NAMP give back the white level and the 1/f coefficient they were sized for
+    (ngspice: white 2 NA^2 NT, 1/f 2 NAMP^2 NT / (2 pi f NT)^alpha, one-sided)."""
+    w, k, nt = 2e-24, 3e-18, 1.95e-9
+    for alpha in (0.9, 1.0, 1.2):
+        na, namp = noise.trnoise_size(w, k, alpha, nt)
+        assert np.isclose(2 * na ** 2 * nt, w)
+        f = 1e5
+        assert np.isclose(2 * namp ** 2 * nt / (2 * np.pi * f * nt) ** alpha, k / f ** alpha)
+
+
+def test_noise_short_form(ci_points):
+    sp = spec.load("pixel")
+    t0 = time.time()
+    wd = workdir("pixel", "test_noise")
+    jobs = noise.jobs(ci_points, form="short", ac_dir=wd / "ac")
+    rows = noise.evaluate(runner.run(jobs, wd, timeout=1800, progress=False))
+    secs = time.time() - t0
+    assert all(r["ok"] for r in rows), [r.get("error") for r in rows]
+    for r in rows:
+        lab = r["point"].label
+        assert r["frames"] == noise.SHORT_FRAMES and r["frames_lost"] == 0, lab
+        assert sp["read_noise"].passes(r["read_noise_e"]), (lab, r["read_noise_e"])
+        assert abs(r["ratio"] - 1) <= SHORT_TOL, (lab, r["tr_e"], r["float_e"])
+        # the floating gate's bootstrap raises the column noise over the held-gate analysis
+        assert r["float_e"] >= r["held_e"], lab
+        assert 15 < r["cg_sg"] < 40 and 0.7 < r["a0"] < 0.95, lab
+    head, body, ok = noise.table(rows, sp)
+    assert len(body) == len(ci_points)
+    from elpix.report import table
+    print(table(head, body))
+    png = noise.plot(rows, wd / "noise.png")
+    assert png.exists() and png.stat().st_size > 10_000
+    print(f"noise short form: {len(jobs)} runs, {secs:.0f} s wall")

@@ -1,0 +1,52 @@
+# Pixel layout notes (issue 5)
+
+Progress log (newest last):
+- start: read toolchain.md; layout/ was empty.
+- schematic: added MDSF (w=3u l=0.45u) and MDSG (w=0.6u l=3.7u), all four terminals on VSS;
+  netlist regenerated with `elpix netlist`; tests/test_netlist.py passes.
+- src/elpix/layoutkit.py (PCell instancing, guard ring, pins, picture) and src/elpix/drc.py written;
+  DRC on a bare dantenna: 21 s, 864 rule categories (main + maximal), M1.c1 x4 + LU.b as expected.
+- kit facts found: ptap1 PCell (Substrate layer + "sub!" label) extracts as a ptap1 *device* in LVS,
+  so the in-pixel tap and the ring are drawn as plain p+ taps (Activ+pSD+Cont+M1).
+  Shared diffusion between two PCells needs gate-to-gate 0.38 um (contacts then coincide);
+  0.34 um puts the two contacts 40 nm apart.
+- pixel_layout.py first full floorplan: DRC 0 errors / 862 rule categories (full deck, --no_density) after
+  fixes (Gat.b MRST vs MSG poly, Gat.d at the MSG/MTX2 width step -> shared SN_b 0.41 um, via-stack
+  min-area pads M1.d/M2.d/M3.d, ptap contact spacing).
+- FOUND: the kit LVS (rfmos_model_mapping.lvs) calls purge_devices on the *layout* netlist only:
+  a device whose terminals are all on one net (all-VSS dummy) vanishes from the layout side and LVS
+  cannot match. Dummies changed to G=VDD, D=S=B=VSS (thick-oxide MOS decaps on the supply; off FG/SN).
+- NOTE: someone else changed DPD in pixel.sch to l=3u w=3u (uncommitted, not by me). The generator
+  draws what the netlist says; PD is anchored at its bottom-right corner (5.65, 0.30) so any PD up to
+  5x5 um fits the floorplan.
+- pixel with decap dummies: DRC 0 / 862; LVS (src/elpix/lvs.py, verdict from the .lvsdb xref + log) PASS,
+  10 devices, 9 pins; a netlist with MSF w=2.5u gives MISMATCH (W is compared). ~5 s LVS, ~16 s DRC.
+- Power now: Metal3 VDD track y=5.56, Metal3 VSS track y=9.50; Metal4 COL x=7.30, VSS x=8.80, VDD x=9.65.
+  Shield: Metal2 VSS plate = FG footprint + 0.25 um, plus arms over MDSG and the tap (Via1 to VSS there).
+- array_layout.py: 3x3 DRC 0 / 862, LVS PASS (9 subcircuits, 23 pins) first try. Array netlist generated
+  into build/lvs/pixel_array_RxC.spice (pixel subckt verbatim + X instances).
+- next: layout_check.py (ring / dummies / shield) + faulty variants, tests/test_layout.py.
+- layout_check.py: clean pixel / 1x1 / 3x3 / 4x4 PASS; variants no_shield, no_ring, open_ring, no_dummy,
+  rst_beside_fg all FAIL as intended. 1x1, 3x3, 4x4: DRC 0/862, LVS match (~20-26 s DRC, ~5 s LVS each).
+
+## State at hand-off (all measured in this session)
+
+Files: pixel_layout.py (pixel cell), array_layout.py (array + ring + array netlist + PNGs; entry
+`build(array=(rows, cols), out_dir, netlist=..., pictures=True) -> dict`), layout_check.py (our check +
+faulty variants), src/elpix/{layoutkit,drc,lvs}.py, tests/test_layout.py.
+
+- Pitch 10.0 um square. PD = dantenna as the netlist says: currently 3x3 um (someone else's uncommitted
+  schematic change) -> 9 um2, FF 9 %; with the brief's 5x5 um -> 25 um2, FF 25 % (checked: pixel + 2x3
+  array DRC 0, LVS match, check PASS with a 5x5 copy of the netlist in build/).
+- DRC (kit run_drc.py, deep, --no_density, main + maximal decks = 862 rule categories): 0 errors on
+  pixel, 1x1, 3x3, 4x4. LVS (run_lvs.py deep): match on pixel, 1x1, 3x3, 4x4 (and 2x3).
+- tests/test_layout.py: 15 tests, ~40-50 s wall (DRC/LVS in 4 threads).
+- Shield scheme: FG lives on GatPoly/Activ/Metal1 only. Metal2 plate on VSS covers FG + 0.25 um
+  (check demands + 0.20 um). Row lines AB TX TX2 RST ROW VRST + VDD/VSS tracks on Metal3 (horizontal),
+  COL + VSS + VDD on Metal4 (vertical): where they cross FG the VSS Metal2 plate is between.
+  Row/column Metal1/Metal2 stubs (via stacks to the gates) stay >= 0.30 um (Euclidean) from FG Metal1.
+- Ring: p+ tap (Activ+pSD+Cont+Metal1, 0.6 um wide, 0.8 um from the core), tied to every column's
+  VSS Metal4 at top and bottom with via stacks.
+- Open: Metal1 of the kit dantenna covers the whole diode and Metal3 row lines cross it (no optical
+  opening; dantenna is not a photodiode model anyway); antenna rules: one run with --antenna on the 3x3 array gave 0 items (not in the test); no parasitic
+  extraction of the FG node yet; CLI `elpix layout` glue not written (cli.py is not mine).
