@@ -3,6 +3,7 @@
 One build of the pixel, a 1x1 and a 3x3 array under build/test_layout/; the kit's DRC
 (full deck, --no_density) and LVS (deep) run in parallel threads (about 30 s wall).
 """
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -37,8 +38,14 @@ def signoff(built):
     a11, a33 = built["1x1"], built["3x3"]
     # a netlist with one size changed only in the "schematic": LVS must catch it
     bad = OUT / "pixel_sf_w_changed.spice"
-    bad.write_text(pixel_layout.NETLIST.read_text().replace(
-        "MMSF VDD FG SFO VSS sg13_hv_nmos w=", "MMSF VDD FG SFO VSS sg13_hv_nmos w=0.5", 1))
+    bad.write_text(re.sub(r"(MMSF VDD FG SFO VSS sg13_hv_nmos w=)\S+", r"\g<1>2.5u",
+                          pixel_layout.NETLIST.read_text(), count=1))
+    # size-driven: the same generator with another MTX length and photodiode size
+    var = OUT / "pixel_tx2p5_pd3.spice"
+    txt = re.sub(r"(MMTX SN TX PD VSS sg13_hv_nmos w=\S+ l=)\S+", r"\g<1>2.5u",
+                 pixel_layout.NETLIST.read_text(), count=1)
+    var.write_text(re.sub(r"dantenna l=\S+ w=\S+", "dantenna l=3u w=3u", txt, count=1))
+    a22 = array_layout.build((2, 2), OUT / "a2x2_var", netlist=var, pictures=False)
     jobs = {
         "drc_pixel": (run_drc, a33["pixel_gds"], "pixel", OUT / "drc_pixel"),
         "drc_1x1": (run_drc, a11["array_gds"], a11["array_cell"], OUT / "drc_1x1"),
@@ -47,6 +54,8 @@ def signoff(built):
         "lvs_1x1": (run_lvs, a11["array_gds"], a11["array_netlist"], a11["array_cell"], OUT / "lvs_1x1"),
         "lvs_3x3": (run_lvs, a33["array_gds"], a33["array_netlist"], a33["array_cell"], OUT / "lvs_3x3"),
         "lvs_bad": (run_lvs, a33["pixel_gds"], bad, "pixel", OUT / "lvs_bad"),
+        "drc_var": (run_drc, a22["array_gds"], a22["array_cell"], OUT / "drc_var"),
+        "lvs_var": (run_lvs, a22["array_gds"], a22["array_netlist"], a22["array_cell"], OUT / "lvs_var"),
     }
     with ThreadPoolExecutor(max_workers=4) as ex:
         futs = {k: ex.submit(f, *args) for k, (f, *args) in jobs.items()}
@@ -64,14 +73,14 @@ def test_geometry_from_schematic(built):
     assert "Xr2c2 " in a["array_netlist"].read_text()
 
 
-@pytest.mark.parametrize("which", ["drc_pixel", "drc_1x1", "drc_3x3"])
+@pytest.mark.parametrize("which", ["drc_pixel", "drc_1x1", "drc_3x3", "drc_var"])
 def test_drc_clean(signoff, which):
     n_err, by_rule, n_rules = signoff[which]
     assert n_rules > 800, "full deck (main + maximal) expected"
     assert n_err == 0, by_rule
 
 
-@pytest.mark.parametrize("which", ["lvs_pixel", "lvs_1x1", "lvs_3x3"])
+@pytest.mark.parametrize("which", ["lvs_pixel", "lvs_1x1", "lvs_3x3", "lvs_var"])
 def test_lvs_match(signoff, which):
     match, summary = signoff[which]
     assert match, summary
@@ -80,6 +89,27 @@ def test_lvs_match(signoff, which):
 def test_lvs_catches_a_size_change(signoff):
     match, summary = signoff["lvs_bad"]
     assert not match and "MSF" in summary
+
+
+def test_reset_is_pmos_in_nwell(built):
+    """MRST is an HV PMOS: the pixel has one NWell (inside the cell, >= 0.62 um from its edge
+    so abutted pixels keep NWell spacing) with an n+ tap, and pSD only over the PMOS."""
+    from elpix import layoutkit as lk
+    devs = devices(pixel_layout.NETLIST.read_text())
+    assert devs["MMRST"]["model"] == "sg13_hv_pmos"
+    db = lk.pya()
+    ly = db.Layout()
+    ly.read(str(built["3x3"]["pixel_gds"]))
+    cell = ly.cell("pixel")
+    nw = db.Region(cell.shapes(lk.li(ly, "NWell"))).merged()
+    assert nw.count() == 1
+    b = nw.bbox()
+    P = pixel_layout.PITCH
+    assert min(b.left, b.bottom, P - b.right, P - b.top) >= 620
+    act = db.Region(cell.shapes(lk.li(ly, "Activ")))
+    psd = db.Region(cell.shapes(lk.li(ly, "pSD")))
+    ntap = (act & nw) - psd
+    assert not ntap.is_empty()
 
 
 @pytest.mark.parametrize("which", ["1x1", "3x3"])

@@ -155,6 +155,8 @@ def analyse(kit: K.Kit, vdd: float = 3.3, temp_c: float = 27.0) -> tuple[list[Li
     cgs_sf = 2 / 3 * sf["w"] * sf["l"] * cox * f_inv + cov * sf["w"]
     cgb_sf = sf["w"] * sf["l"] * cox * cd_sf / (cox + cd_sf) * (1 - f_inv)
     c_sf = cov * sf["w"] + (1 - a_sf) * cgs_sf + cgb_sf
+    # RST is a PMOS (p+ drain in NWell on FG): its junction is estimated with the NMOS n+/psub
+    # parameters of the same model card (same order; the benches, not this line, give CG)
     c_rst = cj(rst["w"], v_read, 1) + cov * rst["w"]
     c_sgov = cov * 2 * sg["w"]
     cread = c_sg + c_sf + c_rst + c_sgov + C_WIRE

@@ -44,6 +44,12 @@ def main(argv: list[str] | None = None) -> int:
     pl.add_argument("--block", default="pixel")
     pl.add_argument("--array", default="3x3", help="rows x columns, e.g. 1x1, 3x3, 4x4")
     pl.add_argument("--check", action="store_true", help="also run kit DRC/LVS and our layout check")
+    pc = sub.add_parser("check", help="spec check: every row at tt and the two extreme PVT points + short MC")
+    pc.add_argument("--block", default="pixel")
+    pc.add_argument("--runs", type=int, default=20, help="Monte Carlo runs (fixed seed)")
+    pc.add_argument("--seed", type=int, default=11)
+    pc.add_argument("--only", help="comma list of benches (and mc, layout) to run")
+    pc.add_argument("--report", help="also write the markdown report here")
     for name, issue in (("signoff", 6), ("views", 7)):
         sub.add_parser(name, help=f"not built yet (issue {issue})")
     argv = list(sys.argv[1:] if argv is None else argv)
@@ -63,6 +69,10 @@ def main(argv: list[str] | None = None) -> int:
         elif a.cmd == "mc":
             from .commands import mc
             rc = mc(a)
+        elif a.cmd == "check":
+            from .speccheck import check
+            ok, _ = check(a.block, a.runs, a.seed, a.only.split(",") if a.only else None, a.report)
+            rc = 0 if ok else 1
         elif a.cmd == "layout":
             from .commands import layout
             rc = layout(a)

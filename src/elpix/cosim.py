@@ -313,16 +313,18 @@ def check_frame(data: dict[str, np.ndarray], n_rows: int = N_ROWS, vhigh: float 
                               ("txr_fall", "txr", False)]:
         T[key] = first(name, rising, t_last)
         t_last = T[key] if T[key] == T[key] else t_last
-    # all tx2 fall (on one edge) after txr falls; the transfer follows
+    # all tx2 fall (on one edge) after txr falls (with the VRST lift, SN drained through the
+    # exposure) and before the transfer starts
     falls = [first(f"tx2_{r}", False, t_last) for r in range(n_rows)]
     for r, tf in enumerate(falls):
         T[f"tx2_{r}_fall"] = tf
-    t_last = max([tf for tf in falls if tf == tf] + [t_last])
     for key, name, rising in [("vrst_rise", "vrst_hi", True), ("txx_rise", "txx", True),
                               ("txx_fall", "txx", False), ("vrst_fall", "vrst_hi", False),
                               ("ab_rise", "ab", True)]:
         T[key] = first(name, rising, t_last)
         t_last = T[key] if T[key] == T[key] else t_last
+    if any(not (tf <= T["txx_rise"]) for tf in falls):
+        bad.append("tx2 not all low before the global transfer")
     for r in range(n_rows):
         for key, name, rising in [(f"row{r}_on", f"row_{r}", True), (f"rst{r}_off", f"rst_{r}", False),
                                   (f"shr{r}_rise", "shr", True), (f"shr{r}_fall", "shr", False),

@@ -110,3 +110,9 @@ def table(rows: list[dict], spec) -> tuple[list[str], list[list], bool]:
                      round(r["sf_gain"], 3), round(r["dark_fg"] * 1e3, 1), round(r["lin_pct"], 2),
                      lim.limit, lim.brief, lim.paper, "yes" if ok else "NO"])
     return head, body, ok_all
+
+
+def figures(rows) -> dict:
+    if not rows or not all(r["ok"] for r in rows):
+        return {"cg_sg": float("nan")}
+    return {"cg_sg": min(r["cg_sg"] for r in rows)}

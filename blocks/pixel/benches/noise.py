@@ -455,3 +455,11 @@ def plot(rows: list[dict], path: Path | None = None) -> Path:
     fig.savefig(path, dpi=110)
     plt.close(fig)
     return path
+
+
+def figures(rows) -> dict:
+    """Worst read noise; a point whose transient and small-signal figures disagree counts
+    as a miss (nan), as in table()."""
+    if not rows or not all(r["ok"] and r["agree"] for r in rows):
+        return {"read_noise": float("nan")}
+    return {"read_noise": max(r["read_noise_e"] for r in rows)}

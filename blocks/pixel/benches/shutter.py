@@ -73,3 +73,10 @@ def table(rows, spec):
                      round(r["pls_db"], 1), info["shutter_efficiency"]["paper"], round(r["dark_rate"], 1),
                      info["dark_signal"]["paper"]])
     return head, body, all(r["ok"] for r in rows)
+
+
+def figures(rows) -> dict:
+    if not rows or not all(r["ok"] for r in rows):
+        return {"shutter_efficiency": float("nan"), "dark_signal": float("nan")}
+    return {"shutter_efficiency": min(r["efficiency"] for r in rows),
+            "dark_signal": max(r["dark_rate"] for r in rows)}

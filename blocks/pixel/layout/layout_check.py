@@ -326,7 +326,7 @@ def make_variants(gds: Path, topcell: str, out_dir: Path) -> dict[str, Path]:
     out["no_dummy"] = out_dir / f"{topcell}_no_dummy.gds"
     ly.write(str(out["no_dummy"]))
 
-    # 5. a row line beside FG: the RST Metal1 stub pulled up next to the FG Metal1
+    # 5. a row line beside FG: the RST Metal1 stub pulled sideways to 150 nm from the FG Metal1
     ly = load()
     pix = ly.cell(pl.CELL)
     N = _Nets(ly, pix)
@@ -335,10 +335,21 @@ def make_variants(gds: Path, topcell: str, out_dir: Path) -> dict[str, Path]:
     rst_m1 = N.union(rst, N.m["Metal1"])
     fg_m1 = N.union(fg, N.m["Metal1"])
     stub = rst_m1.bbox()
-    gap = 150                                   # nm below the FG Metal1
-    y_top = min(p.bbox().bottom for p in fg_m1.each()) - gap
-    pix.shapes(ly.layer(*lk.LAYERS["Metal1"])).insert(
-        lk.box(stub.left, stub.top - 200, stub.left + 290, y_top))
+    gap = 150
+    band = lk.box(-10 ** 6, stub.bottom, 10 ** 6, stub.bottom + 200)
+    near = fg_m1 & db.Region(band)
+    left = [p.bbox() for p in near.each() if p.bbox().right <= stub.left]
+    right = [p.bbox() for p in near.each() if p.bbox().left >= stub.right]
+    if left:
+        x = max(b.right for b in left) + gap
+        pull = lk.box(x, stub.bottom, stub.left + 10, stub.bottom + 200)
+    elif right:
+        x = min(b.left for b in right) - gap
+        pull = lk.box(stub.right - 10, stub.bottom, x, stub.bottom + 200)
+    else:                                       # FG Metal1 above or below the stub
+        y_top = min(p.bbox().bottom for p in fg_m1.each()) - gap
+        pull = lk.box(stub.left, stub.top - 200, stub.left + 290, y_top)
+    pix.shapes(ly.layer(*lk.LAYERS["Metal1"])).insert(pull)
     out["rst_beside_fg"] = out_dir / f"{topcell}_rst_beside_fg.gds"
     ly.write(str(out["rst_beside_fg"]))
     return out

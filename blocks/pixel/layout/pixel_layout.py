@@ -1,29 +1,31 @@
 """Pixel cell layout (7T global shutter + 2 dummies), drawn with the kit's SG13_dev PCells
-(nmosHV, dantenna, via_stack) and our own routing.
+(nmosHV, pmosHV, dantenna, via_stack) and our own routing.
 
 Device sizes come from the LVS netlist written from the schematic (blocks/pixel/netlist/
 pixel.spice): a size changed in the schematic is drawn here, a size changed only in the
-layout is caught by LVS. Coordinates are integer nm; floorplan of the 10 um pitch:
+layout is caught by LVS. Coordinates are integer nm; floorplan of the 10 um pitch (FLOOR):
 
     y 10 +---------------------------------------------------------+
-         | M3 VSS track 9.50                            MTX2 (TX2, |
-         | MAB (AB)    MDSF [VDD|SF|SFO|ROW|COL]        L=4 um,    |
-         | (y 5.6-6.1)      chain y 6.0-9.0             vertical)  |
-         | M3 VDD track 5.56 ------- FG Metal1 link ---------------| ptap
-    y 5  +---+                                 MRST      SN strip  | MDSG
-         |   dantenna photodiode (<= 5x5 um,   (FG top,  MSG (FG)  | (dummy)
-         |   bottom-right corner at 5.65/0.30) RST/VRST) L=3.7 um  |
-         |                                     MTX ----- SN_a      |
-    y 0  +---------------------------------------------------------+
+         | COL stack    MTX2 (horizontal, L<=~4.7) [VDD|TX2|SN] ---+ SN riser
+         | MROW [COL|ROW] (W<=MSF W)  +-NWell--------------+      |
+         | MSF  [SFO|FG|VDD]   FG pad | MRST pmosHV  ntap  |      |
+         | MDSF [VSS|VDD|VSS]  VDD    | [FG|RST|VRST] (VDD)|      |
+         |                            +--------------------+      |
+         | MAB [VDD|AB|PD]            SN run y 6.2 ----------------+
+         |                  MTX    FG  MSG      MDSG              |
+    y 0  | dantenna PD      (L<=5, pad (FG)     (dummy)  p+ tap   |
+         | (<=3.5x3.5 um,    src top)                             |
+         +---------------------------------------------------------+
 
-SN is one diffusion strip: MTX drain / MSG source (corner), MSG drain / MTX2 source (in
-line, 0.41 um shared). FG = MSG gate + MRST drain + MSF gate, joined by one Metal1 path;
-the FG footprint (+0.25 um) is covered by a Metal2 plate on VSS (the shield), which also
-ties the MDSG source/drain and the pixel's substrate tap to VSS. Row lines run on Metal3
-(horizontal tracks M3_TRACKS), COL / VSS / VDD on Metal4 (vertical, M4_TRACKS): they cross
-FG only above the Metal2 shield; row/column Metal1/Metal2 stubs keep >= 0.3 um from FG
-Metal1. Dummies MDSF / MDSG: gate on VDD, source/drain/bulk on VSS (the kit LVS purges
-devices whose terminals are all on one net, so all-VSS dummies cannot be matched).
+SN: MTX drain + MSG bottom S/D joined at the bottom, Metal1 strap over the MSG gate, run at
+y 6.2 to the right-edge riser and the MTX2 source. FG = MSG gate (pad left of its poly) +
+MRST drain + MSF gate (pad right of the SF block), one Metal1 riser + bar; covered by the
+Metal2 VSS plate (FG footprint + 0.25 um, incl. the PMOS drain diffusion), which also ties
+MDSG/MDSF S/D and the p+ tap to VSS. MRST body: NWell (fully inside the cell, >= 0.62 um
+from every n+ Activ incl. the neighbours', so abutted pixels need no mirroring) with an n+
+tap tied to the Metal4 VDD line by a short Metal4 jog. Row lines on Metal3 (M3_TRACKS),
+COL / VDD / VSS on Metal4 (M4_TRACKS). Dummies MDSF / MDSG: gate on VDD, S/D/bulk on VSS
+(the kit LVS purges devices whose terminals are all on one net).
 """
 from __future__ import annotations
 
@@ -45,9 +47,16 @@ ROW_NETS = ("AB", "TX", "TX2", "RST", "ROW", "VRST")
 COL_NETS = ("COL",)
 
 # Metal3 row tracks (y centre, width) and Metal4 column tracks (x centre, width), nm
-M3_TRACKS = {"TX": (990, 240), "VRST": (2650, 240), "RST": (3150, 240), "VDD": (5560, 300),
-             "AB": (6400, 240), "ROW": (7380, 240), "TX2": (8200, 240), "VSS": (9500, 300)}
-M4_TRACKS = {"COL": (7300, 240), "VSS": (8800, 240), "VDD": (9650, 240)}
+M3_TRACKS = {"TX": (1500, 240), "VSS": (2500, 300), "VDD": (4500, 300), "AB": (5150, 240),
+             "RST": (6900, 240), "VRST": (8050, 240), "ROW": (8505, 240), "TX2": (8960, 240)}
+M4_TRACKS = {"COL": (850, 240), "VDD": (4300, 240), "VSS": (8600, 240)}
+# floorplan constants (nm); see the module docstring
+FLOOR = {"pd_xy": 350, "pd_max": 3500,          # photodiode lower-left corner, max side
+         "col_y0": 350, "tx_x": 4650, "tx_l_max": 5000,
+         "sn_y": 6200, "sn_x": 9280,            # SN Metal1: horizontal run, right-edge riser
+         "ab_y": 4250, "sf_y0": 5700, "col_stack_y": 9450,
+         "vdd_stack_y": 6400, "tx2_x": 4150, "tx2_y": 9290, "tx2_pad_x": 7500,
+         "rst_x": 5480, "rst_y": 7300, "rst_stack_x": 6700}
 
 
 def _xy(b):
@@ -83,19 +92,23 @@ class PixelBuilder:
         return b
 
     def geom(self, name: str):
-        """PCell of nmosHV `name` (sizes from the netlist) and its W, L, S/D length (nm)."""
+        """PCell of `name` (nmosHV / pmosHV by the netlist model, sizes from the netlist) and
+        its W, L, S/D length (nm)."""
         d = self.devs[name]
         w, l = _nm(d["w"]), _nm(d["l"])
-        c = lk.pcell(self.ly, "nmosHV", w=_u(d["w"]), l=_u(d["l"]), ng="1")
+        kind = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}[d["model"]]
+        c = lk.pcell(self.ly, kind, w=_u(d["w"]), l=_u(d["l"]), ng="1")
         act = lk.layer_region(c, self.ly, "Activ").bbox()
         return c, act, w, l, (act.width() - l) // 2
 
-    def mos(self, name: str, x: int, y: int, vertical: bool):
-        """Place nmosHV `name` with its Activ lower-left at (x, y); vertical=True rotates it
+    def mos(self, name: str, x: int, y: int, vertical: bool, skip_first_sd: bool = False):
+        """Place the MOS PCell `name` with its Activ lower-left at (x, y); vertical=True rotates it
         90 deg (current along y). Returns its geometry in nm (activ box, gate edges g0/g1)."""
         c, act, w, l, sd = self.geom(name)
         inst = lk.place(self.cell, c, act, x, y, 1 if vertical else 0)
         for b in lk.layer_region(c, self.ly, "Cont").each():
+            if skip_first_sd and b.bbox().left < sd:
+                continue               # shared S/D: the neighbour's contact row serves it
             self.conts.append(b.bbox().transformed(inst.trans))
         if vertical:
             return {"activ": lk.box(x, y, x + w, y + l + 2 * sd), "g0": y + sd, "g1": y + sd + l,
@@ -142,174 +155,193 @@ class PixelBuilder:
     # ---------------------------------------------------------------- the pixel
     def build(self):
         R = self.rect
+        D = self.devs
+        F = FLOOR
 
-        # ---- photodiode: kit dantenna (size from the netlist), bottom-right corner fixed ----
-        dpd = self.devs["DDPD"]
+        # ---- photodiode: kit dantenna (size from the netlist), bottom-left corner fixed ----
+        dpd = D["DDPD"]
         pdw, pdl = _nm(dpd["w"]), _nm(dpd["l"])
-        if pdw > 5000 or pdl > 5000:
-            raise ValueError(f"photodiode {pdw}x{pdl} nm does not fit the 5x5 um slot of this floorplan")
+        if pdw > F["pd_max"] or pdl > F["pd_max"]:
+            raise ValueError(f"photodiode {pdw}x{pdl} nm does not fit the "
+                             f"{F['pd_max']} nm slot of this floorplan")
         pd = lk.pcell(self.ly, "dantenna", w=_u(dpd["w"]), l=_u(dpd["l"]))
         pd_act = lk.layer_region(pd, self.ly, "Activ").bbox()
-        pdx, pdy = 5650 - pd_act.width(), 300
+        pdx = pdy = F["pd_xy"]
         lk.place(self.cell, pd, pd_act, pdx, pdy)
         mv = (pdx - pd_act.left, pdy - pd_act.bottom)
         pd_m1 = lk.layer_region(pd, self.ly, "Metal1").bbox().moved(*mv)
         for b in lk.layer_region(pd, self.ly, "Cont").each():
             self.conts.append(b.bbox().moved(*mv))
         # M1.c1 fix for the kit dantenna's corner contacts: widen its Metal1 by 50 nm here
-        R("Metal1", *_xy(pd_m1.enlarged(50, 50)))
         pd_m1 = pd_m1.enlarged(50, 50)
+        R("Metal1", *_xy(pd_m1))
         self.pd_area_um2 = pd_act.width() * pd_act.height() * 1e-6
 
-        # ---- SN strip: MTX (corner) | MSG (vertical) | MTX2 (in line) ----
-        xs = 7900                                  # strip centre line
-        sg_w = _nm(self.devs["MMSG"]["w"])
-        y0 = 300                                   # strip / MTX bottom
+        # ---- column devices (vertical, W along x) in the bottom-right region ----
+        y0 = F["col_y0"]
         _, _, tx_w, tx_l, sd = self.geom("MMTX")
-        msg_x0 = xs - sg_w // 2
-        msg_poly_x0 = msg_x0 - 180
-        tx_g1 = msg_poly_x0 - 180                  # MTX gate right edge: 0.18 from the MSG poly
-        tx = self.mos("MMTX", tx_g1 - tx_l - sd, y0, vertical=False)
-        R("Activ", tx["g1"], y0, msg_x0 + 10, y0 + tx_w)          # MTX drain joins the strip
-        msg_g0 = y0 + tx_w + 70                    # MSG gate starts 0.07 above the MTX Activ
-        msg = self.mos("MMSG", msg_x0, msg_g0 - sd, vertical=True)
-        R("Activ", msg_x0, y0, msg_x0 + sg_w, msg_g0 - sd + 10)
-        tx2_w = _nm(self.devs["MMTX2"]["w"])
-        # shared SN_b: 0.41 um (the wider MSG Activ must end 0.07 before the MTX2 poly)
-        tx2 = self.mos("MMTX2", xs - tx2_w // 2, msg["g1"] + 410 - sd, vertical=True)
-        # dummy storage gate MDSG: same geometry, right of MSG, gate aligned
-        dsg = self.mos("MMDSG", msg_x0 + sg_w + 3 * 180, msg_g0 - sd, vertical=True)
+        if tx_l > F["tx_l_max"]:
+            raise ValueError(f"MTX L={tx_l} nm > {F['tx_l_max']} nm does not fit this floorplan")
+        # MTX: drain (SN) at the bottom, source (PD) at the top
+        tx = self.mos("MMTX", F["tx_x"], y0, vertical=True)
+        tx_cx = F["tx_x"] + tx_w // 2
+        tx_poly_r = F["tx_x"] + tx_w + 180
+        # MSG: left of its poly the FG pad (0.30) with 0.25 to the MTX poly
+        sg_w = _nm(D["MMSG"]["w"])
+        msg_poly_x0 = tx_poly_r + 250 + 300
+        msg_x0 = msg_poly_x0 + 180
+        msg = self.mos("MMSG", msg_x0, y0, vertical=True)
+        sn_cx = msg_x0 + sg_w // 2
+        # MDSG: same geometry, right of MSG (poly space 0.31)
+        dsg_x0 = msg_x0 + sg_w + 180 + 310 + 180
+        dsg = self.mos("MMDSG", dsg_x0, y0, vertical=True)
+        col_top = max(tx["activ"].top, msg["activ"].top, dsg["activ"].top)
 
-        # SN metal: MTX drain contact, MSG bottom and top contacts (strap over the gate)
-        txd_cx = tx["g1"] + 110 + 80
-        R("Metal1", txd_cx - 80, y0 + tx_w // 2 - 80, msg_x0 + sg_w, msg_g0 - 110)
-        sn_lo = msg_g0 - 270                       # MSG source contact bottom
-        sn_hi = msg["g1"] + 110 + 160              # MSG drain contact top
-        R("Metal1", xs - 80, y0 + tx_w // 2 - 80, xs + 80, sn_hi)
-        # MTX source -> photodiode Metal1
-        txs_cx = tx["activ"].left + 70 + 80
-        R("Metal1", pd_m1.right - 100, y0 + tx_w // 2 - 80, txs_cx + 80, y0 + tx_w // 2 + 80)
-        # TX gate contact above MTX -> TX row line
-        txc = (tx["g0"] + 260, y0 + tx_w + 290)
-        self.gate_contact(*txc, (tx["g0"], y0 + tx_w, tx["g0"] + 410, txc[1]))
-        self.row_stack("TX", txc[0])
-        # TX2 gate contact right of MTX2, at the TX2 track
-        t2y = M3_TRACKS["TX2"][0]
-        t2x = tx2["activ"].right + 140 + 80
-        self.gate_contact(t2x, t2y, (tx2["activ"].right, t2y - 150, t2x, t2y + 150))
-        self.row_stack("TX2", t2x)
-        # MTX2 drain (VDD) -> right edge -> stack to the Metal4 VDD line
-        vdx = M4_TRACKS["VDD"][0]
-        R("Metal1", xs - 80, tx2["g1"] + 110, vdx + 145, tx2["g1"] + 270)
-        R("Metal1", vdx - 145, 8590, vdx + 145, tx2["g1"] + 270)
-        self.stack(vdx, 8750, "Metal4", m3pad="h")
+        # TX gate contact left of the MTX poly (at the TX track) -> TX row line
+        txy = M3_TRACKS["TX"][0]
+        txpx = F["tx_x"] - 180 - 150
+        self.gate_contact(txpx, txy, None)
+        self.row_stack("TX", txpx)
+        # SN: MTX drain + MSG bottom S/D at the bottom, strap over the MSG gate, then right
+        # along y = sn_y and up the right edge to the MTX2 source
+        bot_c = y0 + 150
+        R("Metal1", tx_cx - 80, bot_c - 80, sn_cx + 80, bot_c + 80)
+        sn_y = F["sn_y"]
+        R("Metal1", sn_cx - 80, bot_c - 80, sn_cx + 80, sn_y + 80)
+        snx = F["sn_x"]
+        R("Metal1", sn_cx - 80, sn_y - 80, snx + 80, sn_y + 80)
+        # PD: MTX source (top) -> Metal2 link -> photodiode Metal1
+        ys = tx["activ"].top - 150
+        self.stack(tx_cx, ys, "Metal2", pad="down")
+        y_link = min(ys, pd_m1.top - 300)
+        pvx = pd_m1.right - 300
+        R("Metal2", tx_cx - 150, y_link - 150, tx_cx + 150, ys)
+        R("Metal2", pvx - 150, y_link - 150, tx_cx + 150, y_link + 150)
+        self.stack(pvx, y_link, "Metal2", pad="h")
 
-        # ---- MDSG: gate (right pad) on VDD, S/D bars on VSS through Via1 to the shield ----
-        gy = (dsg["g0"] + dsg["g1"]) // 2
-        gx = dsg["activ"].right + 180 + 80         # contact 0.18 right of the Activ
-        self.gate_contact(gx, gy, (dsg["activ"].right, gy - 150, gx, gy + 150), m1_vertical=True)
+        # ---- MDSG: gate (right pad) to the VDD track, S/D bars on VSS through Via1 to the plate ----
         vddy = M3_TRACKS["VDD"][0]
-        R("Metal1", gx - 80, gy - 130, gx + 180, vddy + 160)
-        self.stack(vdx, vddy, "Metal4", pad="up")
-        for cy in (sn_lo + 80, sn_hi - 80):       # S/D contact rows of the dummy
+        gx = dsg["activ"].right + 180 + 80
+        self.gate_contact(gx, vddy, None, m1_vertical=True)
+        self.stack(gx, vddy, "Metal3", pad="v")
+        dcx = (dsg["activ"].left + dsg["activ"].right) // 2
+        for cy in (y0 + 150, dsg["activ"].top - 150):
             R("Metal1", dsg["activ"].left, cy - 105, dsg["activ"].right, cy + 105)
-            self.via("Via1", (dsg["activ"].left + dsg["activ"].right) // 2, cy)
-        # plain p+ substrate tap, tied to the shield (VSS) with a Via1
-        pt = lk.box(8600, 5060, 9000, 5740)
+            self.via("Via1", dcx, cy)
+        # plain p+ substrate tap, on the VSS Metal3 / Metal4 crossing
+        vsx, vsy = M4_TRACKS["VSS"][0], M3_TRACKS["VSS"][0]
+        pt = lk.box(vsx - 200, vsy - 350, vsx + 200, vsy + 350)
         R("Activ", *_xy(pt))
         R("pSD", *_xy(pt.enlarged(30, 30)))
-        self.cont(8720, 5130)
-        self.cont(8720, 5510)
-        R("Metal1", 8650, 5080, 8950, 5720)
-        self.via("Via1", 8800, 5400)
-        self.plate_extra = [lk.box(8300, 350, dsg["activ"].right + 40, sn_hi + 50),
-                            lk.box(8550, 4700, 9050, 5800)]
-        # VSS: shield (Metal2) up to the Metal4 VSS line
-        vsx = M4_TRACKS["VSS"][0]
-        self.stack(vsx, 1800, "Metal4", bottom="Metal2", m3pad="h")
-
-        # ---- MRST (vertical) left of MSG: FG drain at top, VRST source at bottom ----
-        rst_w = _nm(self.devs["MMRST"]["w"])
-        rst_x0 = 6660
-        rst = self.mos("MMRST", rst_x0, 2960, vertical=True)
-        rcx = rst_x0 + rst_w // 2
-        # FG pad on the MSG poly (left) and the FG Metal1 to the MRST drain
-        fgp = (msg_poly_x0 - 90, msg["g1"] - 240)
-        self.gate_contact(fgp[0], fgp[1], None)
-        fg_top_c = rst["g1"] + 110                 # MRST FG contact bottom
-        R("Metal1", rcx - 130, fg_top_c, fgp[0] + 130, fgp[1] + 130)
-        # RST gate contact (left of the gate) -> stack -> RST track
-        rsty = M3_TRACKS["RST"][0]
-        rsx = rst_x0 - 190 - 80
-        rcy = rst["g0"] + 150
-        self.gate_contact(rsx, rcy, None, m1_vertical=True)
-        sx = rst_x0 - 180 - 145 - 20               # stack Metal1 0.18 from the VRST bar
-        R("Metal1", sx - 145, rsty, rsx + 80, rcy + 130)
-        self.row_stack("RST", sx, pad="left")
-        # VRST: source contact down to the VRST track
-        vry = M3_TRACKS["VRST"][0]
-        R("Metal1", rcx - 80, vry, rcx + 80, rst["g0"] - 110)
-        self.row_stack("VRST", rcx - 100, pad="down")
-
-        # ---- SF chain in the top band: [MDSF] gap [VDD|SF|SFO|ROW|COL] ----
-        ya = 6010
-        sf_l = _nm(self.devs["MMSF"]["l"])
-        row_l = _nm(self.devs["MMROW"]["l"])
-        col_x1 = tx2["activ"].left - 180 - 70      # Activ 0.07 from the MTX2 poly
-        row_g0 = col_x1 - sd - row_l
-        sf_g1 = row_g0 - 410                       # SFO shared 0.41 (ROW endcap vs SF Activ)
-        sf_g0 = sf_g1 - sf_l
-        sf_x0 = sf_g0 - sd
-        self.mos("MMSF", sf_x0, ya, vertical=False)
-        rw = self.mos("MMROW", row_g0 - sd, ya, vertical=False)
-        dsf = self.mos("MMDSF", sf_x0 - 210 - (sf_l + 2 * sd), ya, vertical=False)
-        # SF gate contact below the chain; FG Metal1 to the MRST/MSG FG node
-        sfc = ((sf_g0 + sf_g1) // 2, ya - 370)     # contact 0.29 below the Activ
-        self.gate_contact(sfc[0], sfc[1], (sf_g0, sfc[1], sf_g1, ya))
-        R("Metal1", sfc[0] - 130, sfc[1] - 130, rcx + 80, sfc[1] + 130)
-        R("Metal1", rcx - 80, fg_top_c, rcx + 80, sfc[1] + 130)
-        self.fg_marks.append((rcx, fg_top_c + 80))
-        # ROW gate contact above MROW
-        rowy = M3_TRACKS["ROW"][0]
-        rgx = row_g0 + row_l // 2
-        self.gate_contact(rgx, rowy, (row_g0, ya + rw["w"], row_g0 + row_l, rowy))
-        self.row_stack("ROW", rgx, pad="up")
-        # COL: MROW drain contacts -> stack to the Metal4 COL line
-        colx = M4_TRACKS["COL"][0]
-        coly = 6890
-        R("Metal1", col_x1 - 70 - 160 - 50, ya, col_x1, coly + 105)
-        self.stack(colx, coly, "Metal4", pad="down")
-        # VDD: MSF drain bar down to a VDD Metal1 run that also takes the MDSF gate
-        sfd_cx = sf_x0 + 70 + 80
-        R("Metal1", sfd_cx - 80, vddy - 50, sfd_cx + 80, ya + 100)
-        dg = dsf["g0"] + dsf["l"] // 2
-        self.gate_contact(dg, sfc[1], (dsf["g0"], sfc[1], dsf["g1"], ya))
-        vs1 = dsf["activ"].left + 280
-        R("Metal1", vs1 - 145, vddy - 50, sfd_cx + 80, sfc[1] + 130)
-        self.stack(vs1, vddy, "Metal3", m1pad=False)
-        # MDSF S/D bars up to a VSS Metal1 run -> VSS track
-        vssy = M3_TRACKS["VSS"][0]
-        dl = dsf["activ"].left + 70
-        dr = dsf["activ"].right - 70 - 160
-        R("Metal1", dl, ya + 100, dl + 160, vssy - 100)
-        R("Metal1", dr, ya + 100, dr + 160, vssy - 100)
-        R("Metal1", dl, vssy - 300, dr + 160, vssy - 100)
-        self.stack((dl + dr + 160) // 2, vssy, "Metal3")
-        # Metal3 VSS track <-> Metal4 VSS line
-        self.via("Via3", vsx, vssy)
+        self.cont(vsx - 80, vsy - 270)
+        self.cont(vsx - 80, vsy + 110)
+        R("Metal1", vsx - 150, vsy - 330, vsx + 150, vsy + 330)
+        self.stack(vsx, vsy, "Metal4", pad="h", m3pad="h")
+        self.plate_extra = [lk.box(dsg["activ"].left - 380, y0 - 50, dsg["activ"].right + 70, y0 + 350),
+                            lk.box(dsg["activ"].left - 380, dsg["activ"].top - 350,
+                                   dsg["activ"].right + 70, dsg["activ"].top + 50),
+                            lk.box(dsg["activ"].left - 380, vsy - 250, vsx + 250, vsy + 250)]
 
         # ---- MAB above the photodiode: [VDD | AB | PD] ----
-        ab = self.mos("MMAB", 2000, 5600, vertical=False)
+        ab = self.mos("MMAB", F["pd_xy"], F["ab_y"], vertical=False)
         abs_cx = ab["activ"].right - 70 - 80
         R("Metal1", abs_cx - 80, pd_m1.top - 100, abs_cx + 80, ab["activ"].top)
         abd_cx = ab["activ"].left + 70 + 80
-        R("Metal1", abd_cx - 80, vddy, abd_cx + 80, ab["activ"].top)
-        self.stack(abd_cx, vddy, "Metal3", m1pad=False)
-        R("Metal1", abd_cx - 145, vddy - 105, abd_cx + 145, ab["activ"].top)
+        self.stack(abd_cx, vddy, "Metal3", pad="v")
         aby = M3_TRACKS["AB"][0]
         abx = (ab["g0"] + ab["g1"]) // 2
         self.gate_contact(abx, aby, (ab["g0"], ab["activ"].top, ab["g1"], aby))
         self.row_stack("AB", abx)
+
+        # ---- SF block above MAB: MDSF (bottom), then [VDD | SF | SFO | ROW | COL] upwards ----
+        bx = F["pd_xy"]
+        dsf = self.mos("MMDSF", bx, F["sf_y0"], vertical=True)
+        sf = self.mos("MMSF", bx, dsf["activ"].top + 250, vertical=True)
+        row_l = _nm(D["MMROW"]["l"])
+        rw_g0 = sf["g1"] + 410                     # SFO shared 0.41 (ROW endcap vs SF Activ)
+        rw = self.mos("MMROW", bx, rw_g0 - sd, vertical=True, skip_first_sd=True)
+        if rw["w"] > sf["w"]:
+            raise ValueError("MROW wider than MSF does not fit the SF chain")
+        sf_right = sf["activ"].right
+        pad_x = sf_right + 180 + 270               # FG / MDSF gate pads right of the block
+        # MSF gate (FG) pad, right end of the gate
+        sfy = (sf["g0"] + sf["g1"]) // 2
+        self.gate_contact(pad_x, sfy, (sf_right, sfy - 150, pad_x, sfy + 150))
+        # MDSF gate (VDD) pad; VDD Metal1 from it up to the MSF drain (VDD) bar; stack to Metal4 VDD
+        dgy = (dsf["g0"] + dsf["g1"]) // 2
+        self.gate_contact(pad_x, dgy, (sf_right, dgy - 150, pad_x, dgy + 150))
+        vdc = sf["activ"].bottom + 150
+        R("Metal1", pad_x - 80, dgy - 80, pad_x + 80, vdc + 80)
+        R("Metal1", sf_right - 150, vdc - 80, pad_x + 80, vdc + 80)
+        vdx = M4_TRACKS["VDD"][0]
+        self.stack(vdx, F["vdd_stack_y"], "Metal4", pad="v", m3pad="h")
+        self.via("Via3", vdx, vddy)                # Metal3 VDD track <-> Metal4 VDD line
+        # MDSF S/D bars (VSS): strap at the left end, Via1 up to a plate arm
+        lo_c, hi_c = dsf["activ"].bottom + 150, dsf["activ"].top - 150
+        R("Metal1", bx + 70, lo_c - 80, bx + 230, hi_c + 80)
+        R("Metal1", 1350, hi_c - 105, 1650, hi_c + 105)
+        self.via("Via1", 1500, hi_c)
+        self.plate_extra.append(lk.box(1000, hi_c - 250, 2000, sf["g0"]))
+        # ROW gate pad right of the narrow MROW, on the ROW track
+        rowy = M3_TRACKS["ROW"][0]
+        rgx = rw["activ"].right + 70 + 150       # pad 0.07 right of the MROW Activ
+        self.gate_contact(rgx, rowy, (rw["activ"].right, rowy - 150, rgx, rowy + 150))
+        self.row_stack("ROW", rgx, pad="h")
+        # COL: MROW drain bar -> stack to the Metal4 COL line above the block
+        colx = M4_TRACKS["COL"][0]
+        coly = F["col_stack_y"]
+        cc = rw["activ"].top - 150
+        R("Metal1", colx - 80, cc - 80, colx + 80, coly)
+        self.stack(colx, coly, "Metal4", pad="v", m3pad="h")
+
+        # ---- MTX2 along the top: [VDD | TX2 | SN] ----
+        tx2 = self.mos("MMTX2", F["tx2_x"], F["tx2_y"], vertical=False)
+        t2c = (tx2["activ"].bottom + tx2["activ"].top) // 2
+        self.stack(tx2["activ"].left + 150, t2c, "Metal4", pad="v", m3pad="h")   # drain -> VDD
+        R("Metal1", tx2["activ"].right - 230, t2c - 80, snx + 80, t2c + 80)       # source -> SN
+        R("Metal1", snx - 80, sn_y - 80, snx + 80, t2c + 80)
+        t2y = M3_TRACKS["TX2"][0]
+        self.gate_contact(F["tx2_pad_x"], t2y, None)
+        self.row_stack("TX2", F["tx2_pad_x"], pad="h")
+
+        # ---- MRST: HV PMOS in an NWell (body = VDD through an n+ tap) ----
+        xp, yp = F["rst_x"], F["rst_y"]
+        if col_top + 620 + 620 > yp:
+            raise ValueError("MRST NWell would come within 0.62 um of the column devices")
+        rst = self.mos("MMRST", xp, yp, vertical=False)   # drain (FG) left, source (VRST) right
+        rst_d_cx = xp + 150
+        # FG: MSG pad (left of the MSG poly), vertical Metal1 up to the MRST drain and the MSF pad
+        fgp = (msg_poly_x0 - 150, msg["g1"] - 240)
+        self.gate_contact(fgp[0], fgp[1], None)
+        if abs(fgp[0] - rst_d_cx) > 5:
+            raise ValueError("FG pad / MRST drain misaligned")
+        R("Metal1", rst_d_cx - 80, fgp[1] - 80, rst_d_cx + 80, sfy + 80)
+        R("Metal1", pad_x - 130, sfy - 80, rst_d_cx + 80, sfy + 80)
+        self.fg_marks.append((rst_d_cx, (fgp[1] + rst["activ"].bottom) // 2))
+        # RST gate pad below the gate -> stack to the right
+        rsy = M3_TRACKS["RST"][0]
+        rpx = rst["g1"] - 70
+        self.gate_contact(rpx, rsy + 70, None)
+        rsx = F["rst_stack_x"]
+        R("Metal1", rpx - 130, rsy - 90, rsx, rsy + 150)
+        self.row_stack("RST", rsx, pad="h")
+        # VRST: source contact up to its stack
+        vry = M3_TRACKS["VRST"][0]
+        vsc = rst["activ"].right - 150
+        R("Metal1", vsc - 80, rst["activ"].bottom, vsc + 80, vry + 160)
+        self.row_stack("VRST", vsc, pad="right")
+        # n+ NWell tap right of the PMOS (outside its pSD), to VDD through Metal4
+        tx0 = rst["activ"].right + 210
+        tap = lk.box(tx0, yp - 30, tx0 + 360, yp + 330)
+        R("Activ", *_xy(tap))
+        tcx, tcy = tx0 + 180, yp + 150
+        self.cont(tcx - 80, tcy - 80)
+        R("Metal1", tcx - 150, tap.bottom + 20, tcx + 150, tap.top - 20)
+        self.stack(tcx, tcy, "Metal4", pad="right", m3pad="h")
+        R("Metal4", vdx - 120, tcy - 120, tcx + 120, tcy + 120)
+        nw = lk.box(xp - 620, min(yp, tap.bottom) - 620, tap.right + 620, max(yp + 300, tap.top) + 620)
+        R("NWell", *_xy(nw))
+        self.nwell = nw
 
         self.finish()
         return self.cell

@@ -3,8 +3,10 @@
 // One frame (logical levels; see "Active-low outputs" below for the pins):
 //   idle/init : ab=1, all tx2=1, all rst=1 (every pixel node defined)
 //   global reset : ab falls; T_GUARD later txr pulses for T_TXPULSE with all tx2 high;
-//                  tx2 (all rows) fall T_TX2_LAG after txr falls -> exposure starts at txr fall
-//   exposure  : T_EXP from txr fall to txx rise; vrst_hi rises T_VRST_LEAD before txx
+//                  exposure starts at txr fall
+//   exposure  : T_EXP from txr fall to txx rise; all tx2 stay high (SN drained: TX at its
+//               overflow barrier is the anti-blooming path) until vrst_hi rises,
+//               T_VRST_LEAD before txx; then SN floats at its clear level for the transfer
 //   transfer  : txx pulse T_TXPULSE; vrst_hi falls T_VRST_LAG after txx falls;
 //               ab rises T_GUARD after vrst_hi falls
 //   hold      : T_HOLD (from ab rise to the first row select)
@@ -196,7 +198,9 @@ module sequencer #(
     // output decode of the next state, registered below
     wire [N_ROWS-1:0] one_hot = {{(N_ROWS-1){1'b0}}, 1'b1} << nridx;
     wire n_global_tx2 = (nstate == S_IDLE)  || (nstate == S_INIT) || (nstate == S_ABOFF) ||
-                        (nstate == S_TXR)   || (nstate == S_TX2LAG);
+                        (nstate == S_TXR)   || (nstate == S_TX2LAG) ||
+                        (nstate == S_EXP);  // SN drained through the exposure: the TX
+                                            // overflow barrier (vtxl) spills into it
     wire n_ab    = (nstate == S_IDLE) || (nstate == S_INIT) || (nstate == S_HOLD) ||
                    (nstate >= S_ROWON);
     wire n_rowon = (nstate >= S_ROWON) && (nstate <= S_ROWHOLD);

@@ -16,10 +16,13 @@ with auto-zero, each as a new folder under `blocks/`.
 | command | what it does |
 |---|---|
 | `elpix size` | hand analysis of the pixel from the kit's model files, every row with its derivation and margin (`blocks/pixel/reports/size.md`) |
-| `elpix sim gain --corner mos_ss,mos_tt,mos_ff --temp -20,27,85 [--vdd 2.97,3.3,3.63]` | conversion-gain bench over PVT, in parallel, table against the spec; exit 1 on a miss |
+| `elpix sim BENCH --corner mos_ss,mos_tt,mos_ff,mos_sf,mos_fs --temp -20,27,85 --vdd 2.97,3.3,3.63` | one bench over PVT, in parallel with a progress bar; table against the spec (limit, brief, paper), PNG in `build/plots/`; exit 1 on a miss. Benches: `gain`, `chargesweep` (CDS transfer curve, best-fit INL, capacity), `residual` (transfer and clear residual), `partial` (partial readout), `droop` (10 ms hold at 85 °C), `settling` (2 pF / 5 µA column), `noise` (.noise and trnoise CDS read noise), `shutter` (shutter efficiency, dark signal), `frame` (3x3 array driven by the Verilog sequencer through d_cosim) |
+| `elpix check [--runs 20 --seed 11]` | spec check: every row of `blocks/pixel/spec.toml` at tt/27/3.3, ss/-20/2.97 and ff/85/3.63 plus the fixed-seed Monte Carlo, brief and paper figures beside ours; writes `build/reports/pixel_speccheck.md`; CI runs it |
 | `elpix mc --runs 40 --seed 11` | fixed-seed mismatch Monte Carlo of the dark CDS output (same seed, same numbers) + histogram PNG in `build/plots/` |
+| `elpix layout --array 3x3 [--check]` | pixel and array GDS (`build/gds/`), pictures (`build/layout/`); `--check` adds the kit DRC (full deck, `--no_density`), the kit LVS (deep) and our layout check (ring, dummies, FG shield) |
+| `make drc CELL=pixel` / `make lvs CELL=array ARRAY=3x3` | one kit check on one generated cell, verdict read from the kit's report |
 | `elpix netlist` | rewrite each block's LVS netlist from its xschem schematic |
-| `elpix layout`, `elpix signoff`, `elpix views` | not built yet (open issues 5, 6, 7); they exit 2 and say so |
+| `elpix signoff`, `elpix views` | not built yet (open issues 6, 7); they exit 2 and say so |
 | `make mc-long` | the 400-run Monte Carlo (long tier, outside CI) |
 
 Bad input (unknown corner, temperature outside -40..125 °C, no `PDK_ROOT`, missing

@@ -50,3 +50,26 @@ faulty variants), src/elpix/{layoutkit,drc,lvs}.py, tests/test_layout.py.
 - Open: Metal1 of the kit dantenna covers the whole diode and Metal3 row lines cross it (no optical
   opening; dantenna is not a photodiode model anyway); antenna rules: one run with --antenna on the 3x3 array gave 0 items (not in the test); no parasitic
   extraction of the FG node yet; CLI `elpix layout` glue not written (cli.py is not mine).
+
+## PMOS reset (MRST -> sg13_hv_pmos), new floorplan — progress log
+- The new sizes did not fit the old floorplan (SN strip MSG 4.9 + MTX2 4.0 in line = 10.4 um;
+  MTX L up to 5 um horizontal collided with the PD). Redrawn: PD bottom-left (<= 3.5 um),
+  MAB above it, SF block (MDSF / MSF / MROW, all rotated, W along x) top-left, MTX / MSG / MDSG
+  vertical columns bottom-right, MTX2 horizontal along the top, MRST pmosHV in an NWell between.
+- Kit facts: pmosHV PCell draws its own NWell (0.62 around Activ), pSD (0.18/0.40), ThickGateOx
+  and a Substrate (40/0) box on one S/D (harmless, LVS matched). Thick-oxide NWell rules:
+  NW.c1 0.62 (P+ encl.), NW.d1 0.62 (to outside N+), NW.e1 0.62 (n+ tap encl.), NW.b1 1.8
+  (different net); pSD.d1 0.03 (pSD to N+ tap in NWell), pSD.j1 0.40 (pSD to NFET gate).
+  Plain n+ Activ in NWell (no ntap1 PCell: it draws nBuLay) extracts as ntap -> well net.
+- NWell kept fully inside the cell (0.62+ from all n+ incl. abutted neighbours): no mirroring.
+- Shared SFO diffusion MSF/MROW with differing W: MROW's own SFO contact row is dropped
+  (mos(..., skip_first_sd=True)), the MSF row serves it (else Cnt.b, 30 nm offset rows).
+- Netlist moved under me (other engineer): MTX l=4u and MROW w=3u appeared mid-session; the
+  generator now takes MROW W up to MSF W and puts the ROW pad right of MROW.
+- Verified (netlist copies in build/pm/): TX l 2.5/4/5 um, PD 2.5/3/3.5 um, MROW w 1/3/3.5 um:
+  pixel, 3x3 (and 4x4 for two sets) DRC 0 / 862 categories, LVS match, layout_check PASS;
+  faulty variants all FAIL (rst_beside_fg variant rewritten: pulls the RST stub sideways).
+- Kit quirk: two processes importing sg13g2_pycell_lib at the same moment race on
+  /tmp/via_stack_code_pre.py (FileNotFoundError); start parallel builds a few s apart.
+- tests/test_layout.py: 18 passed in ~45 s (added PMOS/NWell test and a 2x2 DRC/LVS with
+  TX l=2.5u, PD 3u).
