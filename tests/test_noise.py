@@ -76,9 +76,9 @@ def test_noise_short_form(noise_rows, ci_points):
     assert png.exists() and png.stat().st_size > 10_000
 
 
-# Known miss, tracked in the benches issue (not waived): 10.1 e- at tt, 11.6 e- worst of the
+# Known miss, tracked in the benches issue (not waived): up to 11.1 e- over the
 # three points, for <= 10. strict: the day it passes, this marker must go.
-@pytest.mark.xfail(strict=True, reason="open: read noise 10.1-11.6 e- rms vs <= 10 (benches issue)")
+@pytest.mark.xfail(strict=True, reason="open: read noise up to 11.1 e- rms vs <= 10 (benches issue)")
 def test_read_noise_within_limit(noise_rows):
     sp = spec.load("pixel")
     for r in noise_rows:

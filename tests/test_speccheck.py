@@ -1,5 +1,5 @@
 """The spec check (benches issue): every row of blocks/pixel/spec.toml measured by its bench
-at tt/27/3.3, ss/-20/2.97 and ff/85/3.63, plus a 20-run fixed-seed Monte Carlo, held
+at tt/27/3.3, ss/-20/2.97, ff/85/3.63 and ss/85/2.97, plus a 20-run fixed-seed Monte Carlo, held
 against its limit (noise in its short form, 40 frames).
 
 KNOWN_MISSES are rows the current design does not meet. They are not waived: the check
@@ -9,8 +9,9 @@ from elpix import spec
 from elpix.speccheck import check
 
 KNOWN_MISSES = {
-    "Read noise": "10.1 e- at tt, 11.6 e- worst, for <= 10 e- rms",
-    "Hold droop, 10 ms at 85 °C": "6.5 mV for <= 5 mV: SN junction leakage at 85 °C",
+    "Read noise": "up to 11.1 e- rms (transient, 40 frames) for <= 10 e- rms",
+    "Hold droop, 10 ms at 85 °C": "6.5-6.8 mV for <= 5 mV: SN junction leakage at 85 °C",
+    "Transfer residual": "0.75 % at ss/85/2.97 for <= 0.5 %: photodiode lag at 85 °C",
 }
 
 

@@ -1,5 +1,5 @@
-"""Spec check: every row of a block's spec table measured by its bench at the typical point
-and the two extreme PVT combinations, plus the short fixed-seed Monte Carlo, held against
+"""Spec check: every row of a block's spec table measured by its bench at the typical point,
+the two extreme PVT combinations and slow/hot/low, plus the short fixed-seed Monte Carlo, held against
 the limit, with the brief's and the paper's figures printed beside ours.
 
 Each bench module named in spec.toml (`bench = ...`) gives `figures(rows) -> {key: worst}`
@@ -19,11 +19,14 @@ import numpy as np
 
 from . import BUILD, runner, spec
 from .bench import load_block, workdir
-from .corners import FAST_HOT_HIGH, SLOW_COLD_LOW, TYPICAL
+from .corners import FAST_HOT_HIGH, SLOW_COLD_LOW, TYPICAL, Point
 from .montecarlo import seed as mc_seed
 from .report import table
 
-POINTS = [TYPICAL, SLOW_COLD_LOW, FAST_HOT_HIGH]
+# tt, the issue's two extremes, and ss/85/2.97: the full matrix (reports/benches.md) shows the
+# photodiode lag is worst slow and hot, a point neither extreme covers
+SLOW_HOT_LOW = Point("mos_ss", 85.0, 2.97)
+POINTS = [TYPICAL, SLOW_COLD_LOW, FAST_HOT_HIGH, SLOW_HOT_LOW]
 
 
 def _bench(block: str, name: str):
@@ -84,7 +87,7 @@ def check(block: str = "pixel", runs: int = 20, master: int = 11, benches: list[
     if not benches or "layout" in benches:
         fig["pitch"] = pitch(block)
     fig["vdd"] = min(p.vdd for p in POINTS) if ran and all(ran.values()) else float("nan")
-    head = ["row", "limit", "brief", "paper", "ours (worst of tt, ss/-20/2.97, ff/85/3.63)",
+    head = ["row", "limit", "brief", "paper", "ours (worst of tt, ss/-20/2.97, ff/85/3.63, ss/85/2.97)",
             "margin %", "pass"]
     body, ok_all = [], True
     for r in sp.rows:

@@ -29,7 +29,8 @@
    |Z| at 10 kHz rises from 10.1 to 14.9 kOhm at tt (bootstrap). The held analysis misses
    this and reads ~25 % low; `float` is the like-for-like reference of the transient.
 
-2. Transient noise (`noise_tr.cir.j2`). One ngspice TRNOISE source, sized from the fitted
+2. Transient noise (`noise_tr.cir.j2`). One TRNOISE-equivalent source (its record drawn by
+   numpy from the frame's seed, noise_record(): ngspice's TRNOISE did not repeat), sized from the fitted
    S_i, drives a bench current BNSF from VDD into xpix.sfo (in parallel with the SF
    channel; attached by hierarchical node name like the gain bench's injection, the cell
    netlist is not touched), gated by the row select (the SF and the sink carry current, and
@@ -92,7 +93,8 @@ F_START, F_STOP, PPD = 1.0, 1e9, 20       # .noise sweep (Hz, points per decade)
 F_FIT_LO = 1e4                             # lower end of the fit of the floating-gate spectrum
 NT_RANGE = (1.9e-9, 2.0e-9)                # TRNOISE sample time is picked in here (choose_nt)
 SHORT_FRAMES, FULL_FRAMES = 40, 200
-FRAMES_PER_JOB = 10                        # frames in one ngspice process (seeds in a loop)
+FRAMES_PER_JOB = 1                         # one frame per ngspice process: its noise record is a
+                                           # PWL drawn by numpy from the frame's seed (see noise_record)
 SEED0 = 1001
 CG_PACKETS = (0, 5000, 15000)
 AGREE_TOL = 0.20                           # |trnoise / .noise float - 1|, full form (issue)
@@ -247,6 +249,33 @@ def choose_nt(f: drive.Frame, lo: float = NT_RANGE[0], hi: float = NT_RANGE[1]) 
     return best
 
 
+def noise_record(seed: int, n: int, nt: float, na: float, namp: float, alpha: float) -> np.ndarray:
+    """The TRNOISE(NA NT NALPHA NAMP) record, drawn by numpy from `seed` (repeatable to the
+    last digit; ngspice's own TRNOISE ignored setseed/.options seed here and gave a new
+    record every run). n samples NT apart, linear in between, as TRNOISE:
+      white: N(0, NA) per sample                 -> one-sided 2 NA^2 NT
+      1/f^alpha: spectral synthesis, E|X_k|^2 = S(f_k) n / (2 NT) with
+                 S(f) = 2 NAMP^2 NT / (2 pi f NT)^alpha, f_k = k / (n NT), k >= 1
+    Below 1/(n NT) (the frame length) the record has no 1/f power; the CDS factor
+    (2 pi f Tcds)^2 makes that part negligible (< 1 % of the 1/f integral at Tcds ~ 2 us)."""
+    rng = np.random.default_rng(seed)
+    white = rng.normal(0.0, na, n)
+    f = np.arange(n // 2 + 1) / (n * nt)
+    s_f = np.zeros_like(f)
+    s_f[1:] = 2 * namp ** 2 * nt / (2 * np.pi * f[1:] * nt) ** alpha
+    x = np.sqrt(s_f * n / (2 * nt) / 2) * (rng.normal(size=f.size) + 1j * rng.normal(size=f.size))
+    x[0] = 0.0
+    if n % 2 == 0:
+        x[-1] = x[-1].real * np.sqrt(2)
+    return white + np.fft.irfft(x, n=n)
+
+
+def pwl_text(y: np.ndarray, nt: float) -> str:
+    pts = [f"{k * nt:.6e} {v:.5e}" for k, v in enumerate(y)]
+    lines = [" ".join(pts[i:i + 8]) for i in range(0, len(pts), 8)]
+    return "PWL(" + "\n+ ".join(lines) + ")"
+
+
 def trnoise_size(w: float, k: float, alpha: float, nt: float) -> tuple[float, float]:
     """(NA, NAMP) for one-sided densities W (V^2/Hz) and K / f^alpha (see module doc)."""
     na = np.sqrt(w / (2 * nt))
@@ -287,8 +316,10 @@ def jobs(points, form: str | None = None, frames: int | None = None,
         seeds = list(range(SEED0, SEED0 + n))
         for j in range(0, n, FRAMES_PER_JOB):
             ss = seeds[j:j + FRAMES_PER_JOB]
+            nrec = int(np.ceil(f.t["tstop"] / nt)) + 2
+            recs = {s: pwl_text(noise_record(s, nrec, nt, na, namp, ac["alphai"]), nt) for s in ss}
             deck = render("pixel", "noise_tr.cir.j2", pixel=pix, **_common(p, op, f),
-                          seeds=ss, na=na, nt=nt, alpha=ac["alphai"], namp=namp,
+                          seeds=ss, recs=recs, na=na, nt=nt, alpha=ac["alphai"], namp=namp,
                           vrowh=drive.level(op, "vrowh", p.vdd), tstop=f.t["tstop"])
             out.append(Job(f"noisetr_{p.tag}_s{ss[0]}", deck, tstop=f.t["tstop"],
                            meta={"point": p, "kind": "tr", "t": f.t, "seeds": ss, "ac": ac,
