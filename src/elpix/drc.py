@@ -54,9 +54,18 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, timeout: float = 1800) -> tu
         old.unlink()
     cmd = ["/opt/eda/bin/python", str(_drc_script()), f"--path={Path(gds).resolve()}",
            f"--topcell={topcell}", f"--run_dir={run_dir}", "--run_mode=deep", "--no_density"]
-    p = subprocess.run(cmd, capture_output=True, text=True, env=kit.env(), timeout=timeout,
-                       cwd=run_dir)
-    (run_dir / "run_drc.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    # KLayout 0.29 here sometimes dies with signal 11 inside the maximal deck when several
+    # DRC runs share the machine (seen in CI: exit 11, no report). A crash is not a verdict:
+    # run again, at most twice, and keep every log.
+    for attempt in range(3):
+        p = subprocess.run(cmd, capture_output=True, text=True, env=kit.env(), timeout=timeout,
+                           cwd=run_dir)
+        (run_dir / f"run_drc{'' if attempt == 0 else attempt}.log").write_text(
+            p.stdout + "\n--- stderr ---\n" + p.stderr)
+        if "Signal number: 11" not in p.stdout + p.stderr:
+            break
+        for old in run_dir.glob("*.lyrdb"):
+            old.unlink()
     full = sorted(run_dir.glob("*_full.lyrdb"))
     if not full:
         raise KitError(f"DRC wrote no merged .lyrdb (rc={p.returncode}); see {run_dir / 'run_drc.log'}")

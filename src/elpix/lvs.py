@@ -63,9 +63,15 @@ def run_lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path,
     cmd = ["/opt/eda/bin/python", str(_lvs_script()), f"--layout={Path(gds).resolve()}",
            f"--netlist={Path(netlist).resolve()}", f"--topcell={topcell}",
            f"--run_dir={run_dir}", "--run_mode=deep"]
-    p = subprocess.run(cmd, capture_output=True, text=True, env=kit.env(), timeout=timeout,
-                       cwd=run_dir)
-    (run_dir / "run_lvs.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    # as drc.py: a KLayout crash (signal 11) is not a verdict; run again, at most twice
+    for attempt in range(3):
+        p = subprocess.run(cmd, capture_output=True, text=True, env=kit.env(), timeout=timeout,
+                           cwd=run_dir)
+        (run_dir / "run_lvs.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+        if "Signal number: 11" not in p.stdout + p.stderr:
+            break
+        for old in list(run_dir.glob("*.lvsdb")) + list(run_dir.glob("*_extracted.cir")):
+            old.unlink()
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
         raise KitError(f"LVS wrote no .lvsdb (rc={p.returncode}); see {run_dir / 'run_lvs.log'}")
