@@ -53,3 +53,12 @@ build/                everything generated (git-ignored): run folders with a run
 - The kit's `dantenna` is an antenna-diode model whose reverse current (about 2 pA/µm² at 27 °C,
   10 pA/µm² at 85 °C) is orders of magnitude above a real photodiode's. Benches use
   sub-microsecond exposures and subtract dark runs; see `blocks/pixel/reports/milestone1.md`.
+
+## Status of the pixel (see `blocks/pixel/reports/benches.md`)
+- Met at tt, ss/-20/2.97, ff/85/3.63 and ss/85/2.97: conversion gain, capacity/INL, clear
+  residual, settling, Monte Carlo σ, pitch; DRC 0 / LVS match on pixel and arrays.
+- Not met yet (tracked in CI, not waived): transfer residual at 85 °C (up to 0.75 %), hold
+  droop (up to 6.8 mV), read noise (up to 11.1 e- by the transient).
+- The transient-noise record is drawn by numpy from a fixed seed and fed as a PWL with
+  TRNOISE's spectrum: ngspice 45's TRNOISE gave a new record every run here despite
+  `setseed` and `.options seed`.
