@@ -57,7 +57,7 @@ def signoff(built):
         "drc_var": (run_drc, a22["array_gds"], a22["array_cell"], OUT / "drc_var"),
         "lvs_var": (run_lvs, a22["array_gds"], a22["array_netlist"], a22["array_cell"], OUT / "lvs_var"),
     }
-    with ThreadPoolExecutor(max_workers=3) as ex:
+    with ThreadPoolExecutor(max_workers=2) as ex:
         futs = {k: ex.submit(f, *args) for k, (f, *args) in jobs.items()}
         return {k: f.result() for k, f in futs.items()}
 

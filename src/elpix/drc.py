@@ -20,6 +20,12 @@ def _drc_script() -> Path:
     return find_kit().klayout / "tech" / "drc" / "run_drc.py"
 
 
+def crashed(log: str) -> bool:
+    """KLayout died (seen: 'Signal number: 11', or 'Segmentation fault' at exit after the
+    report was written); a crash is never a verdict."""
+    return "Signal number: 11" in log or "Segmentation fault" in log
+
+
 def parse_lyrdb(path: Path) -> tuple[dict[str, int], int]:
     """({rule: n_violations>0}, n_categories) from a KLayout report database."""
     root = ET.parse(path).getroot()
@@ -54,15 +60,15 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, timeout: float = 1800) -> tu
         old.unlink()
     cmd = ["/opt/eda/bin/python", str(_drc_script()), f"--path={Path(gds).resolve()}",
            f"--topcell={topcell}", f"--run_dir={run_dir}", "--run_mode=deep", "--no_density"]
-    # KLayout 0.29 here sometimes dies with signal 11 inside the maximal deck when several
-    # DRC runs share the machine (seen in CI: exit 11, no report). A crash is not a verdict:
+    # KLayout here sometimes dies with signal 11 in the maximal deck, or at exit after writing
+    # its report, when several runs share the machine (seen in CI: no merged report). A crash is not a verdict:
     # run again, at most twice, and keep every log.
     for attempt in range(3):
         p = subprocess.run(cmd, capture_output=True, text=True, env=kit.env(), timeout=timeout,
                            cwd=run_dir)
         (run_dir / f"run_drc{'' if attempt == 0 else attempt}.log").write_text(
             p.stdout + "\n--- stderr ---\n" + p.stderr)
-        if "Signal number: 11" not in p.stdout + p.stderr:
+        if not crashed(p.stdout + p.stderr):
             break
         for old in run_dir.glob("*.lyrdb"):
             old.unlink()

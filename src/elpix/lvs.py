@@ -12,6 +12,7 @@ from __future__ import annotations
 import subprocess
 from pathlib import Path
 
+from .drc import crashed
 from .kit import KitError, find_kit
 
 _OK = "Match"
@@ -68,7 +69,7 @@ def run_lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path,
         p = subprocess.run(cmd, capture_output=True, text=True, env=kit.env(), timeout=timeout,
                            cwd=run_dir)
         (run_dir / "run_lvs.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
-        if "Signal number: 11" not in p.stdout + p.stderr:
+        if not crashed(p.stdout + p.stderr):
             break
         for old in list(run_dir.glob("*.lvsdb")) + list(run_dir.glob("*_extracted.cir")):
             old.unlink()
