@@ -44,3 +44,16 @@ def render(block: str, template: str, **ctx) -> str:
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(BLOCKS / block / "benches"),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     return env.get_template(template).render(**ctx)
+
+
+def by_point(results, key=None) -> dict:
+    """Results grouped by their PVT point (job.meta['point']): a list per point, or, with
+    key(meta), a dict per point keyed by key(job.meta)."""
+    out: dict = {}
+    for r in results:
+        p = r.job.meta["point"]
+        if key is None:
+            out.setdefault(p, []).append(r)
+        else:
+            out.setdefault(p, {})[key(r.job.meta)] = r
+    return out

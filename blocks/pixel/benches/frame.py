@@ -31,6 +31,7 @@ import numpy as np
 
 from elpix import BUILD, cosim, runner
 from elpix.bench import render, sim_netlist, workdir
+from elpix.bench import by_point as bench_by_point
 from elpix.runner import Job, Result
 
 from .. import drive
@@ -183,9 +184,7 @@ def _order_ok(img: np.ndarray, q: np.ndarray, pred: np.ndarray) -> bool:
 
 
 def evaluate(results: list[Result]) -> list[dict]:
-    by_point: dict = {}
-    for r in results:
-        by_point.setdefault(r.job.meta["point"], []).append(r)
+    by_point = bench_by_point(results)
     rows = []
     for p, rs in by_point.items():
         bad = [r for r in rs if not r.ok]

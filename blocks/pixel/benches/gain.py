@@ -11,6 +11,7 @@ import numpy as np
 from pathlib import Path
 
 from elpix.bench import render, sim_netlist
+from elpix.bench import by_point as bench_by_point
 from elpix.runner import Job, Result
 
 from .. import drive
@@ -70,9 +71,7 @@ def jobs(points, packets=PACKETS, column: str = "mirror", seed: int | None = Non
 
 def evaluate(results: list[Result]) -> list[dict]:
     """One row per PVT point: CG at SG and column, SF gain, dark CDS, linearity."""
-    by_point: dict = {}
-    for r in results:
-        by_point.setdefault(r.job.meta["point"], []).append(r)
+    by_point = bench_by_point(results)
     rows = []
     for p, rs in by_point.items():
         bad = [r for r in rs if not r.ok]

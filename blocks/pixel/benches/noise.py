@@ -84,6 +84,7 @@ import numpy as np
 
 from elpix import BUILD, runner
 from elpix.bench import render, sim_netlist, workdir as bench_workdir
+from elpix.bench import by_point as bench_by_point
 from elpix.runner import Job, Result
 
 from .. import drive
@@ -338,9 +339,7 @@ def _chi2_ci(n: int, conf: float = CONF) -> tuple[float, float]:
 
 
 def evaluate(results: list[Result]) -> list[dict]:
-    by_point: dict = {}
-    for r in results:
-        by_point.setdefault(r.job.meta["point"], []).append(r)
+    by_point = bench_by_point(results)
     rows = []
     for p, rs in by_point.items():
         acf = [r for r in rs if r.job.meta.get("kind") == "acfail"]

@@ -15,6 +15,7 @@ from __future__ import annotations
 
 import numpy as np
 
+from elpix.bench import by_point as bench_by_point
 from elpix.runner import Job, Result
 
 from .. import drive
@@ -41,9 +42,7 @@ def _reads(r: Result) -> np.ndarray:
 
 
 def evaluate(results: list[Result]) -> list[dict]:
-    by: dict = {}
-    for r in results:
-        by.setdefault(r.job.meta["point"], {})[r.job.meta["q_light"]] = r
+    by = bench_by_point(results, key=lambda m: m["q_light"])
     rows = []
     for p, rs in by.items():
         bad = [r for r in rs.values() if not r.ok]

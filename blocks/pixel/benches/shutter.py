@@ -15,6 +15,7 @@ import math
 
 import numpy as np
 
+from elpix.bench import by_point as bench_by_point
 from elpix.runner import Job, Result
 
 from .. import drive
@@ -38,9 +39,7 @@ def jobs(points, q: int = Q) -> list[Job]:
 
 
 def evaluate(results: list[Result]) -> list[dict]:
-    by: dict = {}
-    for r in results:
-        by.setdefault(r.job.meta["point"], {})[r.job.meta["kind"]] = r
+    by = bench_by_point(results, key=lambda m: m["kind"])
     rows = []
     for p, rs in by.items():
         bad = [r for r in rs.values() if not r.ok]
