@@ -28,8 +28,25 @@ def workdir(block: str, bench: str) -> Path:
     return d
 
 
+# view under test: "schematic" (the committed LVS netlist) or a ready-to-simulate netlist
+# set by the sign-off (extracted); benches ask sim_netlist() and never know which
+_OVERRIDE: dict[str, Path] = {}
+
+
+def use_netlist(block: str, path: Path | None) -> None:
+    """Make sim_netlist(block) return `path` (a simulation-ready subckt of the block's cell
+    with the same pins), or the schematic again with None."""
+    if path is None:
+        _OVERRIDE.pop(block, None)
+    else:
+        _OVERRIDE[block] = Path(path)
+
+
 def sim_netlist(block: str, cell: str | None = None, lvs: Path | None = None) -> Path:
-    """Simulation netlist derived from the committed LVS netlist (sizes from the schematic)."""
+    """Simulation netlist derived from the committed LVS netlist (sizes from the schematic),
+    or the netlist set by use_netlist() (the extracted view)."""
+    if (cell is None or cell == block) and lvs is None and block in _OVERRIDE:
+        return _OVERRIDE[block]
     cell = cell or block
     lvs = lvs or BLOCKS / block / "netlist" / f"{cell}.spice"
     out = BUILD / "sim" / block / f"{cell}_sim.spice"

@@ -46,6 +46,10 @@ def pya():
                 sys.path.append(p)
         import klayout.db as db
         sys.modules.setdefault("pya", db)
+        # the kit's PCell loader writes <module>_pre.py into tempfile.gettempdir(): a
+        # private folder per process keeps parallel KLayout builds from racing on it
+        import tempfile
+        tempfile.tempdir = tempfile.mkdtemp(prefix=f"elpix_pcell_{os.getpid()}_")
         import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
         _pya = db
     return _pya

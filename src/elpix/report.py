@@ -19,3 +19,52 @@ def _fmt(c) -> str:
             return "nan"
         return f"{c:.4g}" if abs(c) < 1e5 else f"{c:.3e}"
     return str(c)
+
+
+# ---------------------------------------------------------------- report freshness
+# Every committed report ends with a stamp: the command that wrote it and a hash of the
+# block's inputs (spec, block declaration, netlists, operating point, the unmet list). A
+# test recomputes the hash: a report older than its inputs is stale and fails CI.
+# A dated milestone record (history, not a result) says kind="record" instead.
+import hashlib  # noqa: E402
+import re  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+_STAMP = re.compile(r'<!-- elpix-stamp: command="([^"]*)" inputs=([0-9a-f]+|record) -->')
+
+
+def inputs_hash(block: str) -> str:
+    from . import BLOCKS, REPO
+    b = BLOCKS / block
+    files = [b / "spec.toml", b / "block.toml", b / "operating_point.toml", REPO / "unmet.toml"]
+    files += sorted((b / "netlist").glob("*.spice"))
+    h = hashlib.sha256()
+    for f in files:
+        if f.exists():
+            h.update(f.name.encode())
+            h.update(f.read_bytes())
+    return h.hexdigest()[:16]
+
+
+def stamp(block: str, command: str) -> str:
+    return f'\n<!-- elpix-stamp: command="{command}" inputs={inputs_hash(block)} -->\n'
+
+
+def write_report(path, text: str, block: str, command: str) -> Path:
+    """Write a committed report with its stamp (command + inputs hash)."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text.rstrip("\n") + "\n" + stamp(block, command))
+    return path
+
+
+def freshness(path, block: str) -> str | None:
+    """None when the report is fresh (or a dated record); else why it is stale."""
+    m = _STAMP.search(Path(path).read_text())
+    if not m:
+        return "no elpix-stamp line (which command wrote it?)"
+    if m.group(2) == "record":
+        return None
+    if m.group(2) != inputs_hash(block):
+        return f"stale: inputs changed since `{m.group(1)}` wrote it; re-run that command"
+    return None

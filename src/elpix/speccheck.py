@@ -19,14 +19,12 @@ import numpy as np
 
 from . import BUILD, runner, spec
 from .bench import load_block, workdir
-from .corners import FAST_HOT_HIGH, SLOW_COLD_LOW, TYPICAL, Point
+import json
+
+from . import unmet
+from .blockcfg import check_points
 from .montecarlo import seed as mc_seed
 from .report import table
-
-# tt, the issue's two extremes, and ss/85/2.97: the full matrix (reports/benches.md) shows the
-# photodiode lag is worst slow and hot, a point neither extreme covers
-SLOW_HOT_LOW = Point("mos_ss", 85.0, 2.97)
-POINTS = [TYPICAL, SLOW_COLD_LOW, FAST_HOT_HIGH, SLOW_HOT_LOW]
 
 
 def _bench(block: str, name: str):
@@ -34,9 +32,10 @@ def _bench(block: str, name: str):
     return importlib.import_module(f"{block}.benches.{name}")
 
 
-def run_bench(block: str, name: str, points, timeout: float = 900.0) -> list[dict]:
+def run_bench(block: str, name: str, points, timeout: float = 900.0,
+              view: str = "schematic") -> list[dict]:
     mod = _bench(block, name)
-    wd = workdir(block, f"check_{name}")
+    wd = workdir(block, f"check_{view}_{name}")
     if hasattr(mod, "run"):
         res = mod.run(points, wd, timeout=timeout)
     elif name == "noise":
@@ -49,7 +48,7 @@ def run_bench(block: str, name: str, points, timeout: float = 900.0) -> list[dic
 def run_mc(block: str, runs: int, master: int, timeout: float = 600.0) -> dict:
     mod = _bench(block, "mc")
     seeds = [mc_seed(master, k) for k in range(runs)]
-    res = runner.run(mod.jobs(TYPICAL, seeds), workdir(block, f"check_mc_{master}"), timeout=timeout)
+    res = runner.run(mod.jobs(check_points(block)[0], seeds), workdir(block, f"check_mc_{master}_{runs}"), timeout=timeout)
     out = mod.evaluate(res)
     ok = not out["failed"] and len(out["dark_col"]) == runs
     sd = float(np.std(out["dark_col"] * 1e3, ddof=1)) if ok else float("nan")
@@ -62,59 +61,106 @@ def pitch(block: str) -> float:
     return float(out["pitch_um"])
 
 
+def _worst(row, per_point: dict) -> tuple[float, str]:
+    """The worst figure over points for a spec row (by its limit's direction) and where."""
+    vals = [(v, lab) for lab, v in per_point.items()]
+    if not vals:
+        return float("nan"), "-"
+    bad = [(v, lab) for v, lab in vals if not math.isfinite(v)]
+    if bad:
+        return float("nan"), bad[0][1]
+    return min(vals, key=lambda x: row.margin(x[0]))
+
+
 def check(block: str = "pixel", runs: int = 20, master: int = 11, benches: list[str] | None = None,
-          report: Path | None = None) -> tuple[bool, str]:
+          report: Path | None = None, view: str = "schematic") -> tuple[bool, str]:
+    """Measure every row at the block's check points; returns (every row passes, markdown).
+    Writes build/results/<block>_<view>.json (row -> value, where, pass) for the sign-off and
+    the datasheet, and the table with the unmet list reconciled (see unmet.py)."""
     sp = spec.load(block)
+    points = check_points(block)
+    labels = ", ".join(p.label for p in points)
     names = sorted({r.bench for r in sp.rows if r.bench not in ("all", "mc", "layout")}
                    | {i["bench"] for i in sp.info})
     if benches:
         names = [n for n in names if n in benches]
-    fig: dict[str, float] = {}
+    per: dict[str, dict[str, float]] = {}       # row key -> {point label: figure}
     ran: dict[str, bool] = {}
     t0 = time.time()
     for k, n in enumerate(names, 1):
         t1 = time.time()
-        print(f"[{k}/{len(names)}] {n} at {', '.join(p.label for p in POINTS)} ...", flush=True)
-        rows = run_bench(block, n, POINTS)
+        print(f"[{k}/{len(names)}] {n} ({view}) at {labels} ...", flush=True)
+        rows = run_bench(block, n, points, view=view)
         ran[n] = bool(rows) and all(r["ok"] for r in rows)
-        f = _bench(block, n).figures(rows)
-        fig.update(f)
-        print(f"      {', '.join(f'{a} = {b:.4g}' for a, b in f.items())}  ({time.time() - t1:.0f} s)",
-              flush=True)
+        mod = _bench(block, n)
+        for p in points:
+            pr = [r for r in rows if r.get("point") == p]
+            if pr:
+                for key, v in mod.figures(pr).items():
+                    per.setdefault(key, {})[p.label] = v
+        if not rows or any("point" not in r for r in rows):   # bench without per-point rows
+            for key, v in mod.figures(rows).items():
+                per.setdefault(key, {})["all points"] = v
+        print(f"      ({time.time() - t1:.0f} s)", flush=True)
     if not benches or "mc" in benches:
         print(f"[mc] {runs} runs, seed {master} ...", flush=True)
-        fig.update(run_mc(block, runs, master))
+        for key, v in run_mc(block, runs, master).items():
+            per.setdefault(key, {})[f"{points[0].label} MC"] = v
     if not benches or "layout" in benches:
-        fig["pitch"] = pitch(block)
-    fig["vdd"] = min(p.vdd for p in POINTS) if ran and all(ran.values()) else float("nan")
-    head = ["row", "limit", "brief", "paper", "ours (worst of tt, ss/-20/2.97, ff/85/3.63, ss/85/2.97)",
+        per["pitch"] = {"layout": pitch(block)}
+    if not benches:
+        per["vdd"] = {f"{min(p.vdd for p in points):g}..{max(p.vdd for p in points):g} V":
+                      0.0 if ran and all(ran.values()) else float("nan")}
+    head = ["row", "limit", "brief", "paper", f"ours (worst of {labels})", "where",
             "margin %", "pass"]
-    body, ok_all = [], True
+    body, ok_all, results, verdicts = [], True, {}, {}
     for r in sp.rows:
-        if r.key not in fig:
+        if r.key not in per:
             continue
-        v = fig[r.key]
+        v, where = _worst(r, per[r.key])
         if r.key == "vdd":
-            shown = "2.97..3.63 V, every bench ran" if math.isfinite(v) else "a bench failed to run"
             ok = math.isfinite(v)
+            v = min(p.vdd for p in points) if ok else float("nan")
+            shown = (f"{min(p.vdd for p in points):g}..{max(p.vdd for p in points):g} V, every bench ran"
+                     if ok else "a bench failed to run")
             mg = ""
         else:
             ok = r.passes(v)
             shown, mg = f"{v:.4g} {r.unit}", f"{r.margin(v):+.1f}"
         ok_all &= ok
-        body.append([r.name, r.limit, r.brief, r.paper, shown, mg, "yes" if ok else "NO"])
+        verdicts[r.key] = ok
+        results[r.key] = {"value": v, "where": where, "pass": ok, "unit": r.unit,
+                          "per_point": per[r.key]}
+        body.append([r.name, r.limit, r.brief, r.paper, shown, where, mg, "yes" if ok else "NO"])
     for i in sp.info:
-        if i["key"] in fig:
-            body.append([i["name"], "-", "-", i["paper"], f"{fig[i['key']]:.4g} {i['unit']}", "", "info"])
+        if i["key"] in per:
+            vals = per[i["key"]]
+            lab, v = next(iter(vals.items())) if len(vals) == 1 else ("per point", None)
+            shown = (f"{v:.4g} {i['unit']}" if v is not None else
+                     ", ".join(f"{a}: {b:.4g}" for a, b in vals.items()) + f" {i['unit']}")
+            results[i["key"]] = {"value": v, "where": lab, "pass": None, "unit": i["unit"],
+                                 "per_point": vals}
+            body.append([i["name"], "-", "-", i.get("paper", "-"), shown, "", "", "info"])
     wall = time.time() - t0
-    text = (f"# {block} spec check\n\nPoints: {', '.join(p.label for p in POINTS)}; "
-            f"Monte Carlo {runs} runs, seed {master}, at {TYPICAL.label}. Wall time {wall:.0f} s.\n\n"
-            f"{table(head, body, md=True)}\n\n{'PASS' if ok_all else 'FAIL'}\n")
-    out = BUILD / "reports" / f"{block}_speccheck.md"
+    probs = unmet.reconcile(block, view, verdicts)
+    text = (f"# {block} spec check ({view})\n\nWritten by `elpix check --block {block}`. Points: {labels}; "
+            f"Monte Carlo {runs} runs, seed {master}, at {points[0].label}. Wall time {wall:.0f} s.\n\n"
+            f"{table(head, body, md=True)}\n\n{'PASS' if ok_all else 'FAIL'}\n"
+            + ("".join(f"\n- {p}" for p in probs) + "\n" if probs else ""))
+    out = BUILD / "reports" / f"{block}_speccheck_{view}.md"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
+    res = BUILD / "results" / f"{block}_{view}.json"
+    res.parent.mkdir(parents=True, exist_ok=True)
+    res.write_text(json.dumps({"block": block, "view": view, "points": [p.label for p in points],
+                               "runs": runs, "seed": master, "wall_s": wall, "rows": results,
+                               "unmet_problems": probs}, indent=1, default=str))
     if report:
-        Path(report).write_text(text)
+        from .report import write_report
+        write_report(report, text, block, f"elpix check --block {block} --runs {runs} --seed {master}"
+                     f" --report {Path(report).name}")
     print(table(head, body))
+    for p in probs:
+        print(f"UNMET LIST: {p}")
     print(f"{'PASS' if ok_all else 'FAIL'} ({wall:.0f} s)")
     return ok_all, text
