@@ -1,7 +1,7 @@
-"""Pixel layout (issue 5): generators, kit DRC / LVS, and our layout check.
+"""Pixel layout, revision B (issue 13): generators, kit DRC / LVS, and our layout check.
 
-One build of the pixel, a 1x1 and a 3x3 array under build/test_layout/; the kit's DRC
-(full deck, --no_density) and LVS (deep) run in parallel threads (about 30 s wall).
+One build of the pixel, a 1x1 and a 3x3 array (and a 2x2 with other sizes) under
+build/test_layout/; the kit's DRC (full deck, --no_density) and LVS (deep) run two at a time.
 """
 import re
 import sys
@@ -12,7 +12,7 @@ import pytest
 
 from elpix import BUILD
 from elpix.drc import run_drc
-from elpix.lvs import run_lvs
+from elpix.lvs import lvs_view, run_lvs
 from elpix.netlist import devices
 
 LAYOUT = Path(__file__).resolve().parents[1] / "blocks" / "pixel" / "layout"
@@ -32,30 +32,46 @@ def built():
     return {"1x1": a11, "3x3": a33}
 
 
+def _variant_netlist() -> Path:
+    """The schematic's netlist with other sizes (shorter TX, smaller photodiode, wider SF
+    stack): the generator must draw them, DRC- and LVS-clean."""
+    txt = pixel_layout.NETLIST.read_text()
+    txt = re.sub(r"^(MMTX \S+ TX PD VSS sg13_hv_nmos w=\S+ l=)\S+", r"\g<1>3u", txt, count=1, flags=re.M)
+    txt = re.sub(r"dantenna l=\S+ w=\S+", "dantenna l=4.4u w=4.6u", txt, count=1)
+    for dev in ("MMSF", "MMROW", "MMDSF"):
+        txt = re.sub(rf"^({dev} .*? w=)\S+", r"\g<1>1.6u", txt, count=1, flags=re.M)
+    var = OUT / "pixel_variant.spice"
+    var.parent.mkdir(parents=True, exist_ok=True)
+    var.write_text(txt)
+    return var
+
+
 @pytest.fixture(scope="module")
 def signoff(built):
-    """DRC and LVS of the pixel, the 1x1 and the 3x3 array, run concurrently."""
+    """DRC and LVS of the pixel, the 1x1 and the 3x3 array and a size variant."""
     a11, a33 = built["1x1"], built["3x3"]
     # a netlist with one size changed only in the "schematic": LVS must catch it
     bad = OUT / "pixel_sf_w_changed.spice"
-    bad.write_text(re.sub(r"(MMSF VDD FG SFO VSS sg13_hv_nmos w=)\S+", r"\g<1>2.5u",
-                          pixel_layout.NETLIST.read_text(), count=1))
-    # size-driven: the same generator with another MTX length and photodiode size
-    var = OUT / "pixel_tx2p5_pd3.spice"
-    txt = re.sub(r"(MMTX SN TX PD VSS sg13_hv_nmos w=\S+ l=)\S+", r"\g<1>2.5u",
-                 pixel_layout.NETLIST.read_text(), count=1)
-    var.write_text(re.sub(r"dantenna l=\S+ w=\S+", "dantenna l=3u w=3u", txt, count=1))
+    bad.write_text(re.sub(r"^(MMSF VDD FG SFO VSS sg13_hv_nmos w=)\S+", r"\g<1>2.5u",
+                          pixel_layout.NETLIST.read_text(), count=1, flags=re.M))
+    # the photodiode drawn 5 % smaller in the netlist than in the layout: LVS must catch it
+    pd_bad = OUT / "pixel_pd_changed.spice"
+    d = devices(pixel_layout.NETLIST.read_text())["DDPD"]
+    pd_bad.write_text(re.sub(r"dantenna l=\S+ w=\S+",
+                             f"dantenna l={d['l'] * 0.95e6:.4g}u w={d['w'] * 1e6:.4g}u",
+                             pixel_layout.NETLIST.read_text(), count=1))
+    var = _variant_netlist()
     a22 = array_layout.build((2, 2), OUT / "a2x2_var", netlist=var, pictures=False)
     jobs = {
         "drc_pixel": (run_drc, a33["pixel_gds"], "pixel", OUT / "drc_pixel"),
-        "drc_1x1": (run_drc, a11["array_gds"], a11["array_cell"], OUT / "drc_1x1"),
         "drc_3x3": (run_drc, a33["array_gds"], a33["array_cell"], OUT / "drc_3x3"),
+        "drc_var": (run_drc, a22["array_gds"], a22["array_cell"], OUT / "drc_var"),
         "lvs_pixel": (run_lvs, a33["pixel_gds"], pixel_layout.NETLIST, "pixel", OUT / "lvs_pixel"),
         "lvs_1x1": (run_lvs, a11["array_gds"], a11["array_netlist"], a11["array_cell"], OUT / "lvs_1x1"),
         "lvs_3x3": (run_lvs, a33["array_gds"], a33["array_netlist"], a33["array_cell"], OUT / "lvs_3x3"),
-        "lvs_bad": (run_lvs, a33["pixel_gds"], bad, "pixel", OUT / "lvs_bad"),
-        "drc_var": (run_drc, a22["array_gds"], a22["array_cell"], OUT / "drc_var"),
         "lvs_var": (run_lvs, a22["array_gds"], a22["array_netlist"], a22["array_cell"], OUT / "lvs_var"),
+        "lvs_bad": (run_lvs, a33["pixel_gds"], bad, "pixel", OUT / "lvs_bad"),
+        "lvs_pd_bad": (run_lvs, a33["pixel_gds"], pd_bad, "pixel", OUT / "lvs_pd_bad"),
     }
     with ThreadPoolExecutor(max_workers=2) as ex:
         futs = {k: ex.submit(f, *args) for k, (f, *args) in jobs.items()}
@@ -73,7 +89,40 @@ def test_geometry_from_schematic(built):
     assert "Xr2c2 " in a["array_netlist"].read_text()
 
 
-@pytest.mark.parametrize("which", ["drc_pixel", "drc_1x1", "drc_3x3", "drc_var"])
+def test_optical_fill_factor(built):
+    """Issue 13: the open (silicide-blocked, uncovered) photodiode is >= 20 % of the pixel;
+    the generator's figure agrees with the layout check's own measurement."""
+    a = built["3x3"]
+    assert a["optical_fill_factor"] >= 0.20
+    assert a["optical_area_um2"] < a["pd_area_um2"]
+    res = layout_check.check(a["pixel_gds"], "pixel")
+    assert res.info["pd_optical_um2"] == [pytest.approx(a["optical_area_um2"])]
+
+
+def test_lvs_view_lifts_salblock_only_on_the_diode(built, tmp_path):
+    """LVS reads the GDS with SalBlock removed inside Recog.diode (the kit deck does not
+    extract a silicide-blocked dantenna); everything else is untouched."""
+    import klayout.db as db
+    from elpix import layoutkit as lk
+    src = built["3x3"]["pixel_gds"]
+    view, n = lvs_view(src, tmp_path / "v.gds")
+    assert n == 1
+
+    def regions(p):
+        ly = db.Layout()
+        ly.read(str(p))
+        c = ly.cell("pixel")
+        return {k: db.Region(c.begin_shapes_rec(lk.li(ly, k))) for k in
+                ("SalBlock", "Recog.diode", "Activ", "Metal1", "GatPoly")}
+    a, b = regions(src), regions(view)
+    assert not (a["SalBlock"] & a["Recog.diode"]).is_empty()
+    assert (b["SalBlock"] & b["Recog.diode"]).is_empty()
+    assert (a["SalBlock"] - a["Recog.diode"]).area() == b["SalBlock"].area()
+    for k in ("Activ", "Metal1", "GatPoly"):
+        assert (a[k] ^ b[k]).is_empty()
+
+
+@pytest.mark.parametrize("which", ["drc_pixel", "drc_3x3", "drc_var"])
 def test_drc_clean(signoff, which):
     n_err, by_rule, n_rules = signoff[which]
     assert n_rules > 800, "full deck (main + maximal) expected"
@@ -89,6 +138,11 @@ def test_lvs_match(signoff, which):
 def test_lvs_catches_a_size_change(signoff):
     match, summary = signoff["lvs_bad"]
     assert not match and "MSF" in summary
+
+
+def test_lvs_catches_a_photodiode_size_change(signoff):
+    match, summary = signoff["lvs_pd_bad"]
+    assert not match and "DPD" in summary
 
 
 def test_reset_is_pmos_in_nwell(built):
@@ -119,6 +173,7 @@ def test_layout_check_clean(built, which):
     assert res.ok, res.problems
     n = int(which[0]) * int(which[2])
     assert res.info["fg_nets"] == n and res.info["dummies"] == 2 * n and res.info["rings"] == 1
+    assert res.info["photodiodes"] == n
     assert layout_check.check(a["pixel_gds"], "pixel").ok
 
 
@@ -134,6 +189,10 @@ def faulty(built):
     ("open_ring", "no closed p+ substrate-tap ring"),
     ("no_dummy", "has no dummy"),
     ("rst_beside_fg", "beside FG"),
+    ("pd_metal", "Metal3 over the photodiode"),
+    ("pd_poly", "GatPoly over the photodiode"),
+    ("pd_contact", "has 2 contacts"),
+    ("pd_no_salblock", "not silicide-blocked"),
 ])
 def test_layout_check_fails_on_faults(faulty, variant, expect):
     cell, paths = faulty

@@ -42,18 +42,34 @@ class Frame:
 
 def frame(vdd: float = 3.3, op: dict | None = None, reads: int = 1, transfers: int = 1,
           vtx2h: float | None = None, hold: float | None = None, exp: float | None = None,
-          clears: int = 1) -> Frame:
+          clears: int = 1, mode: str = "itr", frames: int = 1, fill: bool | None = None,
+          t_clear: float | None = None, light_frame: int = -1) -> Frame:
     """Build the frame.
 
-    reads      read cycles (RST off, SHR, TX2 clear, SHS, RST on) after each transfer
+    reads      read cycles after each transfer; each is one row time as the sequencer
+               runs it: ROW on (RST on), t_row_setup, RST off, SHR, TX2 clear, SHS, RST on,
+               t_row_hold, ROW off, t_row_gap (the row-off gap: the 5 uA sink pulls the
+               column below the next row's level, which the SF then drives up)
     transfers  global transfers; the second one has no PD reset before it (transfer
-               residual); SN is re-cleared by TX2 first, as it is after every row readout
+               residual); SN is cleared by TX2 first with the clear the frame uses
+               (a read's clear) and the drain of the exposure (TX2 high) before it
     clears     TX2 clears inside one read, the gate left floating (clear residual):
                instants shs<j>_<c> for clear c > 0
-    vtx2h      override of the clear level (partial readout)
+    mode       "itr" integrate-then-read: exposure with TX at its overflow barrier vtxl and
+               SN drained; AB at vabh (PD drained) through hold and readout.
+               "iwr" integrate-while-read: TX isolates the PD (0 V) outside the transfer,
+               AB at its overflow level vabl is the PD's anti-blooming drain during the
+               exposure AND the hold/readout (the next frame integrates); the PD reset is an
+               AB pulse to vabr.
+    frames     back-to-back frames (no init between them); instants refer to the LAST
+               frame; the light window to frame `light_frame` (default the last)
+    fill       TX fill-and-spill before the global reset (ITR): the SG channel's charge is
+               pushed into the PD through TX (FG pulled to vfill) and spilled back to the TX
+               reset barrier; default: operating_point [levels] fill
+    vtx2h      override of the clear level (partial readout); t_clear: clear width (s)
     hold       override of the hold time, s (droop); exp: override of the exposure, s
     Instants: t['shr<j>'], t['shs<j>'] for read j (counted over all transfers), windows
-    'light' (inside the exposure), 'hold_light' (same length, inside the hold, AB on),
+    'light' (inside the exposure), 'hold_light' (same length, inside the hold),
     'inject' (inside the hold).
     """
     op = op or operating_point()
@@ -62,42 +78,52 @@ def frame(vdd: float = 3.3, op: dict | None = None, reads: int = 1, transfers: i
         T["t_hold"] = hold
     if exp is not None:
         T["t_exp"] = exp
+    if t_clear is not None:
+        T["t_clear"] = t_clear
     L = {k: level(op, k, vdd) for k in op["levels"]}
     if vtx2h is not None:
         L["vtx2h"] = vtx2h
+    if fill is None:
+        fill = bool(op["levels"].get("fill", 0)) and mode == "itr"
+    iwr = mode == "iwr"
+    if mode not in ("itr", "iwr"):
+        raise ValueError(f"mode {mode!r}: itr or iwr")
     e = T["t_edge"]
     f = Frame(vdd)
-    for s, v in {"AB": L["vabh"], "TX": 0.0, "TX2": L["vtx2h"], "RST": L["rst_on"],
+    ab_idle = L["vabr"] if iwr else L["vabh"]
+    for s, v in {"AB": ab_idle, "TX": 0.0, "TX2": L["vtx2h"], "RST": L["rst_on"],
                  "VRST": L["vhold"], "ROW": 0.0}.items():
         f.pwl[s] = [(0.0, v)]
 
     def step(sig: str, t: float, v: float, ramp: float = e):
         last_t, last_v = f.pwl[sig][-1]
-        assert t >= last_t, (sig, t, last_t)
+        assert t >= last_t - 1e-15, (sig, t, last_t)
         f.pwl[sig] += [(t, last_v), (t + ramp, v)]
 
     def transfer(t_x: float) -> float:
-        """Global transfer starting at t_x (AB already off); returns the time hold begins."""
+        """Global transfer starting at t_x; returns the time hold begins."""
         step("VRST", t_x - T["t_vrst"] - 200e-9, L["vxfer"], T["t_vrst"])
         step("TX", t_x, L["vtxx"])
         t = t_x + T["t_txpulse"]
         step("TX", t, 0.0)
-        step("AB", t + e, L["vabh"])       # shutter closed (PD drained) once TX is down
+        if not iwr:
+            step("AB", t + e, L["vabh"])   # shutter closed (PD drained) once TX is down
         step("VRST", t + 100e-9, L["vhold"], T["t_vrst"])
         return t + e
 
     def read_row(t: float) -> float:
-        step("ROW", t, L["vrowh"])
-        t += 200e-9
         for _ in range(reads):
             j = f.n_reads
+            step("ROW", t, L["vrowh"])
+            f.t[f"row_on{j}"] = t
+            t += T["t_row_setup"]
             step("RST", t, L["rst_off"], T["t_rst_edge"])  # FG floats from here (slow edge:
                                                            # the channel charge leaves to VRST)
             f.t[f"rst_off{j}"] = t
             t += T["t_rst_settle"]
             f.t[f"shr{j}"] = t
             t += 50e-9
-            step("TX2", t, L["vtx2h"])     # clear SN to VDD
+            step("TX2", t, L["vtx2h"])     # clear SN to the TX2 level
             f.t[f"clear_on{j}"] = t
             t += T["t_clear"]
             step("TX2", t, 0.0)
@@ -114,42 +140,89 @@ def frame(vdd: float = 3.3, op: dict | None = None, reads: int = 1, transfers: i
             t += 50e-9
             step("RST", t, L["rst_on"], T["t_rst_edge"])   # FG back to vhold
             f.t[f"rst_on{j}"] = t
+            t += T["t_row_hold"]
+            step("ROW", t, 0.0)
+            f.t[f"row_off{j}"] = t
             f.n_reads += 1
-            t += T["t_reset_gap"]
-        step("ROW", t, 0.0)
-        return t + 100e-9
+            t += T["t_row_gap"]
+        return t
+
+    def global_reset(t: float) -> float:
+        """PD reset; returns the exposure start (the PD integrates from there)."""
+        if iwr:
+            step("AB", t, L["vabr"])           # AB reset pulse: PD drained to AB's barrier
+            t += T["t_txpulse"]
+            step("AB", t, L["vabl"])           # AB at the overflow level: anti-blooming drain
+            return t + e
+        if f.pwl["TX2"][-1][1] == 0.0:         # back-to-back: SN drained again for the reset
+            step("TX2", t, L["vtx2h"])
+            t += 50e-9
+        step("AB", t, 0.0)                     # shutter open
+        if fill:
+            # fill-and-spill: TX2 off, TX at the reset barrier, FG pulled down to vfill: the
+            # SG channel's electrons are pushed out of SN into the PD (fill); FG back up,
+            # the PD spills over TX to its reset barrier (spill); TX2 drains SN again
+            step("TX2", t, 0.0)
+            step("TX", t + 20e-9, L["vtxr"])
+            step("RST", t + 20e-9, L["rst_on"])
+            step("VRST", t + 40e-9, L["vfill"], T["t_vrst"])
+            t += 40e-9 + T["t_vrst"] + T["t_fill"]
+            step("VRST", t, L["vxfer"], T["t_vrst"])
+            t += T["t_vrst"] + T["t_fill"]
+            step("TX2", t, L["vtx2h"])
+            t += 50e-9
+        else:
+            step("TX", t, L["vtxr"])           # global TX reset into the drained SN
+        t += T["t_txpulse"]
+        # exposure: TX drops to the overflow barrier vtxl and TX2 keeps SN drained, so an
+        # over-exposed PD spills over TX (same device that set its start level: the clamp sits
+        # a fixed (vtxr - vtxl)/n below it at every corner) instead of forward-biasing
+        step("TX", t, L["vtxl"])
+        return t + e
+
+    def frame_body(t: float, last: bool, lit: bool) -> float:
+        t_exp0 = global_reset(t)
+        t_xfer = t_exp0 + T["t_exp"]
+        if lit:
+            f.t["light_on"], f.t["light_off"] = t_exp0 + 100e-9, t_xfer - 200e-9
+        if last:
+            f.t["exp_start"] = t_exp0
+        if iwr:                                # SN drained before the transfer, as in ITR
+            step("TX2", t_xfer - T["t_drain"] - 150e-9, L["vtx2h"])
+        step("TX2", t_xfer - 150e-9, 0.0)      # SN left at the clear level just before the transfer
+        t = transfer(t_xfer)
+        if last:
+            f.t["exp_end"] = t
+            f.t["hold_start"] = t
+            light = T["t_exp"] - 300e-9
+            f.t["hold_light_on"] = t + T["t_vrst"] + 200e-9
+            f.t["hold_light_off"] = f.t["hold_light_on"] + light
+            f.t["inject_on"] = t + T["t_vrst"] + 150e-9
+            f.t["inject_off"] = f.t["inject_on"] + min(400e-9, max(T["t_hold"] - 250e-9, 100e-9))
+            t = max(t + 100e-9 + T["t_vrst"] + 50e-9 + T["t_hold"], f.t["hold_light_off"] + 100e-9)
+            f.t["row_on"] = t
+        else:
+            t = t + 100e-9 + T["t_vrst"] + 50e-9 + T["t_hold"]
+        return read_row(t)
 
     t = T["t_init"]
     f.t["reset_start"] = t
-    step("AB", t, 0.0)                     # shutter open
-    step("TX", t, L["vtxr"])               # global TX reset into the drained SN
-    t += T["t_txpulse"]
-    # exposure: TX drops to the overflow barrier vtxl and TX2 keeps SN drained, so an
-    # over-exposed PD spills over TX (same device that set its start level: the clamp sits
-    # a fixed (vtxr - vtxl)/n below it at every corner) instead of forward-biasing
-    step("TX", t, L["vtxl"])
-    f.t["exp_start"] = t + e
-    t_xfer = f.t["exp_start"] + T["t_exp"]
-    step("TX2", t_xfer - 150e-9, 0.0)      # SN left at the clear level just before the transfer
-    f.t["light_on"], f.t["light_off"] = f.t["exp_start"] + 100e-9, t_xfer - 200e-9
-    t = transfer(t_xfer)
-    f.t["exp_end"] = t
-    f.t["hold_start"] = t
-    light = f.t["light_off"] - f.t["light_on"]
-    f.t["hold_light_on"] = t + T["t_vrst"] + 200e-9
-    f.t["hold_light_off"] = f.t["hold_light_on"] + light
-    f.t["inject_on"] = t + T["t_vrst"] + 150e-9
-    f.t["inject_off"] = f.t["inject_on"] + min(400e-9, max(T["t_hold"] - 250e-9, 100e-9))
-    t = max(t + 100e-9 + T["t_vrst"] + 50e-9 + T["t_hold"], f.t["hold_light_off"] + 100e-9)
-    f.t["row_on"] = t
-    t = read_row(t)
+    lit = light_frame % frames
+    j_last = 0
+    for k in range(frames):
+        if k == frames - 1:
+            j_last = f.n_reads
+        t = frame_body(t, k == frames - 1, k == lit)
     for k in range(1, transfers):
-        step("TX2", t, L["vtx2h"])         # SN back to its clear level (the FG reset after
-        step("TX2", t + 500e-9, 0.0)       # the read coupled it down); the PD is not touched
-        t += 600e-9
-        step("AB", t, 0.0)                 # second transfer, no reset before it
-        t = transfer(t + 600e-9)
-        t = read_row(t + 100e-9 + T["t_vrst"] + 200e-9)
-    f.t["shr"], f.t["shs"] = f.t["shr0"], f.t["shs0"]
-    f.t["tstop"] = t + 100e-9
+        # the frame's own SN drain before a transfer (as the exposure does it): TX2 high
+        # through the VRST lift, low 150 ns before TX; the PD is not reset
+        step("TX2", t, L["vtx2h"])
+        if not iwr:
+            step("AB", t, 0.0)
+        t_x = t + T["t_drain"] + 150e-9
+        step("TX2", t_x - 150e-9, 0.0)
+        t = transfer(t_x)
+        t = read_row(t + 100e-9 + T["t_vrst"] + 50e-9 + T["t_hold"])
+    f.t["shr"], f.t["shs"] = f.t[f"shr{j_last}"], f.t[f"shs{j_last}"]   # the last frame's read
+    f.t["tstop"] = f.t[f"row_off{f.n_reads - 1}"] + 200e-9
     return f

@@ -60,6 +60,27 @@ def _sf_noise_coefficients(sf: dict, vg: float, ibias: float) -> tuple[float, fl
     return kf, float(s[-1])
 
 
+def _unit_leak(v: float, temp: float, corner: str = "mos_tt") -> dict:
+    """Unit reverse currents of an HV NMOS n+ diffusion (kit JUNCAP2, PSP103 OPP) at
+    reverse bias v and temp: A/m^2 (bottom), A/m of wrapper perimeter (STI edge), A/m of
+    gate edge. One op run of leak_unit.cir.j2 (two devices, perimeter 2 and 4 um)."""
+    from elpix import runner
+    from elpix.bench import render, workdir
+    from elpix.runner import Job
+    deck = render("pixel", "leak_unit.cir.j2", corner=corner, temp=temp, v=v)
+    r = runner.run([Job(f"leak_{temp:g}_{v:.3f}", deck)], workdir("pixel", "size"), timeout=60,
+                   progress=False)[0]
+    if not r.ok:
+        raise K.KitError(f"unit leakage point failed: {r.error}")
+    g = lambda k: -float(np.real(r[k])[0])          # reverse current, positive
+    # drain and source of each device are alike (vds = 0): each side 1 um2, 1 um gate edge
+    bot = g("xm1_ijdbot") / 1e-12
+    sti = (g("xm2_ijdsti") - g("xm1_ijdsti")) / 2e-6
+    sti0 = g("xm1_ijdsti") - sti * 2e-6              # offset: PSP counts LS = pd - (this/sti)
+    gat = g("xm1_ijdgat") / 1e-6
+    return {"bot": bot, "sti": sti, "sti_offset_m": sti0 / sti if sti else 0.0, "gat": gat}
+
+
 def _dev(netlist: dict, name: str) -> dict:
     return netlist["M" + name] if "M" + name in netlist else netlist[name]
 
@@ -195,13 +216,40 @@ def analyse(kit: K.Kit, vdd: float = 3.3, temp_c: float = 27.0) -> tuple[list[Li
     gm = min(gm_si, gm_wi)
     gmb = gm * (1 / a_sf - 1)
     dv_col = a_sf * v_fs
-    t_slew = C * dv_col / I
     tau = C / (gm + gmb)
-    dv_lin = I / gm
-    t_tail = tau * math.log(dv_lin / 1e-3)
-    L.append(Line("Column settling, full-scale (20 ke- + pedestal) to dark", (t_slew + t_tail) * 1e9, "ns",
-                  f"slew C·ΔV/I = 2 pF·{dv_col:.3f} V/5 µA = {t_slew*1e9:.0f} ns + tail τ·ln(ΔVlin/1 mV) = "
-                  f"{tau*1e9:.1f} ns·ln({dv_lin*1e3:.0f}) = {t_tail*1e9:.0f} ns; gm = min(√(2βI), I/nVt) = {gm*1e6:.0f} µS",
+    # Revision B reads with a row-off gap: after SHS the row goes off and the 5 uA sink pulls
+    # the column down for t_row_gap, so every step the row sees is driven UP by its own SF
+    # (the slow sink-slewed fall is gone). The SF charges C from the start level with
+    # I_SF(V) - I (EKV interpolation, long channel: I_SF = 2nβVt²·ln²(1 + e^((V_FG - Vth0 - n·V)/(2nVt))));
+    # t = C ∫ dV / (I_SF(V) - I) up to 1 mV below the final level (where I_SF = I).
+    t_gap = op["timing"]["t_row_gap"] * 1e-9
+    vth0_sf = vfb + 2 * phif + gamma * math.sqrt(2 * phif)
+    def i_sf(vfg, vs):
+        x = (vfg - vth0_sf - n_sub * vs) / (2 * n_sub * vt)
+        return 2 * n_sub * beta_sf * vt ** 2 * math.log1p(math.exp(min(x, 60))) ** 2
+    def v_final(vfg):
+        lo, hi = -1.0, vfg
+        for _ in range(60):
+            mid = (lo + hi) / 2
+            lo, hi = (mid, hi) if i_sf(vfg, mid) > I else (lo, mid)
+        return (lo + hi) / 2
+    def rise(vfg, v0):
+        vf = v_final(vfg)
+        vv = np.linspace(v0, vf - 1e-3, 4000)
+        di = np.array([i_sf(vfg, x) for x in vv]) - I
+        return float(np.trapezoid(C / np.maximum(di, 1e-12), vv)), vf
+    # row select: the previous row at its largest SHS level (full scale + pedestal), minus
+    # the gap's fall I·t/C, floored at 0.05 V (the sink leaves triode); this row at vhold
+    vf_dark = v_final(v_read)
+    v_prev = v_final(v_read + v_fs)
+    v0 = max(min(v_prev - I * t_gap / C, vf_dark - 0.05), 0.05)
+    t_sel, _ = rise(v_read, v0)
+    # signal: SHR -> SHS, the gate rises by the full-scale signal (the SF drives it up)
+    t_sig, _ = rise(v_read + v_fs, vf_dark)
+    L.append(Line("Column settling (row-off gap: row select, SHR→SHS)", max(t_sel, t_sig) * 1e9, "ns",
+                  f"C∫dV/(I_SF(V)−I) to 1 mV: row select from {v0:.2f} V (previous row's full scale {v_prev:.2f} V "
+                  f"− I·t_gap/C = {I*t_gap/C:.2f} V) to the reset level {vf_dark:.2f} V: {t_sel*1e9:.0f} ns; "
+                  f"signal step {dv_col:.2f} V up: {t_sig*1e9:.0f} ns; small-signal τ = C/(gm+gmb) = {tau*1e9:.1f} ns",
                   key="settling"))
 
     # --- read noise -------------------------------------------------------------------------
@@ -223,20 +271,83 @@ def analyse(kit: K.Kit, vdd: float = 3.3, temp_c: float = 27.0) -> tuple[list[Li
                   f"(one .noise point of the SF alone, fitted below 10 kHz)", key="read_noise"))
 
     # --- hold droop at 85 C ----------------------------------------------------------------
+    # The dominant leakage is the SN diffusions' junction current (JUNCAP2: bottom area, STI
+    # edge and gate edge), not the ideal ni^2 diffusion current: unit currents of the kit's
+    # model at 85 C and the hold bias (one op deck of two single devices, leak_unit.cir.j2),
+    # times the SN geometry the pre-layout netlist implies (kit wrapper: ad = W*z1,
+    # pd = 2(W+z1) per diffusion; SN = TX drain, SG drain and source, TX2 source), plus the
+    # TX/TX2 subthreshold at Vgs = -V_SN. The bench's PHYSICAL droop (the model's GMIN
+    # current removed) is the figure this is held against.
     T85 = 358.15
     vt85 = KB * T85 / Q
-    scale = (T85 / T0) ** 3 * math.exp(-1.12 / (KB / Q) * (1 / T85 - 1 / T0))   # ni² scaling
-    a_sn = (2 * sg["w"] + tx["w"] + tx2["w"]) * geo["z1"]
-    i_j = p["idsatrbot"] * a_sn * scale
+    v_hold_sn = vsn_th                              # SN at hold: the fat zero keeps the SG channel
+                                                    # inverted, SN sits near the inversion onset
+    u = _unit_leak(v_hold_sn, 85.0)
+    z1 = geo["z1"]
+    diff = [("TX drain", tx["w"]), ("SG drain", sg["w"]), ("SG source", sg["w"]), ("TX2 source", tx2["w"])]
+    i_bot = sum(u["bot"] * w * z1 for _, w in diff)
+    i_sti = sum(u["sti"] * (2 * (w + z1) + u["sti_offset_m"]) for _, w in diff)
+    i_gat = sum(u["gat"] * w for _, w in diff)
+    i_j = i_bot + i_sti + i_gat
     vth85 = vth(V_SN_MIN) - 1e-3 * (85 - 27)    # dVth/dT ~ -1 mV/K (stated)
     i_sub = 0.0
     for d in (tx, tx2):
         beta = p["uo"] * cox * d["w"] / d["l"]
-        i_sub += beta * (n_sub - 1) * vt85 ** 2 * math.exp((-V_SN_MIN - vth85) / (n_sub * vt85))
+        i_sub += beta * (n_sub - 1) * vt85 ** 2 * math.exp((-v_hold_sn - vth85) / (n_sub * vt85))
     droop = (i_j + i_sub) * T_DROOP * eta / cread
+    L.append(Line("SN leakage at 85 °C (physical)", (i_j + i_sub) * 1e15, "fA",
+                  f"JUNCAP2 at V_SN = {v_hold_sn:.2f} V: bottom {u['bot']*1e3:.3g} fA/µm² × ΣW·z1 = {i_bot*1e15:.2f} fA, "
+                  f"STI edge {u['sti']*1e9:.3g} fA/µm × Σpd = {i_sti*1e15:.2f} fA, gate edge {u['gat']*1e9:.3g} fA/µm × ΣW = "
+                  f"{i_gat*1e15:.2f} fA (diffusions: TX drain, SG drain+source, TX2 source); TX/TX2 subthreshold "
+                  f"{i_sub*1e15:.3f} fA. The model's GMIN (1 fS drain-source) is not silicon and is left out"))
     L.append(Line("Hold droop, 10 ms at 85 °C", droop * 1e3, "mV",
-                  f"junction idsatrbot·A·ni²(85)/ni²(27) = {i_j:.1e} A + TX/TX2 subthreshold at Vgs = −{V_SN_MIN} V = "
-                  f"{i_sub:.1e} A, × 10 ms × η/Cread", key="hold_droop"))
+                  f"I_SN × 10 ms × η/Cread (the SN charge reaches the floating gate as a signal)", key="hold_droop"))
+
+    # --- transfer residual (photodiode lag) ---------------------------------------------------
+    # The PD empties through the TX barrier; once it nears the barrier the current is the
+    # barrier's subthreshold emission I = I0 exp(-(V_PD - V_b)/(n Vt)), so the PD voltage after
+    # a pulse t_x approaches V_b + n Vt ln(t_x/tau0 + e^{-dV0/nVt}) whatever it started from,
+    # with tau0 = C_PD n Vt / I0 (I0 = the weak-inversion onset current of TX, beta (n-1) Vt^2).
+    # The start excess dV0 differs between a dark pixel (fat zero, (vtxx - vtxr)/n) and one
+    # with charge; the difference of the two end levels, times C_PD, is the residual.
+    c_pd_r = dio["cj0"] * pd["w"] * pd["l"] * 1e12 / (1 + 1.2 / dio["vj"]) ** dio["m"]
+    t_x = op["timing"]["t_txpulse"] * 1e-9
+    lag = {}
+    for tc, Tk in (("27", T), ("85", T85)):
+        vtk = KB * Tk / Q
+        n_tx = n_sub
+        beta_tx = p["uo"] * cox * tx["w"] / tx["l"] * (Tk / T0) ** -1.5
+        i0 = beta_tx * (n_tx - 1) * vtk ** 2
+        tau0 = c_pd_r * n_tx * vtk / i0
+        dv_fz = (lv["vtxx"] - lv["vtxr"]) / n_tx
+        dv_q = dv_fz + fs_spec / c_pd_r
+        d_end = n_tx * vtk * math.log((t_x / tau0 + math.exp(-dv_fz / (n_tx * vtk))) /
+                                      (t_x / tau0 + math.exp(-dv_q / (n_tx * vtk))))
+        lag[tc] = d_end * c_pd_r / fs_spec * 100
+    L.append(Line("Transfer residual (PD lag), 85 °C", lag["85"], "% FS",
+                  f"C_PD·[V_end(dark) − V_end(20 ke-)]/20 ke-, V_end = V_b + nVt·ln(t_x/τ0 + e^(−ΔV0/nVt)); "
+                  f"C_PD = {c_pd_r*1e15:.1f} fF (dantenna cj0 at 1.2 V), t_x = {t_x*1e9:.0f} ns, "
+                  f"ΔV0 dark = (vtxx−vtxr)/n = {(lv['vtxx']-lv['vtxr'])/n_sub*1e3:.0f} mV; 27 °C: {lag['27']:.3g} %",
+                  key="transfer_residual"))
+
+    # --- pitch: floorplan area budget -----------------------------------------------------------
+    # every device drawn as (L + 2 contacted diffusions z1 + 2 x 0.30 um spacing halves) x
+    # (W + 2 x 0.30 um); the storage chain TX|SG|TX2 shares its SN diffusions (no contact on
+    # SN: one 0.6 um gate-to-gate gap instead of two contacted ends); the PMOS reset sits in
+    # an NWell island (HV NWell enclosure + spacing to n+: about 2.2 um x 2.2 um, stated);
+    # rows/columns/supplies around the photodiode: +25 % of the device area (stated).
+    sp_ = 0.30e-6
+    def foot(d):
+        return (d["l"] + 2 * z1 + 2 * sp_) * (max(d["w"], 0.3e-6) + 2 * sp_)
+    ab_ = _dev(net, "MAB"); row_ = _dev(net, "MROW")
+    chain = (tx["l"] + sg["l"] + tx2["l"] + 2 * 0.6e-6 + 2 * z1 + 2 * sp_) * (max(tx["w"], sg["w"]) + 2 * sp_)
+    a_dev = chain + foot(ab_) + foot(sf) + foot(row_) + foot(rst) + (2.2e-6) ** 2
+    a_pd = pd["w"] * pd["l"]
+    a_tot = a_pd + 1.25 * a_dev
+    L.append(Line("Pixel pitch (floorplan area budget)", math.sqrt(a_tot) * 1e6, "µm",
+                  f"√(PD {a_pd*1e12:.1f} µm² + 1.25 × devices {a_dev*1e12:.1f} µm² (storage chain {chain*1e12:.1f}, "
+                  f"AB/SF/ROW/RST footprints, RST NWell 4.8 µm²)); a square layout needs at least this",
+                  key="pitch"))
 
     # --- Monte Carlo sigma of the dark CDS output --------------------------------------------
     avt = mm["sg13g2_hv_nmos_delvto_mm"] * 1e-6        # V·m (delvto_mm / sqrt(W·L in um²))

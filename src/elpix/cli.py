@@ -10,11 +10,12 @@ from .kit import KitError
 
 def _p_sim(sub):
     p = sub.add_parser("sim", help="run a bench over corners, temperatures and supplies")
-    p.add_argument("bench", help="bench name (gain)")
+    p.add_argument("bench", help="bench name (gain, ...) or all (every bench of the spec table)")
     p.add_argument("--block", default="pixel")
-    p.add_argument("--corner", default="mos_tt")
-    p.add_argument("--temp", default="27")
-    p.add_argument("--vdd", default="3.3")
+    # left out: the block's nominal point (block.toml [pvt] nominal)
+    p.add_argument("--corner", default=None)
+    p.add_argument("--temp", default=None)
+    p.add_argument("--vdd", default=None)
     p.add_argument("--timeout", type=float, default=600.0, help="per-run time-out, s")
     p.add_argument("--report", help="also write the markdown table to this file")
 
@@ -24,11 +25,35 @@ def _p_mc(sub):
     p.add_argument("--block", default="pixel")
     p.add_argument("--runs", type=int, default=40)
     p.add_argument("--seed", type=int, default=11)
-    p.add_argument("--corner", default="mos_tt")
-    p.add_argument("--temp", default="27")
-    p.add_argument("--vdd", default="3.3")
+    # left out: the block's nominal point (block.toml [pvt] nominal)
+    p.add_argument("--corner", default=None)
+    p.add_argument("--temp", default=None)
+    p.add_argument("--vdd", default=None)
     p.add_argument("--timeout", type=float, default=600.0)
     p.add_argument("--plot", help="histogram PNG (default build/plots/mc_<seed>_<runs>.png)")
+
+
+def _validate(a) -> None:
+    """Bad input common to the verbs: one line, exit 2, before anything runs."""
+    from . import BLOCKS
+    blk = getattr(a, "block", None)
+    if blk is not None and not (BLOCKS / blk / "block.toml").exists():
+        raise KitError(f"unknown block '{blk}' (no blocks/{blk}/block.toml)")
+    runs = getattr(a, "runs", None)
+    if runs is not None and runs <= 0:
+        raise KitError(f"--runs must be a positive number of Monte Carlo runs, got {runs}")
+    arr = getattr(a, "array", None)
+    if arr is not None:
+        try:
+            rows, cols = (int(v) for v in arr.lower().split("x"))
+        except ValueError:
+            raise KitError(f"--array wants RxC (e.g. 3x3), got '{arr}'") from None
+        if not (1 <= rows <= 64 and 1 <= cols <= 64):
+            raise KitError(f"--array {arr}: rows and columns must each be 1..64")
+    if getattr(a, "cmd", None) == "signoff":
+        from .pex import kpex_exe, magic_exe
+        kpex_exe()
+        magic_exe()
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -50,8 +75,19 @@ def main(argv: list[str] | None = None) -> int:
     pc.add_argument("--seed", type=int, default=11)
     pc.add_argument("--only", help="comma list of benches (and mc, layout) to run")
     pc.add_argument("--report", help="also write the markdown report here")
-    for name, issue in (("signoff", 6), ("views", 7)):
-        sub.add_parser(name, help=f"not built yet (issue {issue})")
+    pg = sub.add_parser("signoff", help="DRC, LVS, extraction (kpex) and the spec check on the extracted view")
+    pg.add_argument("--block", default="pixel")
+    pg.add_argument("--runs", type=int, default=20, help="Monte Carlo runs (fixed seed)")
+    pg.add_argument("--seed", type=int, default=11)
+    pg.add_argument("--report", action="store_true", help="write blocks/<block>/reports/signoff.md")
+    pg.add_argument("--no-spec", action="store_true", help="checks and extraction only")
+    pg.add_argument("--pex-only", action="store_true", help="extraction only (make pex)")
+    pv = sub.add_parser("views", help="symbols, LEF, Verilog-A model, datasheet (elpix.views.build)")
+    pv.add_argument("--block", default="pixel")
+    pv.add_argument("--only", help="comma list of symbol,lef,model,datasheet")
+    pv.add_argument("--fit", action="store_true", help="refit the model's parameter cards first")
+    pv.add_argument("--speedup", action="store_true", help="time the array frame on model and transistors")
+    pv.add_argument("--figures", action="store_true", help="rerun the benches behind the datasheet's plots")
     argv = list(sys.argv[1:] if argv is None else argv)
     # '--temp -20,27,85': argparse takes '-20,...' for an option; glue value to its flag
     for i in range(len(argv) - 1):
@@ -60,6 +96,7 @@ def main(argv: list[str] | None = None) -> int:
     a = ap.parse_args([x for x in argv if x != ""])
     t0 = time.time()
     try:
+        _validate(a)
         if a.cmd == "size":
             from .commands import size
             rc = size(a)
@@ -73,9 +110,19 @@ def main(argv: list[str] | None = None) -> int:
             from .speccheck import check
             ok, _ = check(a.block, a.runs, a.seed, a.only.split(",") if a.only else None, a.report)
             rc = 0 if ok else 1
+        elif a.cmd == "signoff":
+            from .signoff import run as signoff_run
+            from . import BLOCKS
+            ok, _ = signoff_run(a.block, a.runs, a.seed,
+                                BLOCKS / a.block / "reports" / "signoff.md" if a.report else None,
+                                spec_check=not a.no_spec, pex_only=a.pex_only)
+            rc = 0 if ok else 1
         elif a.cmd == "layout":
             from .commands import layout
             rc = layout(a)
+        elif a.cmd == "views":
+            from .views.build import views
+            rc = views(a)
         elif a.cmd == "netlist":
             from .commands import netlist
             rc = netlist(a)

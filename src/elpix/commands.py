@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import BLOCKS, BUILD, runner, spec
 from .bench import load_block, workdir
-from .corners import matrix
+from .corners import matrix, nominal_args
 from .kit import KitError, find_kit, require_tool
 from .report import table
 
@@ -22,9 +22,12 @@ def _bench(block: str, name: str):
 
 
 def sim(a) -> int:
-    points = matrix(a.corner, a.temp, a.vdd)       # validates before anything runs
+    nominal_args(a)                                 # unset --corner/--temp/--vdd: the block's nominal
+    points = matrix(a.corner, a.temp, a.vdd, block=a.block)   # validates before anything runs
     find_kit()
     require_tool("ngspice")
+    if a.bench == "all":
+        return sim_all(a, points)
     mod = _bench(a.block, a.bench)
     sp = spec.load(a.block)
     t0 = time.time()
@@ -59,7 +62,8 @@ def size(a) -> int:
     text, ok = mod.report(find_kit())
     print(text)
     if a.report:
-        Path(a.report).write_text(text)
+        from .report import write_report
+        write_report(a.report, text, a.block, f"elpix size --block {a.block} --report {a.report}")
     return 0 if ok else 1
 
 
@@ -119,3 +123,69 @@ def layout(a) -> int:
     ok &= res.ok
     print("PASS" if ok else "FAIL")
     return 0 if ok else 1
+
+
+def sim_all(a, points) -> int:
+    """`elpix sim all`: every bench named by the block's spec table over the given matrix,
+    the runs of all job-list benches in one pool (one progress bar; benches that need more
+    than one pass run theirs after it), one summary table against the spec (worst per row
+    and where), exit 1 on a miss or a failed run. Knows no block: the bench names come from
+    spec.toml (`bench = ...` of every row and info row)."""
+    import math
+    from .speccheck import _worst
+    sp = spec.load(a.block)
+    names = sorted({r.bench for r in sp.rows if r.bench not in ("all", "mc", "layout")}
+                   | {i["bench"] for i in sp.info})
+    mods = {n: _bench(a.block, n) for n in names}
+    t0 = time.time()
+    pooled = [n for n in names if not hasattr(mods[n], "run")]
+    jobs = {n: mods[n].jobs(points) for n in pooled}
+    print(f"{a.block}: {len(names)} benches x {len(points)} PVT points; "
+          f"{sum(len(j) for j in jobs.values())} runs in one pool, then {', '.join(n for n in names if n not in pooled)}")
+    res = runner.run([j for js in jobs.values() for j in js], workdir(a.block, "all"), timeout=a.timeout)
+    owner = {j.name: n for n in pooled for j in jobs[n]}
+    by_name = {n: [r for r in res if owner.get(r.name) == n] for n in pooled}
+    for n in names:
+        if n not in pooled:
+            print(f"[{n}] ...", flush=True)
+            by_name[n] = mods[n].run(points, workdir(a.block, f"all_{n}"), timeout=a.timeout)
+    per: dict[str, dict[str, float]] = {}
+    secs: dict[str, float] = {}
+    for n in names:
+        rows = mods[n].evaluate(by_name[n])
+        secs[n] = sum(r.seconds for r in by_name[n])
+        for p in points:
+            pr = [r for r in rows if r.get("point") == p]
+            if not pr:
+                for key in mods[n].figures(rows):
+                    per.setdefault(key, {})[p.label] = float("nan")
+                continue
+            for key, v in mods[n].figures(pr).items():
+                per.setdefault(key, {})[p.label] = v
+        if hasattr(mods[n], "table"):
+            head, body, _ = mods[n].table(rows, sp)
+            print(f"\n{n}:\n{table(head, body)}")
+    head = ["row", "limit", "brief", f"worst of {len(points)} points", "where", "margin %", "pass"]
+    body, ok_all = [], True
+    for r in sp.rows:
+        if r.key not in per:
+            continue
+        v, where = _worst(r, per[r.key])
+        ok = math.isfinite(v) and r.passes(v)
+        ok_all &= ok
+        body.append([r.name, r.limit, r.brief, f"{v:.4g} {r.unit}", where,
+                     f"{r.margin(v):+.1f}" if math.isfinite(v) else "", "yes" if ok else "NO"])
+    for i in sp.info:
+        if i["key"] in per:
+            vals = [v for v in per[i["key"]].values() if math.isfinite(v)]
+            body.append([i["name"], "-", "-", f"{min(vals):.4g} .. {max(vals):.4g} {i['unit']}" if vals else "n/a",
+                         "", "", "info"])
+    wall = time.time() - t0
+    text = table(head, body)
+    print(f"\n{a.block}: all benches over {len(points)} PVT points, {wall:.0f} s wall "
+          f"(CPU per bench: " + ", ".join(f"{n} {secs[n]:.0f} s" for n in names) + ")")
+    print(text)
+    if a.report:
+        Path(a.report).write_text(f"# {a.block}: all benches\n\n{table(head, body, md=True)}\n")
+    print("PASS" if ok_all else "FAIL: at least one row misses its limit or a run failed")
+    return 0 if ok_all else 1

@@ -112,7 +112,9 @@ def sequencer_params(op: dict | None = None, clk_ns: float = CLK_NS) -> dict[str
         "T_RST_SETTLE": t["t_rst_settle"],
         "T_CLEAR": t["t_clear"],
         "T_SHS_SETTLE": t["t_shs_settle"],
-        "T_ROW_HOLD": t["t_reset_gap"],
+        "T_ROW_SETUP": t["t_row_setup"],
+        "T_ROW_HOLD": t["t_row_hold"],
+        "T_ROW_GAP": t["t_row_gap"],
     }
     out = {}
     for k, v in ns.items():

@@ -51,15 +51,17 @@ def parse_lyrdb(path: Path) -> tuple[dict[str, int], int]:
     return counts, len(cats)
 
 
-def run_drc(gds: Path, topcell: str, run_dir: Path, timeout: float = 1800) -> tuple[int, dict[str, int], int]:
-    """Kit DRC (full deck, --no_density) on one top cell; (n_errors, {rule: count}, n_rules_run)."""
+def run_drc(gds: Path, topcell: str, run_dir: Path, timeout: float = 1800,
+            antenna: bool = False) -> tuple[int, dict[str, int], int]:
+    """Kit DRC (full deck, --no_density) on one top cell; (n_errors, {rule: count}, n_rules_run).
+    antenna=True adds the kit's antenna deck (the sign-off runs it)."""
     kit = find_kit()
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
     cmd = ["/opt/eda/bin/python", str(_drc_script()), f"--path={Path(gds).resolve()}",
-           f"--topcell={topcell}", f"--run_dir={run_dir}", "--run_mode=deep", "--no_density"]
+           f"--topcell={topcell}", f"--run_dir={run_dir}", "--run_mode=deep", "--no_density"] + (["--antenna"] if antenna else [])
     # KLayout here sometimes dies with signal 11 in the maximal deck, or at exit after writing
     # its report, when several runs share the machine (seen in CI: no merged report). A crash is not a verdict:
     # run again, at most twice, and keep every log.

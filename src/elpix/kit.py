@@ -55,7 +55,7 @@ def find_kit() -> Kit:
     if not root.is_dir():
         raise KitError(f"kit not found: {root} does not exist (check PDK_ROOT)")
     kit = Kit(root)
-    for need in (kit.spiceinit, kit.models / "cornerMOShv.lib"):
+    for need in (kit.spiceinit, kit.models / "cornerMOShv.lib", kit.models / "cornerMOSlv.lib"):
         if not need.exists():
             raise KitError(f"kit incomplete: {need} missing")
     return kit
@@ -87,26 +87,40 @@ def _params(text: str) -> dict[str, float]:
     return out
 
 
+def family(name: str) -> str:
+    """MOS device family ('lv' 1.2 V core | 'hv' 3.3 V) of a device, model or corner-library
+    name: sg13_lv_nmos, sg13g2_hv_pmos, cornerMOSlv.lib, ..."""
+    m = re.search(r"(?:_|MOS)(lv|hv)(?:_|\.|$)", name, re.I)
+    if not m:
+        raise KitError(f"cannot tell the MOS family (lv/hv) of '{name}'")
+    return m.group(1).lower()
+
+
 @lru_cache(maxsize=None)
-def corner_params(kit_root: str, corner: str) -> dict[str, float]:
-    """The .param multipliers a corner section of cornerMOShv.lib sets (e.g. *_toxo)."""
-    text = (Path(kit_root) / "libs.tech/ngspice/models/cornerMOShv.lib").read_text()
-    return _params(_lib_section(text, corner))
+def corner_params(kit_root: str, corner: str, library: str = "cornerMOShv.lib") -> dict[str, float]:
+    """The .param multipliers a corner section of a MOS corner library sets (e.g. *_toxo)."""
+    path = Path(kit_root) / "libs.tech/ngspice/models" / library
+    if not path.exists():
+        raise KitError(f"kit incomplete: {path} missing")
+    return _params(_lib_section(path.read_text(), corner))
 
 
 @lru_cache(maxsize=None)
 def psp_model(kit_root: str, model: str = "sg13g2_hv_nmos", corner: str = "mos_tt") -> dict[str, float]:
     """PSP103 instance-independent parameters of `<model>_psp`, evaluated at a corner.
 
-    Expressions in the kit ('7.4256e-09*sg13g2_hv_nmos_toxo') are evaluated with the
-    corner's multipliers; pre_layout=1 as in the kit's subckt default.
+    The family (lv/hv) comes from the model name: sg13g2_mos<fam>_parm.lib with the corner
+    section of cornerMOS<fam>.lib. Expressions in the kit ('7.4256e-09*sg13g2_hv_nmos_toxo')
+    are evaluated with the corner's multipliers; pre_layout=1 as in the kit's subckt default.
     """
-    text = (Path(kit_root) / "libs.tech/ngspice/models/sg13g2_moshv_parm.lib").read_text()
+    fam = family(model)
+    parm = f"sg13g2_mos{fam}_parm.lib"
+    text = (Path(kit_root) / "libs.tech/ngspice/models" / parm).read_text()
     m = re.search(rf"\.model\s+{model}_psp\s+psp103va(.*?)(?:\n\s*\n|\n\.model|\Z)", text, re.I | re.S)
     if not m:
-        raise KitError(f"model {model}_psp not found in sg13g2_moshv_parm.lib")
+        raise KitError(f"model {model}_psp not found in {parm}")
     body = m.group(1).replace("\n+", " ")
-    scope = {k: v for k, v in corner_params(kit_root, corner).items()}
+    scope = {k: v for k, v in corner_params(kit_root, corner, f"cornerMOS{fam}.lib").items()}
     scope["pre_layout"] = 1.0
     out: dict[str, float] = {}
     for name, val in re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", body):
@@ -119,8 +133,9 @@ def psp_model(kit_root: str, model: str = "sg13g2_hv_nmos", corner: str = "mos_t
 
 
 @lru_cache(maxsize=None)
-def mismatch_params(kit_root: str) -> dict[str, float]:
-    text = (Path(kit_root) / "libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib").read_text()
+def mismatch_params(kit_root: str, fam: str = "hv") -> dict[str, float]:
+    """One-sigma mismatch constants (e.g. sg13g2_lv_nmos_delvto_mm) of a family, lv or hv."""
+    text = (Path(kit_root) / f"libs.tech/ngspice/models/sg13g2_mos{fam}_mismatch.lib").read_text()
     return _params(text)
 
 
@@ -136,7 +151,7 @@ def diode_model(kit_root: str, name: str = "darea") -> dict[str, float]:
 @lru_cache(maxsize=None)
 def wrapper_geometry(kit_root: str, device: str = "sg13_hv_nmos") -> dict[str, float]:
     """z1 (S/D diffusion length) the kit's subckt wrapper uses to compute as/ad/ps/pd."""
-    text = (Path(kit_root) / "libs.tech/ngspice/models/sg13g2_moshv_mod.lib").read_text()
+    text = (Path(kit_root) / f"libs.tech/ngspice/models/sg13g2_mos{family(device)}_mod.lib").read_text()
     m = re.search(rf"\.subckt\s+{device}\s+d\s+g\s+s\s+b\s*\n\+(.*?)\n", text, re.I)
     if not m:
         raise KitError(f"subckt {device} not found")

@@ -19,7 +19,7 @@ LAYERS = {
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "ThickGateOx": (44, 0), "HeatTrans": (51, 0),
     "Recog.diode": (99, 31), "NWell": (31, 0), "TEXT": (63, 0), "Substrate": (40, 0),
-    "prBoundary": (189, 4),
+    "prBoundary": (189, 4), "SalBlock": (28, 0),
     "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
     "Metal4.pin": (50, 2), "Metal5.pin": (67, 2), "GatPoly.pin": (5, 2), "Activ.pin": (1, 2),
     "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25),

@@ -6,6 +6,15 @@ run_lvs.py exits 0 even when the netlists do not match, so the verdict is read f
 cross-reference stored in the .lvsdb (every circuit, device, pin and net pair must be
 "Match") and from the comparer's own log line; either one failing is a mismatch. The kit
 compares device W and L (W as w*m) and runs in strict port mode (top-level pins must match).
+
+Silicide-blocked photodiode (lvs_view): the kit deck recognises a dantenna as Recog.diode AND
+Activ minus SalBlock (diode_derivations.lvs: antenna_d_exc joins salblock_drw), i.e. it has no
+silicide-blocked diode device; a photodiode drawn with SalBlock over its junction would be
+extracted at the size of its unblocked contact notch only. LVS therefore reads an LVS view of
+the GDS in which SalBlock is removed inside Recog.diode (nothing else changes): the junction
+(Activ inside Recog.diode) is then extracted and compared, area and perimeter, with the
+netlist's dantenna. Silicide does not change the junction's area or perimeter. The kit DRC
+and our layout check read the real GDS (SalBlock present, rules Sal.a-e).
 """
 from __future__ import annotations
 
@@ -53,14 +62,44 @@ def read_lvsdb(path: Path) -> tuple[bool, list[str]]:
     return not problems, problems
 
 
+SALBLOCK = (28, 0)
+RECOG_DIODE = (99, 31)
+
+
+def lvs_view(gds: Path, out: Path) -> tuple[Path, int]:
+    """Copy of `gds` with SalBlock removed inside Recog.diode in every cell (see the module
+    docstring); returns (path, number of cells changed)."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    sal, rec = ly.layer(*SALBLOCK), ly.layer(*RECOG_DIODE)
+    n = 0
+    for c in ly.each_cell():
+        r_rec = db.Region(c.begin_shapes_rec(rec))
+        if r_rec.is_empty() or c.shapes(sal).is_empty():
+            continue
+        r_sal = db.Region(c.shapes(sal))
+        c.shapes(sal).clear()
+        c.shapes(sal).insert(r_sal - r_rec)
+        n += 1
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out, n
+
+
 def run_lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path,
             timeout: float = 1800) -> tuple[bool, str]:
-    """Kit LVS (deep mode) of `topcell` in `gds` against `netlist`; (match, summary)."""
+    """Kit LVS (deep mode) of `topcell` in `gds` against `netlist`; (match, summary).
+    The layout read is lvs_view(gds) (SalBlock lifted inside Recog.diode)."""
     kit = find_kit()
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    for old in list(run_dir.glob("*.lvsdb")) + list(run_dir.glob("*_extracted.cir")):
+    # stale results and logs of an earlier run in this folder must not be read as this verdict
+    for old in (list(run_dir.glob("*.lvsdb")) + list(run_dir.glob("*_extracted.cir"))
+                + list(run_dir.glob("*.log"))):
         old.unlink()
+    gds, _ = lvs_view(gds, run_dir / (Path(gds).stem + "_lvsview.gds"))
     cmd = ["/opt/eda/bin/python", str(_lvs_script()), f"--layout={Path(gds).resolve()}",
            f"--netlist={Path(netlist).resolve()}", f"--topcell={topcell}",
            f"--run_dir={run_dir}", "--run_mode=deep"]

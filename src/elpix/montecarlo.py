@@ -10,7 +10,7 @@ import numpy as np
 
 from . import BUILD, runner, spec
 from .bench import load_block, workdir
-from .corners import Point, parse_corners, parse_temps, parse_vdds
+from .corners import Point, nominal_args, parse_corners, parse_temps, parse_vdds, ranges
 from .kit import KitError
 
 
@@ -41,11 +41,15 @@ def histogram(values: np.ndarray, limit: float, path, title: str, unit: str = "m
 def run_mc(a) -> int:
     if a.runs < 2:
         raise KitError("--runs must be at least 2")
-    point = Point(parse_corners(a.corner)[0], parse_temps(a.temp)[0], parse_vdds(a.vdd)[0])
+    nominal_args(a)                      # unset --corner/--temp/--vdd: the block's nominal
+    trange, vrange = ranges(a.block)
+    point = Point(parse_corners(a.corner)[0], parse_temps(a.temp, trange)[0], parse_vdds(a.vdd, vrange)[0])
     load_block(a.block)
     mod = importlib.import_module(f"{a.block}.benches.mc")
-    sp = spec.load(a.block)
     seeds = [seed(a.seed, k) for k in range(a.runs)]
+    if hasattr(mod, "cli"):              # the block's MC states and judges its own figures
+        return mod.cli(point, a.seed, a.runs, a)
+    sp = spec.load(a.block)
     t0 = time.time()
     res = runner.run(mod.jobs(point, seeds), workdir(a.block, f"mc_{a.seed}"), timeout=a.timeout)
     out = mod.evaluate(res)

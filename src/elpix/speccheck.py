@@ -47,6 +47,8 @@ def run_bench(block: str, name: str, points, timeout: float = 900.0,
 
 def run_mc(block: str, runs: int, master: int, timeout: float = 600.0) -> dict:
     mod = _bench(block, "mc")
+    if hasattr(mod, "check_figures"):    # the block's MC: {row key: {where: figure}}
+        return mod.check_figures(check_points(block), runs, master, timeout=timeout)
     seeds = [mc_seed(master, k) for k in range(runs)]
     res = runner.run(mod.jobs(check_points(block)[0], seeds), workdir(block, f"check_mc_{master}_{runs}"), timeout=timeout)
     out = mod.evaluate(res)
@@ -102,11 +104,15 @@ def check(block: str = "pixel", runs: int = 20, master: int = 11, benches: list[
             for key, v in mod.figures(rows).items():
                 per.setdefault(key, {})["all points"] = v
         print(f"      ({time.time() - t1:.0f} s)", flush=True)
-    if not benches or "mc" in benches:
+    used = {r.bench for r in sp.rows}
+    if "mc" in used and (not benches or "mc" in benches):
         print(f"[mc] {runs} runs, seed {master} ...", flush=True)
         for key, v in run_mc(block, runs, master).items():
-            per.setdefault(key, {})[f"{points[0].label} MC"] = v
-    if not benches or "layout" in benches:
+            if isinstance(v, dict):
+                per.setdefault(key, {}).update(v)
+            else:
+                per.setdefault(key, {})[f"{points[0].label} MC"] = v
+    if "layout" in used and (not benches or "layout" in benches):
         per["pitch"] = {"layout": pitch(block)}
     if not benches:
         per["vdd"] = {f"{min(p.vdd for p in points):g}..{max(p.vdd for p in points):g} V":

@@ -3,7 +3,13 @@ transfer through TX into the storage gate, CDS readout; from dark to beyond satu
 
 INL definition: best-fit (least-squares) line through the dark-subtracted CDS at the
 column over 0..Q; INL(Q) = max |residual| / (fit(Q) − fit(0)), in % of that full scale.
-Charge capacity = the largest Q of the sweep whose INL stays ≤ the spec limit (1 %).
+The INL row is held over 0..Q_FS = 20 ke- (the brief's capacity), a fixed range (benches
+issue, item 6: picking the capacity where INL reaches 1 % made the INL row pass by
+construction). Charge capacity = the largest Q of the sweep whose INL (0..Q) stays <= the
+INL limit, reported as its own row.
+`leak_comp=True` cancels the kit dantenna's DC leakage (gain.pd_leak_table) and `frames`
+runs back-to-back frames (benches issue, item 7: the fat zero must not lean on the model's
+leakage refilling the photodiode).
 """
 from __future__ import annotations
 
@@ -17,15 +23,18 @@ from .gain import cds, deck_job
 # e-, photo-charge per frame; dense where the capacity is expected
 CHARGES = (0, 2000, 5000, 10000, 15000, 20000, 22000, 24000, 26000, 28000, 30000, 32500, 35000,
            40000, 50000)
-SHORT = (0, 5000, 10000, 20000, 25000, 30000, 35000, 40000, 45000)
+SHORT = (0, 2000, 5000, 10000, 15000, 20000, 25000, 30000, 35000, 40000)
+Q_FS = 20000
 
 
-def jobs(points, charges=CHARGES) -> list[Job]:
+def jobs(points, charges=SHORT, leak_comp: bool = False, frames: int = 1,
+         prefix: str = "sweep") -> list[Job]:
     out = []
     for p in points:
-        f = drive.frame(p.vdd)
+        f = drive.frame(p.vdd, frames=frames)
         for q in charges:
-            out.append(deck_job(f"sweep_{p.tag}_q{q}", p, f, q_light=q))
+            out.append(deck_job(f"{prefix}_{p.tag}_q{q}", p, f, q_light=q, leak_comp=leak_comp,
+                                meta={"frames": frames}))
     return out
 
 
@@ -59,7 +68,9 @@ def evaluate(results: list[Result], inl_limit: float = 1.0) -> list[dict]:
         cap = float(q[ok_idx[-1]]) if ok_idx else 0.0
         i_cap = ok_idx[-1] if ok_idx else 2
         c = np.polyfit(q[: i_cap + 1], v[: i_cap + 1], 1)
-        rows.append({"point": p, "ok": True, "q": q, "cds_col": v, "cds_fg": fg - fg[0],
+        i_fs = int(np.searchsorted(q, Q_FS))
+        inl_fs = float(inl[i_fs]) if i_fs < len(q) and q[i_fs] == Q_FS else float("nan")
+        rows.append({"inl_fs": inl_fs, "point": p, "ok": True, "q": q, "cds_col": v, "cds_fg": fg - fg[0],
                      "dark_col": float(col[0]), "inl": inl, "capacity": cap,
                      "inl_at_cap": float(inl[i_cap]), "cg_col": float(c[0] * 1e6),
                      "v_fs": float(v[i_cap])})
@@ -68,7 +79,7 @@ def evaluate(results: list[Result], inl_limit: float = 1.0) -> list[dict]:
 
 def table(rows, spec):
     cap, inl = spec["fwc"], spec["inl"]
-    head = ["PVT", "capacity e-", "INL at cap. %", "CG@col µV/e-", "swing at cap. V", "dark CDS mV",
+    head = ["PVT", "capacity e-", "INL 0..20 ke- %", "CG@col µV/e-", "swing at cap. V", "dark CDS mV",
             "limit", "brief", "paper", "pass"]
     body, ok_all = [], True
     for r in rows:
@@ -76,9 +87,9 @@ def table(rows, spec):
             body.append([r["point"].label, "FAIL: " + r["error"]] + [""] * 4 + [cap.limit, cap.brief, cap.paper, "NO"])
             ok_all = False
             continue
-        ok = cap.passes(r["capacity"]) and inl.passes(r["inl_at_cap"])
+        ok = cap.passes(r["capacity"]) and inl.passes(r["inl_fs"])
         ok_all &= ok
-        body.append([r["point"].label, int(r["capacity"]), round(r["inl_at_cap"], 2), round(r["cg_col"], 2),
+        body.append([r["point"].label, int(r["capacity"]), round(r["inl_fs"], 3), round(r["cg_col"], 2),
                      round(r["v_fs"], 3), round(r["dark_col"] * 1e3, 1), f"{cap.limit}, INL {inl.limit}",
                      cap.brief, cap.paper, "yes" if ok else "NO"])
     return head, body, ok_all
@@ -89,7 +100,7 @@ def figures(rows) -> dict:
     if len(good) < len(rows) or not good:
         return {"fwc": float("nan"), "inl": float("nan")}
     worst = min(good, key=lambda r: r["capacity"])
-    return {"fwc": worst["capacity"], "inl": max(r["inl_at_cap"] for r in good)}
+    return {"fwc": worst["capacity"], "inl": max(r["inl_fs"] for r in good)}
 
 
 def plot(rows, path) -> None:

@@ -8,6 +8,18 @@ over 10 ms, seen through the conversion gain:
   2. an operating-point deck of the held pixel, SN forced to that voltage by a bench
      source, gives the net leakage current into SN (junctions, TX/TX2 off-state);
   3. droop = I_leak * 10 ms / q * CG (CG from the gain bench at the same PVT).
+GMIN (benches issue, item 1): the kit's PSP103 adds I(DI,SI) <+ GMIN*V(DI,SI), GMIN = 1e-15 S
+(PSP103_macrodefs.include), between drain and source of EVERY device, ignoring .option gmin.
+In TX2 (VDD on one side, SN on the other) that pushes (VDD - V_SN) x 1 fS into SN, opposite
+to the junction leakage; in TX (V_PD - V_SN) x 1 fS. It is a numerical term, not silicon.
+The op deck writes each SN device's PSP103 operating-point currents (junction bottom,
+STI-edge and gate-edge, channel, GIDL/GISL, edge transistor, none of which contains the GMIN
+term); the bench reports
+  model droop    = the net current the simulator integrates (with GMIN), and
+  physical droop = that current minus sum_dev 1e-15 x (V_other - V_SN),
+checks that the physical current equals the sum of the OPP components (closure), and
+holds the PHYSICAL droop against the limit. The split (leak_split) is the committed
+leakage table of reports/benches.md.
 `direct=True` also runs the 10 ms hold as a transient and reads the CDS change directly
 (done once in the tests: it agrees with the leakage method).
 """
@@ -51,11 +63,53 @@ def jobs(points, direct: bool = False) -> list[Job]:
     return out
 
 
-def _op_deck(p, vsn: float) -> str:
+GMIN = 1e-15      # S, PSP103_macrodefs.include `define GMIN 1E-15
+# devices on SN: name -> which nominal terminal is SN ("d", "s" or both), the other node
+SN_DEVS = {"mtx": ("d", "pd"), "msg": ("ds", None), "mtx2": ("s", "vdd")}
+OPP = ("ide", "ise", "ids", "ijdbot", "ijdgat", "ijdsti", "ijsbot", "ijsgat", "ijssti",
+       "igidl", "igisl", "idedge", "vds", "sdint")
+
+
+def _op_deck(p, vsn: float, mode: str = "itr") -> str:
     op = drive.operating_point()
     lv = {k: drive.level(op, k, p.vdd) for k in op["levels"]}
     return render("pixel", "droop_op.cir.j2", label=p.label, corner=p.corner, temp=p.temp, vdd=p.vdd,
-                  pixel=sim_netlist("pixel"), lv=lv, vsn=vsn)
+                  pixel=sim_netlist("pixel"), lv=lv, vsn=vsn, devs=list(SN_DEVS), opp=OPP,
+                  vab=lv["vabl"] if mode == "iwr" else lv["vabh"])
+
+
+def leak_split(r: Result) -> dict:
+    """Current INTO SN (A) from the op run: total (as simulated), GMIN part, physical part,
+    and the physical part split by mechanism from the PSP103 OPP currents. The OPP labels d/s
+    follow the device's actual orientation (sdint = -1: source and drain interchanged)."""
+    v = lambda k: float(np.real(r[k])[0])
+    v_sn, v_pd, v_dd = r.job.meta["vsn"], v("v(xpix.pd)"), v("v(vdd)")
+    other = {"pd": v_pd, "vdd": v_dd}
+    total = float(np.real(r["i(vsn)"])[0])          # current the circuit pushes into SN
+    parts = {"junction bottom": 0.0, "junction STI edge": 0.0, "junction gate edge": 0.0,
+             "channel (subthreshold)": 0.0, "GIDL/GISL + edge": 0.0}
+    per_dev, gmin, term_sum = {}, 0.0, 0.0
+    for d, (side, oth) in SN_DEVS.items():
+        q = lambda k: v(f"{d}_{k}")
+        inter = q("sdint") < 0
+        sides = [("d" if (sd == "d") != inter else "s") for sd in side]
+        into = 0.0
+        for s_ in sides:
+            term = q("ide") if s_ == "d" else q("ise")
+            into -= term                              # terminal current flows out of SN
+            parts["junction bottom"] += q(f"ij{s_}bot")
+            parts["junction STI edge"] += q(f"ij{s_}sti")
+            parts["junction gate edge"] += q(f"ij{s_}gat")
+            parts["channel (subthreshold)"] += -q("ids") if s_ == "d" else q("ids")
+            parts["GIDL/GISL + edge"] += (-q("igidl") - q("idedge")) if s_ == "d" else (-q("igisl") + q("idedge"))
+        g = GMIN * (other[oth] - v_sn) if oth else 0.0
+        gmin += g
+        per_dev[d] = {"physical": into, "gmin": g}
+        term_sum += into
+    phys = total - gmin
+    return {"total": total, "gmin": gmin, "physical": phys, "opp_sum": term_sum,
+            "closure": phys - term_sum, "parts": parts, "per_dev": per_dev, "v_sn": v_sn,
+            "v_pd": v_pd}
 
 
 def run(points, workdir, direct: bool = False, timeout: float = 600):
@@ -96,12 +150,14 @@ def evaluate(results: list[Result]) -> list[dict]:
             if r is None or not r.ok:
                 row.update(ok=False, error=f"op q={q}: {r.error if r else 'missing'}")
                 break
-            i_leak = -float(np.real(r["i(vsn)"])[0])     # current the source must supply = leak out of SN
-            # electrons leaking INTO SN (i_leak < 0 means SN loses electrons): FG-referred change
-            dq = i_leak * T_HOLD / Q_E
-            row[f"i_q{q}"] = i_leak
+            ls = leak_split(r)
+            # net current into SN over the hold, FG-referred through CG (mV)
+            row[f"split_q{q}"] = ls
+            row[f"i_q{q}"] = ls["physical"]
+            row[f"i_model_q{q}"] = ls["total"]
             row[f"vsn_q{q}"] = r.job.meta["vsn"]
-            row[f"droop_q{q}"] = abs(dq * cg) * 1e3     # mV at FG
+            row[f"droop_q{q}"] = abs(ls["physical"] * T_HOLD / Q_E * cg) * 1e3        # physical
+            row[f"droop_model_q{q}"] = abs(ls["total"] * T_HOLD / Q_E * cg) * 1e3     # as simulated
             lg0, lg1 = by.get(f"droop_long_{p.tag}_q{q}"), by.get(f"droop_tr_{p.tag}_q{q}")
             if lg0 is not None and lg0.ok:
                 row[f"direct_q{q}"] = abs(cds(lg0)[0] - cds(lg1)[0]) * 1e3
@@ -111,7 +167,8 @@ def evaluate(results: list[Result]) -> list[dict]:
 
 def table(rows, spec):
     lim = spec["hold_droop"]
-    head = ["PVT", "SN dark V", "droop dark mV", "SN FS V", "droop FS mV", "direct dark/FS mV", "limit",
+    head = ["PVT", "SN dark V", "droop dark mV (model)", "SN FS V", "droop FS mV (model)",
+            "GMIN fA dark", "phys. leak fA dark", "direct dark/FS mV (model)", "limit",
             "brief", "paper", "pass"]
     body, ok_all = [], True
     for r in rows:
@@ -123,12 +180,17 @@ def table(rows, spec):
         ok = lim.passes(worst)
         ok_all &= ok
         direct = (f"{r['direct_q0']:.3f}/{r[f'direct_q{Q_FS}']:.3f}" if "direct_q0" in r else "-")
-        body.append([r["point"].label, round(r["vsn_q0"], 3), round(r["droop_q0"], 4), round(r[f"vsn_q{Q_FS}"], 3),
-                     round(r[f"droop_q{Q_FS}"], 4), direct, lim.limit, lim.brief, lim.paper, "yes" if ok else "NO"])
+        sp = r["split_q0"]
+        body.append([r["point"].label, round(r["vsn_q0"], 3),
+                     f"{r['droop_q0']:.3f} ({r['droop_model_q0']:.3f})", round(r[f"vsn_q{Q_FS}"], 3),
+                     f"{r[f'droop_q{Q_FS}']:.3f} ({r[f'droop_model_q{Q_FS}']:.3f})",
+                     round(sp["gmin"] * 1e15, 3), round(sp["physical"] * 1e15, 3), direct,
+                     lim.limit, lim.brief, lim.paper, "yes" if ok else "NO"])
     return head, body, ok_all
 
 
 def figures(rows) -> dict:
     if not rows or not all(r["ok"] for r in rows):
-        return {"hold_droop": float("nan")}
-    return {"hold_droop": max(max(r["droop_q0"], r[f"droop_q{Q_FS}"]) for r in rows)}
+        return {"hold_droop": float("nan"), "hold_droop_model": float("nan")}
+    return {"hold_droop": max(max(r["droop_q0"], r[f"droop_q{Q_FS}"]) for r in rows),
+            "hold_droop_model": max(max(r["droop_model_q0"], r[f"droop_model_q{Q_FS}"]) for r in rows)}

@@ -92,11 +92,26 @@ from . import gain
 
 F_START, F_STOP, PPD = 1.0, 1e9, 20       # .noise sweep (Hz, points per decade)
 F_FIT_LO = 1e4                             # lower end of the fit of the floating-gate spectrum
-NT_RANGE = (1.9e-9, 2.0e-9)                # TRNOISE sample time is picked in here (choose_nt)
+NT_RANGE = (7.8e-9, 8.0e-9)                # TRNOISE sample time is picked in here (choose_nt):
+                                           # white band 1/(2 NT) = 63 MHz, 10x the column pole
+                                           # (5-8 MHz); the linear-interpolated record's
+                                           # density is flat within 2 % (sinc^4(f NT) >= 0.98)
+                                           # up to the column pole, and the column filters the
+                                           # rest (4x fewer time steps than 2 ns: CI budget)
+TOTAL_FRAMES = 60                          # frames of the total temporal dark noise (info row)
+DT_SHOT = 2e-9                             # s, sample step of the barrier shot-noise records
+I_SHOT_MIN = 1e-13                         # A: below this channel current no shot record
 SHORT_FRAMES, FULL_FRAMES = 40, 200
 FRAMES_PER_JOB = 1                         # one frame per ngspice process: its noise record is a
                                            # PWL drawn by numpy from the frame's seed (see noise_record)
 SEED0 = 1001
+
+
+def seed_base(p) -> int:
+    """Independent, fixed seeds per PVT point (benches issue, item 4: the same seeds at every
+    point correlated the points' errors): SEED0 + 1000 x (crc32 of the point's tag mod 997)."""
+    import zlib
+    return SEED0 + 1000 * (zlib.crc32(p.tag.encode()) % 997)
 CG_PACKETS = (0, 5000, 15000)
 AGREE_TOL = 0.20                           # |trnoise / .noise float - 1|, full form (issue)
 AGREE_TOL_SHORT = 0.40                     # short form: the 99.9 % chi-square band of s/sigma
@@ -121,6 +136,20 @@ def ac_jobs(points) -> list[Job]:
                       vhold=op["levels"]["vhold"], vabh=op["levels"]["vabh"],
                       t_shr=f.t["shr"], t_shs=f.t["shs"], ppd=PPD, fstart=F_START, fstop=F_STOP)
         out.append(Job(f"noiseac_{p.tag}", deck, meta={"point": p, "t": f.t}))
+    return out
+
+
+def det_jobs(points) -> list[Job]:
+    """Pass 1 of the total temporal noise: the deterministic dark frame with the channel
+    currents of TX, TX2 and AB saved (PSP103 OPP ids) to size their shot-noise records."""
+    op = drive.operating_point()
+    out = []
+    for p in points:
+        f = drive.frame(p.vdd, op)
+        deck = render("pixel", "noise_tr.cir.j2", pixel=sim_netlist("pixel"), **_common(p, op, f),
+                      seeds=[], recs={}, na=0.0, nt=1e-9, alpha=1.0, namp=0.0,
+                      vrowh=drive.level(op, "vrowh", p.vdd), tstop=f.t["tstop"], det=True)
+        out.append(Job(f"noisedet_{p.tag}", deck, tstop=f.t["tstop"], meta={"point": p, "t": f.t}))
     return out
 
 
@@ -295,13 +324,51 @@ def frames_for(form: str | None) -> int:
     raise ValueError(f"noise form '{form}': use short or full")
 
 
+def shot_records(r: Result, seed: int, tstop: float) -> dict[str, str]:
+    """Shot-noise current records of the barrier devices (charge-domain noise, benches issue
+    item 5): for TX (PD-SN), TX2 (VDD-SN) and AB (VDD-PD) the channel current I(t) of the
+    deterministic dark frame (PSP103 OPP ids, pass 1) sizes a white current noise of
+    one-sided density 2 q |I(t)| across the channel: samples N(0, sqrt(q |I| / DT_SHOT))
+    every DT_SHOT, linear in between (density 2 sigma^2 DT_SHOT = 2 q |I|), zero where
+    |I| < I_SHOT_MIN. A soft (subthreshold) reset integrates this shot noise to about
+    kT/2C on the node: the charge-domain noise emerges from the simulation, it is not put in."""
+    rng = np.random.default_rng(seed + 7_000_000)
+    t = np.real(r["time"])
+    out = {}
+    for dev in ("itx", "itx2", "iab"):
+        i = np.abs(np.real(r[dev]))
+        grid = np.arange(0.0, tstop, DT_SHOT)
+        ig = np.interp(grid, t, i)
+        on = ig > I_SHOT_MIN
+        y = np.where(on, rng.normal(size=grid.size) * np.sqrt(1.602176634e-19 * ig / DT_SHOT), 0.0)
+        # only the samples inside (and bounding) the active windows: quiet stretches stay
+        # one PWL segment at 0, so the solver's step is not forced there
+        keep = on | np.roll(on, 1) | np.roll(on, -1)
+        keep[0] = keep[-1] = True
+        pts = [f"{a:.6e} {b:.5e}" for a, b in zip(grid[keep], y[keep])]
+        out[dev] = "PWL(" + "\n+ ".join(" ".join(pts[k:k + 8]) for k in range(0, len(pts), 8)) + ")"
+    return out
+
+
+def run(points, workdir, timeout: float = 900):
+    """The spec check's form: the full form (FULL_FRAMES per point) plus the total temporal
+    dark noise (TOTAL_FRAMES per point)."""
+    return runner.run(jobs(points, form="full", ac_dir=Path(workdir) / "ac", total=True),
+                      workdir, timeout=timeout, progress=False)
+
+
 def jobs(points, form: str | None = None, frames: int | None = None,
-         ac_dir: Path | None = None) -> list[Job]:
+         ac_dir: Path | None = None, total: bool = False, total_frames: int = TOTAL_FRAMES) -> list[Job]:
     """Run the small-signal decks (needed to size the sources), then return the transient
     frames (FRAMES_PER_JOB seeds per ngspice process) and the gain runs of every point."""
     n = frames or frames_for(form)
     ac_dir = ac_dir or bench_workdir("pixel", "noise") / "ac"
-    acs = runner.run(ac_jobs(points), ac_dir, timeout=300, progress=False)
+    pre = ac_jobs(points)
+    if total:
+        pre += det_jobs(points)
+    done = runner.run(pre, ac_dir, timeout=300, progress=False)
+    acs = [r for r in done if r.name.startswith("noiseac_")]
+    dets = {r.job.meta["point"]: r for r in done if r.name.startswith("noisedet_")}
     op = drive.operating_point()
     pix = sim_netlist("pixel")
     out = []
@@ -314,7 +381,7 @@ def jobs(points, form: str | None = None, frames: int | None = None,
         ac = analyse_ac(ra)
         nt = choose_nt(f)
         na, namp = trnoise_size(ac["wi"], ac["ki"], ac["alphai"], nt)
-        seeds = list(range(SEED0, SEED0 + n))
+        seeds = list(range(seed_base(p), seed_base(p) + n))
         for j in range(0, n, FRAMES_PER_JOB):
             ss = seeds[j:j + FRAMES_PER_JOB]
             nrec = int(np.ceil(f.t["tstop"] / nt)) + 2
@@ -325,10 +392,45 @@ def jobs(points, form: str | None = None, frames: int | None = None,
             out.append(Job(f"noisetr_{p.tag}_s{ss[0]}", deck, tstop=f.t["tstop"],
                            meta={"point": p, "kind": "tr", "t": f.t, "seeds": ss, "ac": ac,
                                  "na": na, "namp": namp, "nt": nt}))
+        if total:
+            rd = dets.get(p)
+            if rd is None or not rd.ok:
+                out.append(Job(f"noisedet_fail_{p.tag}", "* deterministic frame failed\n.end\n",
+                               meta={"point": p, "kind": "acfail", "ac": rd}))
+                continue
+            nrec = int(np.ceil(f.t["tstop"] / nt)) + 2
+            for s in range(seed_base(p) + 500, seed_base(p) + 500 + total_frames):
+                rec = pwl_text(noise_record(s, nrec, nt, na, namp, ac["alphai"]), nt)
+                deck = render("pixel", "noise_tr.cir.j2", pixel=pix, **_common(p, op, f),
+                              seeds=[s], recs={s: rec}, na=na, nt=nt, alpha=ac["alphai"], namp=namp,
+                              vrowh=drive.level(op, "vrowh", p.vdd), tstop=f.t["tstop"],
+                              shot=shot_records(rd, s, f.t["tstop"]))
+                out.append(Job(f"noisetot_{p.tag}_s{s}", deck, tstop=f.t["tstop"],
+                               meta={"point": p, "kind": "tot", "t": f.t, "seeds": [s]}))
         for g in gain.jobs([p], packets=CG_PACKETS, prefix="noisegain"):
             g.meta["kind"] = "gain"
             out.append(g)
     return out
+
+
+def _total(rs, t, a0, cg) -> dict:
+    """Total temporal dark noise (readout + barrier shot noise) from the 'tot' frames."""
+    tots = [r for r in rs if r.job.meta.get("kind") == "tot"]
+    good = [r for r in tots if r.ok]
+    if not tots:
+        return {}
+    v = []
+    for r in good:
+        s = r.job.meta["seeds"][0]
+        d = r.extra[f"f{s}"]
+        v.append(np.interp(t["shs"], d["time"], d["v(col)"]) - np.interp(t["shr"], d["time"], d["v(col)"]))
+    n = len(v)
+    if n < 0.8 * len(tots) or n < 3:
+        return {"tot_e": float("nan"), "tot_frames": n, "tot_lost": len(tots) - n}
+    sd = float(np.std(v, ddof=1))
+    lo, hi = _chi2_ci(n)
+    return {"tot_e": sd / a0 / cg, "tot_e_ci": (sd / a0 / cg * lo, sd / a0 / cg * hi),
+            "tot_frames": n, "tot_lost": len(tots) - n}
 
 
 def _chi2_ci(n: int, conf: float = CONF) -> tuple[float, float]:
@@ -407,6 +509,7 @@ def evaluate(results: list[Result]) -> list[dict]:
             "ratio": ratio, "ratio_held": s_tr / ac["held_col"], "tol": tol,
             "agree": abs(ratio - 1) <= tol,
             "read_noise_e": max(row["held_e"], row["float_e"], tr_e),
+            **_total(rs, t, a0, cg),
             "na": trs[0].job.meta["na"], "namp": trs[0].job.meta["namp"], "nt": trs[0].job.meta["nt"],
             "spectrum": {k: ac[k] for k in ("f", "s_col", "s_in", "gain", "s_col_shr", "s_col_shs", "s_i")},
             "cds": cds, "seconds": sum(r.seconds for r in rs)})
@@ -491,5 +594,8 @@ def figures(rows) -> dict:
     """Worst read noise; a point whose transient and small-signal figures disagree counts
     as a miss (nan), as in table()."""
     if not rows or not all(r["ok"] and r["agree"] for r in rows):
-        return {"read_noise": float("nan")}
-    return {"read_noise": max(r["read_noise_e"] for r in rows)}
+        return {"read_noise": float("nan"), "total_dark_noise": float("nan")}
+    out = {"read_noise": max(r["read_noise_e"] for r in rows)}
+    if all("tot_e" in r for r in rows):
+        out["total_dark_noise"] = max(r["tot_e"] for r in rows)
+    return out

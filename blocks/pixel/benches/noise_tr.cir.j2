@@ -15,11 +15,29 @@
 * left frame-to-frame charge errors in SN through the transfer (seen in the first cut).
 * The record is TRNOISE({{ "%.6g"|format(na) }} {{ "%.6g"|format(nt) }} {{ "%.6g"|format(alpha) }} {{ "%.6g"|format(namp) }}) drawn by numpy
 * from the frame's seed (noise.noise_record): ngspice's TRNOISE did not repeat run to run.
+{%- if det is defined %}
+* pass 1 of the total temporal noise: no noise source; channel currents saved
+.control
+save v(col) v(xpix.pd) v(xpix.sn) @n.xpix.xmtx.nsg13_hv_nmos[ids] @n.xpix.xmtx2.nsg13_hv_nmos[ids] @n.xpix.xmab.nsg13_hv_nmos[ids]
+tran 2n {{ tstop }} 0 5n
+let itx = @n.xpix.xmtx.nsg13_hv_nmos[ids]
+let itx2 = @n.xpix.xmtx2.nsg13_hv_nmos[ids]
+let iab = @n.xpix.xmab.nsg13_hv_nmos[ids]
+write @RAW@ v(col) v(xpix.pd) v(xpix.sn) itx itx2 iab
+.endc
+.end
+{%- else %}
 {%- for s in seeds %}
 VNZ nz 0 {{ recs[s] }}
 {%- endfor %}
 RNZ nz 0 1k
 BNSF vdd xpix.sfo I = v(nz) * v(row) / {{ vrowh }}
+{%- if shot is defined %}
+* charge-domain noise: shot noise 2q|I(t)| across the barrier channels (noise.shot_records)
+ISHTX xpix.sn xpix.pd {{ shot.itx }}
+ISHTX2 vdd xpix.sn {{ shot.itx2 }}
+ISHAB vdd xpix.pd {{ shot.iab }}
+{%- endif %}
 .control
 {%- for s in seeds %}
 tran {{ "%.6g"|format(nt) }} {{ tstop }} 0 {{ "%.6g"|format(nt) }}
@@ -28,3 +46,4 @@ write @RAW_f{{ s }}@ v(col) v(xpix.fg)
 write @RAW@ v(col)
 .endc
 .end
+{%- endif %}

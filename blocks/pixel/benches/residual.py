@@ -1,15 +1,25 @@
-"""Transfer residual and clear residual.
+"""Transfer residual (photodiode lag) and clear residual, in % of full scale.
 
-One frame with photo-charge Q and its dark twin, both read as: transfer 1 -> read 0
-(SHR, clear, SHS = the signal; then a second TX2 clear with the gate still floating and a
-second sample SHS': what the first clear left in the storage channel) -> SN re-cleared ->
-transfer 2 with no new light and no photodiode reset -> read 1 (what the first transfer
-left in the photodiode).
-    clear residual    = (SHS'0 - SHS0)(Q) - (same)(0), over read0(Q) - read0(0)
-    transfer residual = (read1(Q) - read1(0)) / (read0(Q) - read0(0))
-all at the column, the dark twin subtracted read by read. The second clear keeps the gate
-floating because resetting it first would couple the floating SN down through the SG
-overlap and the next clear would read that back as a false residual.
+The real frame sequence (benches issue, item 2): two back-to-back frames of drive.py, the
+first lit with Q, the second dark; each with its own global reset (the sequencer's: SN
+drained by TX2 through the exposure, TX reset of the PD, or the AB reset in the
+integrate-while-read mode), transfer, hold and row read. What the first transfer left in the
+photodiode comes out in the second frame:
+    transfer residual(Q) = (read1(Q) - read1(0)) / S_FS x 100 %
+with S_FS = read0(Q_FS) - read0(0), the CDS signal of the specified full scale
+(spec fwc = 20 ke-): the residual is held in % of full scale (the overflow photo-gate
+reference quotes lag in % of full swing). Q = 2, 5, 10, 20 ke- and an over-exposed pixel
+(Q_OVER, clipped by the overflow barrier: the largest charge the pixel can hold).
+Clear residual: inside the first frame's read a second TX2 clear follows with the gate still
+floating (resetting it first would couple the floating SN down through the SG overlap, and
+the next clear would read that back as a false residual): what the first clear left,
+    clear residual(Q) = ((SHS'0 - SHS0)(Q) - (same)(0)) / S_FS x 100 %.
+Both twins run with the same frames, dark subtracted read by read, at the column.
+`leak_comp=True` cancels the kit dantenna's DC leakage in the PD (gain.pd_leak_table: a real
+photodiode leaks orders of magnitude less, item 7).
+`t_clear` runs the bench with another TX2 clear width (the clear-time search, item 8);
+`netlist` with another cell netlist (through elpix.bench.use_netlist, e.g. a minimum-width
+TX2 planted fault: `elpix.bench.use_netlist("pixel", path)` then `run(points, wd)`).
 """
 from __future__ import annotations
 
@@ -21,24 +31,30 @@ from elpix.runner import Job, Result
 from .. import drive
 from .gain import deck_job, sample
 
-Q_FS = 20000   # e-: the specified full scale
+Q_FS = 20000            # e-: the specified full scale
+Q_OVER = 100000         # e-: over-exposed (clipped at the overflow barrier)
+CHARGES = (2000, 5000, 10000, Q_FS, Q_OVER)
+SHORT = (5000, Q_FS, Q_OVER)
 
 
-def jobs(points, q: int = Q_FS) -> list[Job]:
+def jobs(points, charges=CHARGES, leak_comp: bool = False, mode: str = "itr",
+         t_clear: float | None = None, prefix: str = "resid") -> list[Job]:
     out = []
+    qs = sorted(set(charges) | {0, Q_FS})
     for p in points:
-        f = drive.frame(p.vdd, reads=1, clears=2, transfers=2)
-        for qq in (0, q):
-            out.append(deck_job(f"resid_{p.tag}_q{qq}", p, f, q_light=qq))
+        f = drive.frame(p.vdd, frames=2, light_frame=0, clears=2, mode=mode, t_clear=t_clear)
+        for q in qs:
+            out.append(deck_job(f"{prefix}_{p.tag}_q{q}", p, f, q_light=q, leak_comp=leak_comp,
+                                meta={"mode": mode, "t_clear": t_clear}))
     return out
 
 
 def _reads(r: Result) -> np.ndarray:
+    """[frame-0 CDS, frame-1 CDS, frame-0 second-clear step] at the column."""
     t = r.job.meta["t"]
-    n = sum(1 for k in t if k.startswith("shs") and k[3:].isdigit())
-    cds = [sample(r, "v(col)", t[f"shs{j}"]) - sample(r, "v(col)", t[f"shr{j}"]) for j in range(n)]
+    c = lambda j: sample(r, "v(col)", t[f"shs{j}"]) - sample(r, "v(col)", t[f"shr{j}"])
     second = sample(r, "v(col)", t["shs0_1"]) - sample(r, "v(col)", t["shs0"])
-    return np.array(cds + [second])
+    return np.array([c(0), c(1), second])
 
 
 def evaluate(results: list[Result]) -> list[dict]:
@@ -46,30 +62,42 @@ def evaluate(results: list[Result]) -> list[dict]:
     rows = []
     for p, rs in by.items():
         bad = [r for r in rs.values() if not r.ok]
-        if bad or len(rs) != 2:
+        if bad or 0 not in rs or Q_FS not in rs:
             rows.append({"point": p, "ok": False, "error": bad[0].error if bad else "missing run"})
             continue
-        q = max(rs)
-        d = _reads(rs[q]) - _reads(rs[0])
-        rows.append({"point": p, "ok": True, "q": q, "signal": float(d[0]), "reads": d,
-                     "clear_residual": float(d[-1] / d[0] * 100),
-                     "transfer_residual": float(d[1] / d[0] * 100)})
+        d0 = _reads(rs[0])
+        s_fs = float(_reads(rs[Q_FS])[0] - d0[0])
+        per = {}
+        for q in sorted(k for k in rs if k):
+            d = _reads(rs[q]) - d0
+            per[q] = {"signal": float(d[0]), "transfer": float(d[1] / s_fs * 100),
+                      "clear": float(d[2] / s_fs * 100)}
+        tr = max(per, key=lambda q: abs(per[q]["transfer"]))
+        cl = max(per, key=lambda q: abs(per[q]["clear"]))
+        rows.append({"point": p, "ok": True, "s_fs": s_fs, "per_q": per,
+                     "transfer_residual": per[tr]["transfer"], "transfer_at": tr,
+                     "clear_residual": per[cl]["clear"], "clear_at": cl,
+                     "leak_comp": rs[0].job.meta.get("leak_comp", False),
+                     "mode": rs[0].job.meta.get("mode", "itr")})
     return rows
 
 
 def table(rows, spec):
     tr, cl = spec["transfer_residual"], spec["clear_residual"]
-    head = ["PVT", "signal mV", "transfer res. %", "clear res. %", "limit", "brief", "pass"]
+    head = ["PVT", "S(20 ke-) mV", "transfer res. % FS at 2/5/10/20 ke-/over", "worst", "clear res. % FS",
+            "limit", "brief", "pass"]
     body, ok_all = [], True
     for r in rows:
         if not r["ok"]:
-            body.append([r["point"].label, "FAIL: " + r["error"], "", "", tr.limit, tr.brief, "NO"])
+            body.append([r["point"].label, "FAIL: " + r["error"], "", "", "", tr.limit, tr.brief, "NO"])
             ok_all = False
             continue
         ok = tr.passes(abs(r["transfer_residual"])) and cl.passes(abs(r["clear_residual"]))
         ok_all &= ok
-        body.append([r["point"].label, round(r["signal"] * 1e3, 1), round(r["transfer_residual"], 3),
-                     round(r["clear_residual"], 3), f"{tr.limit} each", tr.brief, "yes" if ok else "NO"])
+        body.append([r["point"].label, round(r["s_fs"] * 1e3, 1),
+                     " / ".join(f"{v['transfer']:.3f}" for _, v in sorted(r["per_q"].items())),
+                     f"{r['transfer_residual']:.3f} ({r['transfer_at'] // 1000} ke-)",
+                     f"{r['clear_residual']:.4f}", f"{tr.limit} each", tr.brief, "yes" if ok else "NO"])
     return head, body, ok_all
 
 

@@ -1,8 +1,9 @@
 * elpix pixel | column settling | {{ label }}
-* Two pixels on one column (2 pF, 5 uA transistor sink). Pixel A holds a full-scale
-* packet, pixel B is dark. A is read (SHR, TX2 clear, SHS); B's gate is already floating at
-* its SHR level when the row select moves from A to B, so the column makes the whole
-* full-scale-to-dark step at once. Bench-only: the packet source IINJ into A's storage.
+* Two pixels on one column (2 pF, 5 uA transistor sink), driven with the sequencer's own
+* timing (drive.py from operating_point.toml, the file the RTL parameters come from): A is
+* read (row on, RST off, SHR, TX2 clear, SHS, RST on, row off), the row-off gap follows,
+* then B is read the same way. Bench-only: the photocurrent IPH into A's photodiode during
+* the exposure (A's charge; B is dark).
 .lib cornerMOShv.lib {{ corner }}
 .lib cornerDIO.lib dio_tt
 .temp {{ temp }}
@@ -18,9 +19,9 @@ IREF vdd nref {{ ibias }}
 XMREF nref nref 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 XMSNK col nref 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 CCOL col 0 {{ ccol }}
-IINJ xa.sn 0 PWL(0 0 {{ inj[0] }} 0 {{ inj[0] + 1e-9 }} {{ i_inj }} {{ inj[1] }} {{ i_inj }} {{ inj[1] + 1e-9 }} 0)
+IPH xa.pd 0 PWL(0 0 {{ light[0] }} 0 {{ light[0] + 1e-9 }} {{ i_light }} {{ light[1] }} {{ i_light }} {{ light[1] + 1e-9 }} 0)
 .control
 tran 1n {{ tstop }} 0 2n
-write @RAW@ v(col) v(xa.fg) v(xb.fg)
+write @RAW@ v(col) v(xa.fg) v(xb.fg) v(xa.pd)
 .endc
 .end

@@ -6,9 +6,10 @@ Entry point: build(array=(3, 3), out_dir=Path) -> dict
          <out_dir>/lvs/pixel_array_<R>x<C>.spice, <out_dir>/layout/*.png
   returns pitch (um), photodiode area (um2), fill factor and the paths.
 
-array = (rows, cols). Row r shares the horizontal Metal3 lines AB_r TX_r TX2_r RST_r ROW_r
-VRST_r; column c shares the vertical Metal4 COL_c; VDD and VSS are a Metal3 x Metal4 grid
-over the whole array (one net each).
+array = (rows, cols). Row r shares the horizontal Metal5 lines AB_r TX_r TX2_r RST_r ROW_r
+VRST_r (pins on Metal5 at the left edge); column c shares the vertical Metal4 COL_c (pin at the
+bottom); VDD is a Metal4 column x Metal3 row grid, VSS the Metal4 columns joined by the guard
+ring (tied to every VSS column at top and bottom).
 """
 from __future__ import annotations
 
@@ -71,12 +72,12 @@ def build_array(ly, pixel_cell, rows: int, cols: int):
     outer = inner.enlarged(RING_W, RING_W)
     ext = outer.enlarged(PIN_EXT, PIN_EXT)
     ring_mid = RING_GAP + RING_W // 2          # ring centre line distance from the core
-    # row lines: Metal3 out to the left edge, pins there
+    # row lines: Metal5 out to the left edge, pins there
     for r in range(rows):
         for net in pl.ROW_NETS:
-            y, w = pl.M3_TRACKS[net]
+            y, w = pl.M5_TRACKS[net]
             b = lk.box(ext.left, r * P + y - w // 2, 0, r * P + y + w // 2)
-            lk.pin(top, ly, "Metal3", b, row_net(net, r))
+            lk.pin(top, ly, pl.ROW_METAL, b, row_net(net, r))
     # columns: Metal4 COL out at the bottom; VDD/VSS Metal4 out at the top
     for c in range(cols):
         x, w = pl.M4_TRACKS["COL"]
@@ -128,8 +129,8 @@ def build(array=(3, 3), out_dir: Path = pl.REPO / "build", netlist: Path = pl.NE
     arr_net.write_text(array_netlist(rows, cols, netlist))
     out = {"pixel_gds": pix_gds, "pixel_cell": pl.CELL, "array_gds": arr_gds, "array_cell": name,
            "array_netlist": arr_net, "pitch_um": pl.PITCH * 1e-3,
-           "pd_area_um2": pb.pd_area_um2,
-           "fill_factor": pb.pd_area_um2 / (pl.PITCH * 1e-3) ** 2}
+           **{k: v for k, v in pl.summary(pb, pix_gds).items()
+              if k not in ("gds", "cell", "pitch_um")}}
     if pictures:
         out["pixel_png"] = lk.picture(pix_gds, pl.CELL, pdir / "pixel.png")
         out["array_png"] = lk.picture(arr_gds, name, pdir / f"{name}.png")

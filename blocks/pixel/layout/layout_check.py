@@ -16,10 +16,16 @@ Rules
           SHIELD_MARGIN is covered by Metal2 on VSS; no row/column net shape on Metal1 or
           Metal2 within LATERAL_MIN of FG Metal1 (beside); row/column shapes on Metal3..5
           over the FG footprint only where the VSS Metal2 shield is between (over).
+  photodiode  every photodiode junction (Activ inside Recog.diode, not pSD) is silicide-
+          blocked: SalBlock covers it but one notch of at most PD_NOTCH_MAX um2; exactly one
+          contact on it, in the notch, within PD_EDGE of the junction edge; no GatPoly over
+          it; metal and vias over it only inside the notch (the edge contact's Metal1).
+          info: optical area (blocked junction with nothing opaque above) per photodiode.
 
 make_variants(clean_array_gds, topcell, out_dir) writes faulty copies (shield removed,
-ring removed, ring opened, dummies removed, a row line pulled beside FG) for the tests:
-each must FAIL.
+ring removed, ring opened, dummies removed, a row line pulled beside FG; a Metal3 strip, a
+poly strip and a second contact over the photodiode, SalBlock removed) for the tests: each
+must FAIL.
 """
 from __future__ import annotations
 
@@ -39,6 +45,10 @@ SHIELD_MARGIN = 200      # nm: FG footprint + this must be under the VSS Metal2 
 LATERAL_MIN = 300        # nm: row/column Metal1/Metal2 keep-out around FG Metal1
 DUMMY_DIST = 1500        # nm: a dummy gate lies within this distance of its device's gate
 ROWCOL = set(pl.ROW_NETS) | set(pl.COL_NETS)
+PD_NOTCH_MAX = 0.5       # um2: unsilicided part of a photodiode junction (its contact notch)
+PD_EDGE = 500            # nm: the photodiode's one contact lies this close to its edge
+PD_OPAQUE = ("GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5",
+             "Via1", "Via2", "Via3", "Via4", "Cont")
 
 
 @dataclass
@@ -255,7 +265,62 @@ def check(gds: Path, topcell: str, require_ring: bool | None = None,
             net = N.net_at(N.sd, r)
             if net is None or net.cluster_id not in {n.cluster_id for n in vss_nets}:
                 problems.append("guard ring not connected to VSS by metal")
+    pd_problems, pd_info = check_photodiodes(ly, top)
+    problems += pd_problems
+    info.update(pd_info)
     return CheckResult(not problems, problems, info)
+
+
+def check_photodiodes(ly, top) -> tuple[list[str], dict]:
+    """The photodiode rules (module docstring) on the flat cell `top`."""
+    db = lk.pya()
+
+    def R(n):
+        return db.Region(top.begin_shapes_rec(lk.li(ly, n))).merged()
+    junction = (R("Activ") & R("Recog.diode")) - R("pSD")
+    sal = R("SalBlock")
+    cont = db.Region(top.begin_shapes_rec(lk.li(ly, "Cont")))
+    problems: list[str] = []
+    optical = []
+    for poly in junction.each():
+        pd = db.Region(poly)
+        where = poly.bbox().center()
+        area = pd.area()
+        blocked = pd & sal
+        notch = (pd - sal).merged()
+        if blocked.area() < 0.5 * area:
+            problems.append(f"photodiode at {where} not silicide-blocked "
+                            f"(SalBlock over {100 * blocked.area() / area:.0f} % of it)")
+        if notch.area() * 1e-6 > PD_NOTCH_MAX:
+            problems.append(f"photodiode at {where}: {notch.area() * 1e-6:.2f} um2 without "
+                            f"SalBlock (> {PD_NOTCH_MAX} um2 contact notch)")
+        pc = cont.interacting(pd)
+        if pc.count() != 1:
+            problems.append(f"photodiode at {where} has {pc.count()} contacts "
+                            "(one edge contact allowed)")
+        for c in pc.each():
+            if not (db.Region(c) - notch).is_empty():
+                problems.append(f"photodiode contact at {c.bbox().center()} under SalBlock")
+            if not (db.Region(c) & pd.sized(-PD_EDGE)).is_empty():
+                problems.append(f"photodiode contact at {c.bbox().center()} not at the edge "
+                                f"(> {PD_EDGE} nm inside)")
+        over_poly = R("GatPoly") & pd
+        if not over_poly.is_empty():
+            problems.append(f"GatPoly over the photodiode at {over_poly.bbox().center()}")
+        for n in PD_OPAQUE[1:]:
+            if n == "Cont":
+                continue
+            over = (R(n) & pd) - notch
+            if not over.is_empty():
+                problems.append(f"{n} over the photodiode at {over.bbox().center()} "
+                                f"({over.area() * 1e-6:.3f} um2)")
+        open_ = blocked
+        for n in PD_OPAQUE:
+            open_ = open_ - R(n)
+        optical.append(open_.area() * 1e-6)
+    if junction.is_empty():
+        problems.append("no photodiode junction (Activ inside Recog.diode) found")
+    return problems, {"photodiodes": junction.count(), "pd_optical_um2": optical}
 
 
 # -------------------------------------------------------------------- faulty variants
@@ -352,6 +417,39 @@ def make_variants(gds: Path, topcell: str, out_dir: Path) -> dict[str, Path]:
     pix.shapes(ly.layer(*lk.LAYERS["Metal1"])).insert(pull)
     out["rst_beside_fg"] = out_dir / f"{topcell}_rst_beside_fg.gds"
     ly.write(str(out["rst_beside_fg"]))
+
+    # 6-9. photodiode faults, drawn in the pixel cell (so in every pixel)
+    def pd_box(ly, pix):
+        jr = (db.Region(pix.shapes(ly.layer(*lk.LAYERS["Activ"])))
+              & db.Region(pix.shapes(ly.layer(*lk.LAYERS["Recog.diode"]))))
+        return jr.bbox()
+
+    def variant(name, edit):
+        ly = load()
+        pix = ly.cell(pl.CELL)
+        edit(ly, pix, pd_box(ly, pix))
+        out[name] = out_dir / f"{topcell}_{name}.gds"
+        ly.write(str(out[name]))
+
+    def ins(ly, pix, layer, b):
+        pix.shapes(ly.layer(*lk.LAYERS[layer])).insert(b)
+
+    c = lambda b: b.center()  # noqa: E731
+    # a Metal3 strip across the photodiode (a row line routed over it)
+    variant("pd_metal", lambda ly, pix, b: ins(ly, pix, "Metal3", lk.box(
+        b.left - 500, c(b).y - 150, b.right + 500, c(b).y + 150)))
+    # a poly strip across it
+    variant("pd_poly", lambda ly, pix, b: ins(ly, pix, "GatPoly", lk.box(
+        c(b).x - 150, b.bottom - 300, c(b).x + 150, b.top + 300)))
+
+    # a second contact (with its Metal1) in the middle of the photodiode
+    def extra_contact(ly, pix, b):
+        ins(ly, pix, "Cont", lk.box(c(b).x - 80, c(b).y - 80, c(b).x + 80, c(b).y + 80))
+        ins(ly, pix, "Metal1", lk.box(c(b).x - 130, c(b).y - 130, c(b).x + 130, c(b).y + 130))
+    variant("pd_contact", extra_contact)
+    # SalBlock removed (a silicided photodiode)
+    variant("pd_no_salblock", lambda ly, pix, b: pix.shapes(
+        ly.layer(*lk.LAYERS["SalBlock"])).clear())
     return out
 
 

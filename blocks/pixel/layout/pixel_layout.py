@@ -1,31 +1,34 @@
-"""Pixel cell layout (7T global shutter + 2 dummies), drawn with the kit's SG13_dev PCells
-(nmosHV, pmosHV, dantenna, via_stack) and our own routing.
+"""Pixel cell layout, revision B: an open (silicide-blocked) photodiode in the lower-left
+corner, all transistors and all routing in an L-shaped band around it.
 
 Device sizes come from the LVS netlist written from the schematic (blocks/pixel/netlist/
 pixel.spice): a size changed in the schematic is drawn here, a size changed only in the
-layout is caught by LVS. Coordinates are integer nm; floorplan of the 10 um pitch (FLOOR):
+layout is caught by LVS. Coordinates are integer nm. Floorplan of the 10 um pitch:
 
-    y 10 +---------------------------------------------------------+
-         | COL stack    MTX2 (horizontal, L<=~4.7) [VDD|TX2|SN] ---+ SN riser
-         | MROW [COL|ROW] (W<=MSF W)  +-NWell--------------+      |
-         | MSF  [SFO|FG|VDD]   FG pad | MRST pmosHV  ntap  |      |
-         | MDSF [VSS|VDD|VSS]  VDD    | [FG|RST|VRST] (VDD)|      |
-         |                            +--------------------+      |
-         | MAB [VDD|AB|PD]            SN run y 6.2 ----------------+
-         |                  MTX    FG  MSG      MDSG              |
-    y 0  | dantenna PD      (L<=5, pad (FG)     (dummy)  p+ tap   |
-         | (<=3.5x3.5 um,    src top)                             |
-         +---------------------------------------------------------+
+    y 10 +---------------------------------------------------+
+         |  M3 VDD (y 9.64)                   |TX2|          |
+         |  M5 row lines TX TX2 AB VRST RST ROW| | | NWell    |
+         |  AB [VDD|AB|PD]   (poly pad up)     | | | MRST tap |
+         |  p+ tap                             | | |  (pmos)  |
+         |  MDSG (dummy, horizontal, L=4.9)    |TX2|   FG M1  |
+         +-------------------------------+ TX  |SG | SF stack |
+         |                               | pad |   | [VDD|SF|SFO|ROW|COL]
+         |  photodiode: n+ Activ (dantenna)| TX  |SG |          |
+         |  SalBlock over all of it but the|  |  |   | MDSF     |
+         |  one edge contact (notch)     PD=|  |  |   | (dummy)  |
+         |  nothing above it               |  |  |   |          |
+         |                               | [=U bar=] (SN)       |
+    y 0  +---------------------------------------------------+
+         x 0                              col A col B   R1    x 10
 
-SN: MTX drain + MSG bottom S/D joined at the bottom, Metal1 strap over the MSG gate, run at
-y 6.2 to the right-edge riser and the MTX2 source. FG = MSG gate (pad left of its poly) +
-MRST drain + MSF gate (pad right of the SF block), one Metal1 riser + bar; covered by the
-Metal2 VSS plate (FG footprint + 0.25 um, incl. the PMOS drain diffusion), which also ties
-MDSG/MDSF S/D and the p+ tap to VSS. MRST body: NWell (fully inside the cell, >= 0.62 um
-from every n+ Activ incl. the neighbours', so abutted pixels need no mirroring) with an n+
-tap tied to the Metal4 VDD line by a short Metal4 jog. Row lines on Metal3 (M3_TRACKS),
-COL / VDD / VSS on Metal4 (M4_TRACKS). Dummies MDSF / MDSG: gate on VDD, S/D/bulk on VSS
-(the kit LVS purges devices whose terminals are all on one net).
+Storage chain TX | SG | TX2 as ONE Activ: TX (col A) runs down from its PD contact, the SN
+diffusion is a U-bar at the bottom (no contact), SG runs up col B and TX2 continues in line
+above it (SN2 = minimum gate-to-gate diffusion, no contact). FG is poly only from the SG gate
+to the SF gate (poly bridge), plus one Metal1 run to the MRST drain. A Metal2 VSS plate covers
+the storage chain (light shield: SG, SN, TX2, the SN side of TX) and the FG footprint +0.25 um
+(FG shield). Row lines on Metal5 (horizontal, above the photodiode band), COL / VDD / VSS on
+Metal4 (vertical, right of it), VDD also on a Metal3 line at the top: no metal, poly or contact
+crosses the photodiode except its one edge contact.
 """
 from __future__ import annotations
 
@@ -45,35 +48,37 @@ PITCH = 10000               # nm, square
 SHIELD_MARGIN = 250         # nm: Metal2 VSS plate = FG footprint grown by this
 ROW_NETS = ("AB", "TX", "TX2", "RST", "ROW", "VRST")
 COL_NETS = ("COL",)
+ROW_METAL = "Metal5"        # row lines (pins of the array on this layer)
+COL_METAL = "Metal4"
 
-# Metal3 row tracks (y centre, width) and Metal4 column tracks (x centre, width), nm
-M3_TRACKS = {"TX": (1500, 240), "VSS": (2500, 300), "VDD": (4500, 300), "AB": (5150, 240),
-             "RST": (6900, 240), "VRST": (8050, 240), "ROW": (8505, 240), "TX2": (8960, 240)}
-M4_TRACKS = {"COL": (850, 240), "VDD": (4300, 240), "VSS": (8600, 240)}
-# floorplan constants (nm); see the module docstring
-FLOOR = {"pd_xy": 350, "pd_max": 3500,          # photodiode lower-left corner, max side
-         "col_y0": 350, "tx_x": 4650, "tx_l_max": 5000,
-         "sn_y": 6200, "sn_x": 9280,            # SN Metal1: horizontal run, right-edge riser
-         "ab_y": 4250, "sf_y0": 5700, "col_stack_y": 9450,
-         "vdd_stack_y": 6400, "tx2_x": 4150, "tx2_y": 9290, "tx2_pad_x": 7500,
-         "rst_x": 5480, "rst_y": 7300, "rst_stack_x": 6700}
-
-
-def _xy(b):
-    return b.left, b.bottom, b.right, b.top
+# Metal5 row tracks (y centre, width) and Metal4 column tracks (x centre, width), nm.
+# The Metal4 x positions are set by the floorplan (PixelBuilder.build checks the spacing).
+M5_TRACKS = {"ROW": (6400, 240), "RST": (7000, 240), "VRST": (7600, 240), "AB": (8200, 240),
+             "TX2": (8800, 240), "TX": (9400, 240)}
+M3_TRACKS = M5_TRACKS       # (name kept for older callers: the row lines, now on Metal5)
+M4_TRACKS = {"VSS": (6000, 240), "VDD": (7800, 240), "COL": (9000, 240)}
+M3_VDD_Y = 9700             # Metal3 VDD line (joins the TX2 drain, AB drain and the VDD column)
+# photodiode / silicide block (kit rules: Sal.a/b 0.42, Sal.c 0.20 over Activ, Sal.d 0.20 to
+# unrelated Activ, Sal.e 0.20 to Cont)
+PD_XY = 300                 # lower-left corner of the photodiode Activ
+SAL_OVER = 200              # SalBlock beyond the photodiode Activ
+PD_KEEP = 400               # photodiode Activ to any other Activ (0.2 SalBlock + 0.2 Sal.d)
 
 
 def sizes(netlist: Path = NETLIST) -> dict:
-    return devices(netlist.read_text())
-
-
-def _u(v: float) -> str:
-    """metres -> the PCell's micron string"""
-    return f"{v * 1e6:.4g}u"
+    return devices(Path(netlist).read_text())
 
 
 def _nm(v: float) -> int:
     return int(round(v * 1e9))
+
+
+def _u(v: float) -> str:
+    return f"{v * 1e6:.4g}u"
+
+
+def _xy(b):
+    return b.left, b.bottom, b.right, b.top
 
 
 class PixelBuilder:
@@ -82,8 +87,12 @@ class PixelBuilder:
         self.db = lk.pya()
         self.cell = ly.create_cell(CELL)
         self.devs = devs
-        self.conts: list = []        # contact boxes in placement order (dedupe shared S/D)
+        self.conts: list = []        # contact boxes
         self.fg_marks = []           # points on FG Metal1 (marker text for the layout check)
+        self.stacks: list = []       # (x, y, net, top) of via stacks (plate holes)
+        self.vss_vias: list = []     # Via1 points that tie M1 to the VSS plate
+        self.plate_extra: list = []  # boxes the VSS Metal2 plate covers besides FG
+        self.info: dict = {}
 
     # ---------------------------------------------------------------- primitives
     def rect(self, layer, x1, y1, x2, y2):
@@ -91,270 +100,359 @@ class PixelBuilder:
         self.cell.shapes(lk.li(self.ly, layer)).insert(b)
         return b
 
-    def geom(self, name: str):
-        """PCell of `name` (nmosHV / pmosHV by the netlist model, sizes from the netlist) and
-        its W, L, S/D length (nm)."""
-        d = self.devs[name]
-        w, l = _nm(d["w"]), _nm(d["l"])
-        kind = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}[d["model"]]
-        c = lk.pcell(self.ly, kind, w=_u(d["w"]), l=_u(d["l"]), ng="1")
-        act = lk.layer_region(c, self.ly, "Activ").bbox()
-        return c, act, w, l, (act.width() - l) // 2
+    def cont(self, cx, cy, m1="v"):
+        """0.16 um contact centred at (cx, cy) with a Metal1 cover (0.05 on two opposite
+        sides, M1.c1; 'v' extends along y, 'h' along x, None: no Metal1)."""
+        self.conts.append(lk.box(cx - 80, cy - 80, cx + 80, cy + 80))
+        if m1 == "v":
+            self.rect("Metal1", cx - 80, cy - 130, cx + 80, cy + 130)
+        elif m1 == "h":
+            self.rect("Metal1", cx - 130, cy - 80, cx + 130, cy + 80)
 
-    def mos(self, name: str, x: int, y: int, vertical: bool, skip_first_sd: bool = False):
-        """Place the MOS PCell `name` with its Activ lower-left at (x, y); vertical=True rotates it
-        90 deg (current along y). Returns its geometry in nm (activ box, gate edges g0/g1)."""
-        c, act, w, l, sd = self.geom(name)
-        inst = lk.place(self.cell, c, act, x, y, 1 if vertical else 0)
-        for b in lk.layer_region(c, self.ly, "Cont").each():
-            if skip_first_sd and b.bbox().left < sd:
-                continue               # shared S/D: the neighbour's contact row serves it
-            self.conts.append(b.bbox().transformed(inst.trans))
-        if vertical:
-            return {"activ": lk.box(x, y, x + w, y + l + 2 * sd), "g0": y + sd, "g1": y + sd + l,
-                    "w": w, "l": l, "sd": sd}
-        return {"activ": lk.box(x, y, x + l + 2 * sd, y + w), "g0": x + sd, "g1": x + sd + l,
-                "w": w, "l": l, "sd": sd}
-
-    def cont(self, x1, y1):
-        """A 0.16 um contact with lower-left (x1, y1)."""
-        self.conts.append(lk.box(x1, y1, x1 + 160, y1 + 160))
-
-    def gate_contact(self, cx, cy, poly_box, m1_vertical=False):
-        """Poly pad (0.30 x 0.30) with a contact centred at (cx, cy), plus the poly that
-        joins it to the gate (poly_box) and the Metal1 over the contact."""
+    def poly_pad(self, cx, cy):
+        """0.30 x 0.30 poly pad with a contact and a Metal1 pad of 0.26 x 0.36 (M1.d)."""
         self.rect("GatPoly", cx - 150, cy - 150, cx + 150, cy + 150)
-        if poly_box is not None:
-            self.rect("GatPoly", *poly_box)
-        self.cont(cx - 80, cy - 80)
-        if m1_vertical:
-            return self.rect("Metal1", cx - 80, cy - 130, cx + 80, cy + 130)
-        return self.rect("Metal1", cx - 130, cy - 80, cx + 130, cy + 80)
-
-    def stack(self, x, y, top="Metal3", pad="v", bottom="Metal1", m1pad=True, m3pad="h"):
-        """via_stack PCell bottom -> top centred at (x, y), with min-area pads
-        (M1.d 0.09, M2.d/M3.d 0.144 um2) around the single vias."""
-        c = lk.pcell(self.ly, "via_stack", b_layer=bottom, t_layer=top,
-                     vn_columns=1, vn_rows=1)
-        self.cell.insert(self.db.CellInstArray(c.cell_index(), self.db.Trans(x, y)))
-        if bottom == "Metal1" and m1pad:
-            self.rect("Metal1", x - 145, y - 160, x + 145, y + 160)
-        if bottom == "Metal1":
-            m2 = {"v": (-150, -250, 150, 250), "h": (-250, -150, 250, 150),
-                  "up": (-150, -100, 150, 400), "down": (-150, -400, 150, 100),
-                  "left": (-400, -150, 100, 150), "right": (-100, -150, 400, 150)}[pad]
-            self.rect("Metal2", x + m2[0], y + m2[1], x + m2[2], y + m2[3])
-        if top == "Metal4":
-            m3 = {"h": (-250, -150, 250, 150), "v": (-150, -250, 150, 250)}[m3pad]
-            self.rect("Metal3", x + m3[0], y + m3[1], x + m3[2], y + m3[3])
+        self.cont(cx, cy, None)
+        self.rect("Metal1", cx - 130, cy - 180, cx + 130, cy + 180)
 
     def via(self, name, x, y):
-        """single via of 0.19 um centred at (x, y) (Via1..Via4)."""
         self.rect(name, x - 95, y - 95, x + 95, y + 95)
+
+    def stack(self, x, y, top: str, net: str, pads=None):
+        """Vias Metal1 -> `top` at (x, y) with min-area pads (M1.d 0.09, Mn.d 0.144 um2).
+        pads: {metal: 'h'|'v'|'s'} pad shape per metal (h 0.5x0.3, v 0.3x0.5, s 0.38 sq)."""
+        pads = pads or {}
+        order = lk.METALS[: lk.METALS.index(top) + 1]
+        shp = {"h": (250, 150), "v": (150, 250), "s": (190, 190)}
+        for i, m in enumerate(order):
+            if m == "Metal1":
+                self.rect("Metal1", x - 130, y - 180, x + 130, y + 180) if pads.get(m, "v") == "v" \
+                    else self.rect("Metal1", x - 180, y - 130, x + 180, y + 130)
+            elif m != top or pads.get(m):
+                hx, hy = shp[pads.get(m, "h")]
+                self.rect(m, x - hx, y - hy, x + hx, y + hy)
+            if i < len(order) - 1:
+                self.via(lk.VIAS[i], x, y)
+        self.stacks.append((x, y, net, top))
+
+    def pmos(self, name, x, y):
+        """Kit pmosHV PCell rotated (current along y), Activ lower-left at (x, y)."""
+        d = self.devs[name]
+        c = lk.pcell(self.ly, "pmosHV", w=_u(d["w"]), l=_u(d["l"]), ng="1")
+        act = lk.layer_region(c, self.ly, "Activ").bbox()
+        inst = lk.place(self.cell, c, act, x, y, 1)
+        for b in lk.layer_region(c, self.ly, "Cont").each():
+            self.conts.append(b.bbox().transformed(inst.trans))
+        w, l = _nm(d["w"]), _nm(d["l"])
+        sd = (act.width() - l) // 2
+        return {"activ": lk.box(x, y, x + w, y + l + 2 * sd), "g0": y + sd, "g1": y + sd + l,
+                "w": w, "l": l, "sd": sd}
+
+    def wl(self, name):
+        d = self.devs[name]
+        return _nm(d["w"]), _nm(d["l"])
 
     # ---------------------------------------------------------------- the pixel
     def build(self):
         R = self.rect
+        P = PITCH
         D = self.devs
-        F = FLOOR
-
-        # ---- photodiode: kit dantenna (size from the netlist), bottom-left corner fixed ----
         dpd = D["DDPD"]
         pdw, pdl = _nm(dpd["w"]), _nm(dpd["l"])
-        if pdw > F["pd_max"] or pdl > F["pd_max"]:
-            raise ValueError(f"photodiode {pdw}x{pdl} nm does not fit the "
-                             f"{F['pd_max']} nm slot of this floorplan")
-        pd = lk.pcell(self.ly, "dantenna", w=_u(dpd["w"]), l=_u(dpd["l"]))
-        pd_act = lk.layer_region(pd, self.ly, "Activ").bbox()
-        pdx = pdy = F["pd_xy"]
-        lk.place(self.cell, pd, pd_act, pdx, pdy)
-        mv = (pdx - pd_act.left, pdy - pd_act.bottom)
-        pd_m1 = lk.layer_region(pd, self.ly, "Metal1").bbox().moved(*mv)
-        for b in lk.layer_region(pd, self.ly, "Cont").each():
-            self.conts.append(b.bbox().moved(*mv))
-        # M1.c1 fix for the kit dantenna's corner contacts: widen its Metal1 by 50 nm here
-        pd_m1 = pd_m1.enlarged(50, 50)
-        R("Metal1", *_xy(pd_m1))
-        self.pd_area_um2 = pd_act.width() * pd_act.height() * 1e-6
+        wTX, lTX = self.wl("MMTX")
+        wSG, lSG = self.wl("MMSG")
+        wT2, lT2 = self.wl("MMTX2")
+        wAB, lAB = self.wl("MMAB")
+        wSF, lSF = self.wl("MMSF")
+        wRW, lRW = self.wl("MMROW")
+        wDF, lDF = self.wl("MMDSF")
+        wDG, lDG = self.wl("MMDSG")
+        problems = []
+        m4 = {}                                    # Metal4 column x positions (set below)
 
-        # ---- column devices (vertical, W along x) in the bottom-right region ----
-        y0 = F["col_y0"]
-        _, _, tx_w, tx_l, sd = self.geom("MMTX")
-        if tx_l > F["tx_l_max"]:
-            raise ValueError(f"MTX L={tx_l} nm > {F['tx_l_max']} nm does not fit this floorplan")
-        # MTX: drain (SN) at the bottom, source (PD) at the top
-        tx = self.mos("MMTX", F["tx_x"], y0, vertical=True)
-        tx_cx = F["tx_x"] + tx_w // 2
-        tx_poly_r = F["tx_x"] + tx_w + 180
-        # MSG: left of its poly the FG pad (0.30) with 0.25 to the MTX poly
-        sg_w = _nm(D["MMSG"]["w"])
-        msg_poly_x0 = tx_poly_r + 250 + 300
-        msg_x0 = msg_poly_x0 + 180
-        msg = self.mos("MMSG", msg_x0, y0, vertical=True)
-        sn_cx = msg_x0 + sg_w // 2
-        # MDSG: same geometry, right of MSG (poly space 0.31)
-        dsg_x0 = msg_x0 + sg_w + 180 + 310 + 180
-        dsg = self.mos("MMDSG", dsg_x0, y0, vertical=True)
-        col_top = max(tx["activ"].top, msg["activ"].top, dsg["activ"].top)
+        # ---- photodiode: n+ Activ, Recog.diode (dantenna), SalBlock but a notch at the contact
+        x0 = y0 = PD_XY
+        pdx1, pdy1 = x0 + pdw, y0 + pdl
+        pd = R("Activ", x0, y0, pdx1, pdy1)
+        R("Recog.diode", x0, y0, pdx1, pdy1)
+        self.pd_box = pd
+        # Sal.d: GatPoly and unrelated Activ 0.20 from SalBlock (which is 0.20 beyond the PD)
+        sal_keep = SAL_OVER + 200
+        XR = pdx1 + sal_keep + 250                 # col A (TX strip); TX poly stub 0.25 left of it
 
-        # TX gate contact left of the MTX poly (at the TX track) -> TX row line
-        txy = M3_TRACKS["TX"][0]
-        txpx = F["tx_x"] - 180 - 150
-        self.gate_contact(txpx, txy, None)
-        self.row_stack("TX", txpx)
-        # SN: MTX drain + MSG bottom S/D at the bottom, strap over the MSG gate, then right
-        # along y = sn_y and up the right edge to the MTX2 source
-        bot_c = y0 + 150
-        R("Metal1", tx_cx - 80, bot_c - 80, sn_cx + 80, bot_c + 80)
-        sn_y = F["sn_y"]
-        R("Metal1", sn_cx - 80, bot_c - 80, sn_cx + 80, sn_y + 80)
-        snx = F["sn_x"]
-        R("Metal1", sn_cx - 80, sn_y - 80, snx + 80, sn_y + 80)
-        # PD: MTX source (top) -> Metal2 link -> photodiode Metal1
-        ys = tx["activ"].top - 150
-        self.stack(tx_cx, ys, "Metal2", pad="down")
-        y_link = min(ys, pd_m1.top - 300)
-        pvx = pd_m1.right - 300
-        R("Metal2", tx_cx - 150, y_link - 150, tx_cx + 150, ys)
-        R("Metal2", pvx - 150, y_link - 150, tx_cx + 150, y_link + 150)
-        self.stack(pvx, y_link, "Metal2", pad="h")
+        # ---- col A: TX, source (PD) contact at the top, SN U-bar at the bottom
+        ybar0, ybar1 = 150, 300
+        g0 = ybar0 + 230                          # Act.c: 0.23 S/D extension below the gates
+        g1TX = g0 + lTX
+        ctx = g1TX + 110 + 80                     # source contact centre (Cnt.f 0.11 to gate)
+        topA = ctx + 80 + 70
+        if topA > pdy1 - 100:
+            problems.append(f"TX (L={lTX}) longer than the photodiode edge it starts from")
+        R("Activ", XR, ybar0, XR + wTX, topA)
+        R("GatPoly", XR - 180, g0, XR + wTX + 180, g1TX)
+        cxA = XR + wTX // 2
+        self.cont(cxA, ctx, None)
+        # PD contact on the photodiode's right edge, level with the TX source contact; the
+        # hub Metal1 joins them (and the AB riser)
+        pdc = (pdx1 - 150, ctx)
+        self.cont(*pdc, None)
+        R("Metal1", pdc[0] - 130, ctx - 80, cxA + 130, ctx + 80)
+        notch = lk.box(pdc[0] - 80 - 200, ctx - 80 - 200, pdx1 + SAL_OVER + 5, ctx + 80 + 200)
+        sal = self.db.Region(pd.enlarged(SAL_OVER, SAL_OVER)) - self.db.Region(notch)
+        self.cell.shapes(lk.li(self.ly, "SalBlock")).insert(sal)
+        self.pd_contact = lk.box(pdc[0] - 80, ctx - 80, pdc[0] + 80, ctx + 80)
+        # TX gate: poly stub up the left side of the source, bridge and pad above the strip
+        ytp = ctx + 80 + 180 + 180                 # pad Metal1 0.18 above the hub Metal1
+        R("GatPoly", XR - 250, g1TX - 400, XR - 70, ytp + 150)
+        R("GatPoly", XR - 250, ytp - 150, XR + 270, ytp + 150)
+        txp = (XR + 120, ytp)
+        self.poly_pad(*txp)
 
-        # ---- MDSG: gate (right pad) to the VDD track, S/D bars on VSS through Via1 to the plate ----
-        vddy = M3_TRACKS["VDD"][0]
-        gx = dsg["activ"].right + 180 + 80
-        self.gate_contact(gx, vddy, None, m1_vertical=True)
-        self.stack(gx, vddy, "Metal3", pad="v")
-        dcx = (dsg["activ"].left + dsg["activ"].right) // 2
-        for cy in (y0 + 150, dsg["activ"].top - 150):
-            R("Metal1", dsg["activ"].left, cy - 105, dsg["activ"].right, cy + 105)
-            self.via("Via1", dcx, cy)
-        # plain p+ substrate tap, on the VSS Metal3 / Metal4 crossing
-        vsx, vsy = M4_TRACKS["VSS"][0], M3_TRACKS["VSS"][0]
-        pt = lk.box(vsx - 200, vsy - 350, vsx + 200, vsy + 350)
-        R("Activ", *_xy(pt))
-        R("pSD", *_xy(pt.enlarged(30, 30)))
-        self.cont(vsx - 80, vsy - 270)
-        self.cont(vsx - 80, vsy + 110)
-        R("Metal1", vsx - 150, vsy - 330, vsx + 150, vsy + 330)
-        self.stack(vsx, vsy, "Metal4", pad="h", m3pad="h")
-        self.plate_extra = [lk.box(dsg["activ"].left - 380, y0 - 50, dsg["activ"].right + 70, y0 + 350),
-                            lk.box(dsg["activ"].left - 380, dsg["activ"].top - 350,
-                                   dsg["activ"].right + 70, dsg["activ"].top + 50),
-                            lk.box(dsg["activ"].left - 380, vsy - 250, vsx + 250, vsy + 250)]
+        # ---- col B: SG (up from the bar), SN2, TX2 in line above; U-bar joins col A
+        XS = XR + wTX + 180 + 180 + 180
+        g1SG = g0 + lSG
+        sn2 = 250 if wSG == wT2 else 300           # Gat.b1 0.25; a width step needs 0.23 + 0.07
+        g0T2 = g1SG + sn2
+        g1T2 = g0T2 + lT2
+        cT2 = g1T2 + 110 + 80
+        topB = cT2 + 80 + 70
+        ystep = g1SG + (230 if wSG > wT2 else sn2 - 230)
+        R("Activ", XR, ybar0, XS + wSG, ybar1)     # U-bar (SN1)
+        R("Activ", XS, ybar0, XS + wSG, ystep)
+        R("Activ", XS, ystep, XS + wT2, topB)
+        R("GatPoly", XS - 180, g0, XS + wSG + 180, g1SG)
+        R("GatPoly", XS - 180, g0T2, XS + wT2 + 180, g1T2)
+        if topB + 210 > P + ybar0:
+            problems.append(f"SG+TX2 column ({topB} nm) taller than the pitch")
+        self.sn_area_um2 = ((XS + wSG - XR) * (ybar1 - ybar0) + wTX * (g0 - ybar1)
+                            + wSG * (g0 - ybar1) + wSG * (ystep - g1SG) + wT2 * (g0T2 - ystep)) * 1e-6
+        XB = XS + wSG + 180                        # SG poly right edge (FG)
 
-        # ---- MAB above the photodiode: [VDD | AB | PD] ----
-        ab = self.mos("MMAB", F["pd_xy"], F["ab_y"], vertical=False)
-        abs_cx = ab["activ"].right - 70 - 80
-        R("Metal1", abs_cx - 80, pd_m1.top - 100, abs_cx + 80, ab["activ"].top)
-        abd_cx = ab["activ"].left + 70 + 80
-        self.stack(abd_cx, vddy, "Metal3", pad="v")
-        aby = M3_TRACKS["AB"][0]
-        abx = (ab["g0"] + ab["g1"]) // 2
-        self.gate_contact(abx, aby, (ab["g0"], ab["activ"].top, ab["g1"], aby))
-        self.row_stack("AB", abx)
+        # ---- R1: SF stack [COL | ROW | SFO | SF | VDD] along x (gates vertical); FG poly
+        # bridge from the SG poly under the COL/ROW part to the SF gate; MDSF above
+        CLR = SHIELD_MARGIN + 200                  # stack pad to FG: plate hole keeps FG+0.2 covered
+        xs0 = XB + CLR + 10
+        yb0 = g0 + 30
+        yb1 = yb0 + 180
+        ya0 = yb1 + 360                            # ROW poly endcap 0.18 above the bridge
+        rgx0 = xs0 + 340
+        rgx1 = rgx0 + lRW
+        sgx0 = rgx1 + 250
+        sgx1 = sgx0 + lSF
+        xr1 = sgx1 + 340
+        if xr1 > P + PD_XY - sal_keep:
+            problems.append(f"SF stack ends at {xr1} nm, into the right neighbour's SalBlock keep-out")
+        xmid = rgx1 + 125
+        R("Activ", xs0, ya0, xmid, ya0 + wRW)
+        R("Activ", xmid, ya0, xr1, ya0 + wSF)
+        R("GatPoly", rgx0, ya0 - 180, rgx1, ya0 + wRW + 180)
+        R("GatPoly", sgx0, yb0, sgx1, ya0 + wSF + 180)
+        R("GatPoly", XB - 10, yb0, sgx1, yb1)          # FG bridge
+        if yb1 > g1SG - 300:
+            problems.append("FG bridge above the SG gate")
 
-        # ---- SF block above MAB: MDSF (bottom), then [VDD | SF | SFO | ROW | COL] upwards ----
-        bx = F["pd_xy"]
-        dsf = self.mos("MMDSF", bx, F["sf_y0"], vertical=True)
-        sf = self.mos("MMSF", bx, dsf["activ"].top + 250, vertical=True)
-        row_l = _nm(D["MMROW"]["l"])
-        rw_g0 = sf["g1"] + 410                     # SFO shared 0.41 (ROW endcap vs SF Activ)
-        rw = self.mos("MMROW", bx, rw_g0 - sd, vertical=True, skip_first_sd=True)
-        if rw["w"] > sf["w"]:
-            raise ValueError("MROW wider than MSF does not fit the SF chain")
-        sf_right = sf["activ"].right
-        pad_x = sf_right + 180 + 270               # FG / MDSF gate pads right of the block
-        # MSF gate (FG) pad, right end of the gate
-        sfy = (sf["g0"] + sf["g1"]) // 2
-        self.gate_contact(pad_x, sfy, (sf_right, sfy - 150, pad_x, sfy + 150))
-        # MDSF gate (VDD) pad; VDD Metal1 from it up to the MSF drain (VDD) bar; stack to Metal4 VDD
-        dgy = (dsf["g0"] + dsf["g1"]) // 2
-        self.gate_contact(pad_x, dgy, (sf_right, dgy - 150, pad_x, dgy + 150))
-        vdc = sf["activ"].bottom + 150
-        R("Metal1", pad_x - 80, dgy - 80, pad_x + 80, vdc + 80)
-        R("Metal1", sf_right - 150, vdc - 80, pad_x + 80, vdc + 80)
-        vdx = M4_TRACKS["VDD"][0]
-        self.stack(vdx, F["vdd_stack_y"], "Metal4", pad="v", m3pad="h")
-        self.via("Via3", vdx, vddy)                # Metal3 VDD track <-> Metal4 VDD line
-        # MDSF S/D bars (VSS): strap at the left end, Via1 up to a plate arm
-        lo_c, hi_c = dsf["activ"].bottom + 150, dsf["activ"].top - 150
-        R("Metal1", bx + 70, lo_c - 80, bx + 230, hi_c + 80)
-        R("Metal1", 1350, hi_c - 105, 1650, hi_c + 105)
-        self.via("Via1", 1500, hi_c)
-        self.plate_extra.append(lk.box(1000, hi_c - 250, 2000, sf["g0"]))
-        # ROW gate pad right of the narrow MROW, on the ROW track
-        rowy = M3_TRACKS["ROW"][0]
-        rgx = rw["activ"].right + 70 + 150       # pad 0.07 right of the MROW Activ
-        self.gate_contact(rgx, rowy, (rw["activ"].right, rowy - 150, rgx, rowy + 150))
-        self.row_stack("ROW", rgx, pad="h")
-        # COL: MROW drain bar -> stack to the Metal4 COL line above the block
-        colx = M4_TRACKS["COL"][0]
-        coly = F["col_stack_y"]
-        cc = rw["activ"].top - 150
-        R("Metal1", colx - 80, cc - 80, colx + 80, coly)
-        self.stack(colx, coly, "Metal4", pad="v", m3pad="h")
+        def column(x, y1, y2):
+            n = max(1, (y2 - y1 - 140 - 160) // 340 + 1)
+            ys = [y1 + 150 + i * 340 for i in range(n)]
+            for y in ys:
+                self.cont(x, y, None)
+            R("Metal1", x - 80, ys[0] - 130, x + 80, ys[-1] + 130)
+            return ys
+        colx = xs0 + 150
+        column(colx, ya0, ya0 + wRW)
+        vdx = xr1 - 150
+        column(vdx, ya0, ya0 + wSF)
+        m4["COL"] = colx
+        col_y = max(ya0 + wRW // 2, yb1 + CLR + 250)
+        self.stack(colx, col_y, "Metal4", "COL", {"Metal2": "v", "Metal3": "v", "Metal4": "v"})
+        # ROW pad above the ROW poly, clear of the SF gate's shield zone
+        ytop_sf = ya0 + max(wSF, wRW) + 180
+        rpy = ytop_sf + CLR + 250 + 10
+        rpx = max((rgx0 + rgx1) // 2, colx + 120 + 210 + 150)
+        R("GatPoly", rgx0, ya0 + wRW, rgx1, rpy + 150)
+        R("GatPoly", min(rgx0, rpx - 150), rpy - 150, max(rgx1, rpx + 150), rpy + 150)
+        self.poly_pad(rpx, rpy)
+        self.stack(rpx, rpy, "Metal4", "ROW", {"Metal2": "v", "Metal3": "v", "Metal4": "v"})
+        # MDSF: [VSS | DSF | VSS] along x, W along y, right-aligned 0.41 left of the VDD riser
+        xd1 = vdx - 80 - 180 - 80 - 150
+        xd0 = xd1 - 340 - lDF - 340
+        yd0 = rpy + 150 + 180 + 180
+        yd1 = yd0 + wDF
+        R("Activ", xd0, yd0, xd1, yd1)
+        gdx = xd0 + 340
+        pad_top = yd1 + 180 + 300
+        R("GatPoly", gdx, yd0 - 180, gdx + lDF, pad_top)
+        dsf_pad = (gdx + lDF // 2, pad_top - 150)
+        R("GatPoly", dsf_pad[0] - 150, pad_top - 300, vdx + 150, pad_top)
+        for cx in (xd0 + 150, xd1 - 150):          # S/D columns, Via1 to the VSS plate
+            ys = column(cx, yd0, yd1)
+            for cy in (ys[0], ys[-1]):
+                self.via("Via1", cx, cy)
+                R("Metal1", cx - 145, cy - 145, cx + 145, cy + 145)
+        self.plate_extra.append(lk.box(xd0 - 100, yd0 - 100, xd1 + 100, yd1 + 100))
+        # VDD: riser on the SF drain column up to the MDSF gate pad; stack to Metal4 VDD
+        self.cont(vdx, dsf_pad[1], None)
+        R("Metal1", vdx - 80, ya0, vdx + 80, dsf_pad[1] + 130)
+        R("Metal1", dsf_pad[0] - 130, dsf_pad[1] - 130, vdx + 130, dsf_pad[1] + 130)
+        self.cont(dsf_pad[0], dsf_pad[1], None)
+        m4["VDD"] = vdx
+        self.stack(vdx, dsf_pad[1], "Metal4", "VDD", {"Metal2": "s", "Metal3": "s", "Metal4": "s"})
+        # FG contact: pad on the SG poly's right side near its top
+        fgp = (XB + 140, g1SG - 160)
+        R("GatPoly", XB - 10, fgp[1] - 150, fgp[0] + 150, fgp[1] + 150)
+        self.poly_pad(*fgp)
 
-        # ---- MTX2 along the top: [VDD | TX2 | SN] ----
-        tx2 = self.mos("MMTX2", F["tx2_x"], F["tx2_y"], vertical=False)
-        t2c = (tx2["activ"].bottom + tx2["activ"].top) // 2
-        self.stack(tx2["activ"].left + 150, t2c, "Metal4", pad="v", m3pad="h")   # drain -> VDD
-        R("Metal1", tx2["activ"].right - 230, t2c - 80, snx + 80, t2c + 80)       # source -> SN
-        R("Metal1", snx - 80, sn_y - 80, snx + 80, t2c + 80)
-        t2y = M3_TRACKS["TX2"][0]
-        self.gate_contact(F["tx2_pad_x"], t2y, None)
-        self.row_stack("TX2", F["tx2_pad_x"], pad="h")
-
-        # ---- MRST: HV PMOS in an NWell (body = VDD through an n+ tap) ----
-        xp, yp = F["rst_x"], F["rst_y"]
-        if col_top + 620 + 620 > yp:
-            raise ValueError("MRST NWell would come within 0.62 um of the column devices")
-        rst = self.mos("MMRST", xp, yp, vertical=False)   # drain (FG) left, source (VRST) right
-        rst_d_cx = xp + 150
-        # FG: MSG pad (left of the MSG poly), vertical Metal1 up to the MRST drain and the MSF pad
-        fgp = (msg_poly_x0 - 150, msg["g1"] - 240)
-        self.gate_contact(fgp[0], fgp[1], None)
-        if abs(fgp[0] - rst_d_cx) > 5:
-            raise ValueError("FG pad / MRST drain misaligned")
-        R("Metal1", rst_d_cx - 80, fgp[1] - 80, rst_d_cx + 80, sfy + 80)
-        R("Metal1", pad_x - 130, sfy - 80, rst_d_cx + 80, sfy + 80)
-        self.fg_marks.append((rst_d_cx, (fgp[1] + rst["activ"].bottom) // 2))
-        # RST gate pad below the gate -> stack to the right
-        rsy = M3_TRACKS["RST"][0]
-        rpx = rst["g1"] - 70
-        self.gate_contact(rpx, rsy + 70, None)
-        rsx = F["rst_stack_x"]
-        R("Metal1", rpx - 130, rsy - 90, rsx, rsy + 150)
-        self.row_stack("RST", rsx, pad="h")
-        # VRST: source contact up to its stack
-        vry = M3_TRACKS["VRST"][0]
-        vsc = rst["activ"].right - 150
-        R("Metal1", vsc - 80, rst["activ"].bottom, vsc + 80, vry + 160)
-        self.row_stack("VRST", vsc, pad="right")
-        # n+ NWell tap right of the PMOS (outside its pSD), to VDD through Metal4
-        tx0 = rst["activ"].right + 210
-        tap = lk.box(tx0, yp - 30, tx0 + 360, yp + 330)
+        # ---- MRST: HV PMOS in an NWell above MDSF: n+ tap at the bottom, drain (FG) next
+        l_rst = self.wl("MMRST")[1]
+        nwl = XS + wT2 + 620                       # NWell 0.62 from the TX2 Activ
+        nwb = max(yd1, ya0 + wSF) + 620
+        xp = nwl + 650
+        tap = lk.box(xp - 30, nwb + 620, xp + 330, nwb + 620 + 360)
+        yp = tap.top + 300
+        rst = self.pmos("MMRST", xp, yp)
+        ra = rst["activ"]
+        dcx, dcy = (ra.left + ra.right) // 2, ra.bottom + 150
+        # n+ tap -> Metal1 right -> VDD column
         R("Activ", *_xy(tap))
-        tcx, tcy = tx0 + 180, yp + 150
-        self.cont(tcx - 80, tcy - 80)
-        R("Metal1", tcx - 150, tap.bottom + 20, tcx + 150, tap.top - 20)
-        self.stack(tcx, tcy, "Metal4", pad="right", m3pad="h")
-        R("Metal4", vdx - 120, tcy - 120, tcx + 120, tcy + 120)
-        nw = lk.box(xp - 620, min(yp, tap.bottom) - 620, tap.right + 620, max(yp + 300, tap.top) + 620)
+        tcy = (tap.bottom + tap.top) // 2
+        self.cont(dcx, tcy, None)
+        R("Metal1", dcx - 130, tcy - 130, vdx + 130, tcy + 130)
+        self.stack(vdx, tcy, "Metal4", "VDD", {"Metal2": "s", "Metal3": "s", "Metal4": "s"})
+        nw = lk.box(min(xp, tap.left) - 620, nwb, max(ra.right, tap.right) + 620, ra.top + 620)
         R("NWell", *_xy(nw))
         self.nwell = nw
+        if nw.right > P + PD_XY - 620:
+            problems.append("NWell within 0.62 um of the right neighbour's photodiode")
+        # FG Metal1: pad -> up -> right to the PMOS drain contact
+        R("Metal1", fgp[0] - 80, fgp[1], fgp[0] + 80, dcy + 80)
+        R("Metal1", fgp[0] - 80, dcy - 80, dcx + 80, dcy + 80)
+        R("Metal1", dcx - 80, dcy - 130, dcx + 80, dcy + 130)
+        self.fg_marks.append((fgp[0], (fgp[1] + dcy) // 2))
+        # RST gate pad right of the gate, raised so that its Metal1 stays 0.30 um from the FG
+        # drain Metal1 (layout check) and its plate hole clear of the FG shield zone
+        rgx = ra.right + 310                       # pad Metal1 0.18 from the source Metal1
+        gate_y = (rst["g0"] + rst["g1"]) // 2
+        rst_y = rst["g0"] + 200 + 250 + 250        # Metal2 pad + hole 0.45 above the FG drain
+        R("GatPoly", ra.right, gate_y - 150, rgx, gate_y + 150)
+        R("GatPoly", rgx - 150, gate_y - 150, rgx + 150, rst_y)
+        self.poly_pad(rgx, rst_y)
+        self.stack(rgx, rst_y, "Metal5", "RST", {"Metal2": "v", "Metal3": "v", "Metal4": "v"})
+        # VRST: source contact -> Metal1 straight up -> stack on the VRST line
+        vr_y = rst_y + 250 + 210 + 150             # 'h' pads above the RST 'v' pads (Mn.b)
+        scx, scy = dcx, ra.top - 150
+        R("Metal1", scx - 150, scy - 130, scx + 150, vr_y)
+        self.stack(scx, vr_y, "Metal5", "VRST", {"Metal2": "h", "Metal3": "h", "Metal4": "h"})
 
+        # ---- TX2: gate pad right of its poly on the TX2 line; drain to the Metal3 VDD line
+        t2x = XS - 180 - 150                     # TX2 pad left of its poly (col A, above TX)
+        cxB = XS + wT2 // 2
+        self.cont(cxB, cT2, "h")
+        self.stack(cxB, M3_VDD_Y, "Metal3", "VDD", {"Metal2": "s"})
+        R("Metal1", cxB - 80, cT2, cxB + 80, M3_VDD_Y)
+
+        # ---- TX: stack at its pad, Metal4 jog up to the TX line
+        self.stack(txp[0], txp[1], "Metal4", "TX", {"Metal2": "v", "Metal3": "h", "Metal4": "v"})
+        m4["VSS"] = XS + wSG // 2
+
+        # ---- top band: MDSG (horizontal), p+ tap, MAB
+        ydg = max(pdy1 + sal_keep + 180, ytp + 150 + 180 + 180)
+        dg_g1 = XS - 180 - 70 - 340
+        dg_g0 = dg_g1 - lDG
+        R("Activ", dg_g0 - 340, ydg, dg_g1 + 340, ydg + wDG)
+        R("GatPoly", dg_g0, ydg - 180, dg_g1, ydg + wDG + 180)
+        if dg_g0 - 340 < 150:
+            problems.append("MDSG does not fit the top band")
+        dgc = ydg + wDG // 2
+        dgl, dgr = dg_g0 - 190, dg_g1 + 190
+        for cx in (dgl, dgr):
+            self.cont(cx, dgc, None)
+            self.via("Via1", cx, dgc)
+            R("Metal1", cx - 150, dgc - 150, cx + 150, dgc + 150)
+        R("Metal2", dgl - 150, dgc - 150, XS, dgc + 150)     # VSS strap -> plate
+        # p+ substrate tap above the MDSG's left end (pSD 0.40 from the NFET gate, pSD.j1)
+        tpy0 = ydg + wDG + 180 + 420
+        ptap = lk.box(dgl - 180, tpy0, dgl + 180, tpy0 + 360)
+        R("Activ", *_xy(ptap))
+        R("pSD", *_xy(ptap.enlarged(100, 100)))
+        self.cont(dgl, tpy0 + 180, None)
+        R("Metal1", dgl - 80, dgc, dgl + 80, tpy0 + 310)
+        R("Metal1", dgl - 130, tpy0 + 50, dgl + 130, tpy0 + 310)
+        # MAB: [VDD | AB | PD] left of the PD riser, above the MDSG
+        yab = ydg + wDG + 180 + 300 + 160            # 0.14 above the MDSG gate pad contact
+        rx = pdx1 + 230                             # PD riser (Metal1) x centre
+        ab_g1 = rx - 80 - 110
+        ab_g0 = ab_g1 - lAB
+        R("Activ", ab_g0 - 340, yab, rx + 150, yab + wAB)
+        R("GatPoly", ab_g0, yab - 180, ab_g1, yab + wAB + 180)
+        abc = yab + wAB // 2
+        self.cont(rx, abc, None)
+        R("Metal1", rx - 80, ctx - 80, rx + 80, abc + 130)          # riser: hub -> AB source
+        abd = ab_g0 - 190
+        self.cont(abd, abc, "v")
+        # MDSG gate (VDD): pad on top of its poly left of the AB poly, Metal1 to the AB drain
+        dgp = (abd - 150, ydg + wDG + 180 + 150)
+        self.poly_pad(*dgp)
+        R("Metal1", dgp[0] - 130, dgp[1] - 80, abd + 80, dgp[1] + 80)
+        R("Metal1", abd - 80, dgp[1] - 80, abd + 80, abc)
+        # AB drain -> Metal1 up to the Metal3 VDD line
+        R("Metal1", abd - 80, abc, abd + 80, M3_VDD_Y)
+        self.stack(abd, M3_VDD_Y, "Metal3", "VDD", {"Metal2": "s"})
+
+        # ---- row lines (Metal5): ROW, TX, TX2, AB below RST/VRST where the stacks allow
+        abx = (ab_g0 + ab_g1) // 2
+        ab_min = yab + wAB + 180 + 150
+        rows = {"RST": rst_y, "VRST": vr_y}
+        if vr_y > M3_VDD_Y - 150 - 210 - 150:
+            problems.append("VRST line above the cell")
+        # (lines with a full stack stay 0.36 below the Metal3 VDD line: M3 pad + Mn.b)
+        free = [y for y in range(pdy1 + sal_keep + 120, M3_VDD_Y - 150 - 210 - 150, 50)]
+
+        def ok(y, near=450):
+            return all(abs(y - v) >= near for v in rows.values())
+        for net, lo in (("ROW", rpy + 300), ("TX", ytp + 300), ("TX2", max(g0T2 + 300, ydg + wDG + 180 + 180 + 150)), ("AB", ab_min)):
+            cand = [y for y in free if y >= lo and ok(y)]
+            if not cand:
+                problems.append(f"no Metal5 track left for {net}")
+                continue
+            rows[net] = cand[0]
+        if problems:
+            raise ValueError("pixel floorplan: " + "; ".join(problems))
+        for net in ROW_NETS:
+            M5_TRACKS[net] = (rows[net], 240)
+        # AB pad on its line
+        R("GatPoly", abx - 150, yab + wAB, abx + 150, rows["AB"])
+        self.poly_pad(abx, rows["AB"])
+        self.stack(abx, rows["AB"], "Metal5", "AB", {"Metal2": "h", "Metal3": "h", "Metal4": "h"})
+        # TX2 pad on its line
+        R("GatPoly", t2x, rows["TX2"] - 150, XS, rows["TX2"] + 150)
+        self.poly_pad(t2x, rows["TX2"])
+        self.stack(t2x, rows["TX2"], "Metal5", "TX2", {"Metal2": "h", "Metal3": "h", "Metal4": "v"})
+        # Metal4 jogs (TX, ROW) up to their lines
+        for net, (x, y) in (("TX", txp), ("ROW", (rpx, rpy))):
+            R("Metal4", x - 100, y, x + 100, rows[net] + 150)
+            self.via("Via4", x, rows[net])
+
+        # ---- plate over the storage chain (light shield) and FG (added in finish())
+        self.plate_extra += [lk.box(XR - 200, 100, XS + wSG + 250, g1TX - 800),
+                             lk.box(XS - 300, 100, XS + max(wSG, wT2) + 250, topB + 100)]
+        # VSS: plate <-> Metal4 VSS line
+        vsx = m4["VSS"]
+        self.via("Via2", vsx, 2000)
+        R("Metal3", vsx - 150, 2000 - 250, vsx + 150, 2000 + 250)
+        self.via("Via3", vsx, 2000)
+        self.plate_extra.append(lk.box(vsx - 250, 1600, XS, 2400))
+        for net in ("VSS", "VDD", "COL"):
+            M4_TRACKS[net] = (m4[net], 240)
+        self.geom = dict(XR=XR, XS=XS, XB=XB, xs0=xs0, topA=topA, topB=topB, ydg=ydg, yab=yab,
+                         g1SG=g1SG)
         self.finish()
         return self.cell
-
-    def row_stack(self, net, x, pad="v"):
-        self.stack(x, M3_TRACKS[net][0], "Metal3", pad)
 
     # ---------------------------------------------------------------- finishing
     def finish(self):
         db, ly, cell = self.db, self.ly, self.cell
         P = PITCH
         lk.flatten_devices(ly, cell)
-        # contacts: keep the first of any overlapping pair (shared diffusions)
         kept = []
         for b in self.conts:
             if any(k == b or k.overlaps(b) for k in kept):
@@ -366,32 +464,42 @@ class PixelBuilder:
             cs.insert(b)
         # one ThickGateOx region over the pixel (merges with the neighbours in an array)
         cell.shapes(lk.li(ly, "ThickGateOx")).insert(lk.box(-200, -200, P + 200, P + 200))
-        # FG footprint -> Metal2 VSS shield plate
+        # Metal2 VSS plate: FG footprint + SHIELD_MARGIN, the storage chain, the VSS straps;
+        # holes (0.25 um) around every Metal2 pad of a non-VSS via stack
         fg = self.fg_region()
         plate = fg.sized(SHIELD_MARGIN)
-        # arms over the dummy MDSG and the tap (their Via1s tie the plate to VSS)
         for b in self.plate_extra:
             plate += db.Region(b)
-        plate = plate.merged().sized(300).sized(-300)
+        plate = plate.merged().sized(200).sized(-200)
+        m2 = db.Region(cell.shapes(lk.li(ly, "Metal2")))
+        holes = db.Region()
+        for x, y, net, top in self.stacks:
+            if net == "VSS":
+                continue
+            pad = m2.interacting(db.Region(lk.box(x - 1, y - 1, x + 1, y + 1)))
+            holes += pad.sized(250)
+        plate = (plate - holes) & db.Region(lk.box(105, 105, P - 105, P - 105))
+        # drop slivers left by the holes (Mn.a 0.2)
+        plate = plate.sized(-100).sized(100)
         cell.shapes(lk.li(ly, "Metal2")).insert(plate)
         self.shield = plate
-        # Metal3 row tracks and Metal4 column tracks, full pitch (abut in the array)
-        for net, (y, w) in M3_TRACKS.items():
-            b = lk.box(0, y - w // 2, P, y + w // 2)
-            lk.pin(cell, ly, "Metal3", b, net) if net not in ("VDD", "VSS") else \
-                cell.shapes(lk.li(ly, "Metal3")).insert(b)
+        # Metal5 row lines, Metal4 column lines, Metal3 VDD line: full pitch (abut)
+        for net, (y, w) in M5_TRACKS.items():
+            lk.pin(cell, ly, ROW_METAL, lk.box(0, y - w // 2, P, y + w // 2), net)
         for net, (x, w) in M4_TRACKS.items():
-            b = lk.box(x - w // 2, 0, x + w // 2, P)
-            lk.pin(cell, ly, "Metal4", b, net)
-        # merge Metal1 and keep it tidy
-        for n in ("Metal1", "GatPoly", "Activ", "pSD", "Metal2", "Metal3", "Metal4"):
+            lk.pin(cell, ly, COL_METAL, lk.box(x - w // 2, 0, x + w // 2, P), net)
+        cell.shapes(lk.li(ly, "Metal3")).insert(lk.box(0, M3_VDD_Y - 150, P, M3_VDD_Y + 150))
+        vdx = M4_TRACKS["VDD"][0]
+        self.via("Via3", vdx, M3_VDD_Y)
+        for n in ("Metal1", "GatPoly", "Activ", "pSD", "Metal2", "Metal3", "Metal4", "Metal5",
+                  "NWell", "SalBlock"):
             r = db.Region(cell.shapes(lk.li(ly, n))).merged()
             cell.shapes(lk.li(ly, n)).clear()
             cell.shapes(lk.li(ly, n)).insert(r)
-        # FG marker text (layout check only; TEXT layer is not read by LVS as a net name)
         for x, y in self.fg_marks:
             cell.shapes(lk.li(ly, "TEXT")).insert(db.Text("FG", db.Trans(x, y)))
         cell.shapes(lk.li(ly, "prBoundary")).insert(lk.box(0, 0, P, P))
+        self.info.update(optical_area_um2=optical_region(ly, cell).area() * 1e-6)
 
     def fg_region(self):
         """FG footprint: Metal1 / GatPoly / Activ shapes connected to the FG marker."""
@@ -411,17 +519,46 @@ class PixelBuilder:
         return (fg_m1 + fg_poly + fg_act).merged()
 
 
-def build(out_dir: Path) -> dict:
+# layers that block light over the photodiode (everything drawn above the silicon)
+OPAQUE = ("GatPoly", "Cont", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5",
+          "Via1", "Via2", "Via3", "Via4")
+
+
+def optical_region(ly, cell):
+    """Open photodiode: photodiode junction (Activ inside Recog.diode, not pSD) under
+    SalBlock with nothing opaque above it (flat, over the whole cell)."""
+    db = lk.pya()
+
+    def R(n):
+        return db.Region(cell.begin_shapes_rec(lk.li(ly, n))).merged()
+    junction = (R("Activ") & R("Recog.diode")) - R("pSD")
+    open_ = junction & R("SalBlock")
+    for n in OPAQUE:
+        open_ -= R(n)
+    return open_.merged()
+
+
+def build(out_dir: Path, netlist: Path = NETLIST) -> dict:
     out_dir = Path(out_dir)
     (out_dir / "gds").mkdir(parents=True, exist_ok=True)
     ly = lk.new_layout()
-    pb = PixelBuilder(ly, sizes())
+    pb = PixelBuilder(ly, sizes(netlist))
     pb.build()
     gds = out_dir / "gds" / "pixel.gds"
     ly.write(str(gds))
+    return summary(pb, gds)
+
+
+def summary(pb: PixelBuilder, gds: Path) -> dict:
     pitch_um = PITCH * 1e-3
-    return {"gds": gds, "cell": CELL, "pitch_um": pitch_um, "pd_area_um2": pb.pd_area_um2,
-            "fill_factor": pb.pd_area_um2 / pitch_um ** 2}
+    pd = pb.pd_box
+    pd_area = pd.width() * pd.height() * 1e-6
+    return {"gds": gds, "cell": CELL, "pitch_um": pitch_um, "pd_area_um2": pd_area,
+            "pd_perimeter_um": 2 * (pd.width() + pd.height()) * 1e-3,
+            "fill_factor": pd_area / pitch_um ** 2,
+            "optical_area_um2": pb.info["optical_area_um2"],
+            "optical_fill_factor": pb.info["optical_area_um2"] / pitch_um ** 2,
+            "sn_diffusion_um2": pb.sn_area_um2}
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@
 //   readout, for r = 0 .. N_ROWS-1:
 //     row[r] on, T_ROW_SETUP, rst[r] off, T_RST_SETTLE, shr (T_STROBE), T_GUARD,
 //     tx2[r] (T_CLEAR), T_SHS_SETTLE, shs (T_STROBE), T_GUARD, rst[r] on,
-//     T_ROW_HOLD, row[r] off, T_GUARD (break before make)
+//     T_ROW_HOLD, row[r] off, T_ROW_GAP (row-off gap, revision B)
 //   then idle (init levels); a new frame starts when start=1 (level sensitive), or at
 //   once if FREE_RUN=1.
 //
@@ -35,7 +35,9 @@
 //   T_HOLD 93 ((t_vrst + t_hold + 150)/10 - T_VRST_LAG - T_GUARD: row select 1050 ns
 //   after txx falls; drive.py: 1050-1060 ns)  T_ROW_SETUP 20 (200, drive.py)
 //   T_RST_SETTLE 80 (t_rst_settle 800)  T_STROBE 5 (50)  T_CLEAR 100 (t_clear 1000)
-//   T_SHS_SETTLE 80 (t_shs_settle 800)  T_ROW_HOLD 40 (t_reset_gap 400: rst on -> row off)
+//   T_SHS_SETTLE 80 (t_shs_settle 800)  T_ROW_HOLD 2 (t_row_hold 20: rst on -> row off)
+//   T_ROW_GAP 50 (t_row_gap 500: row off -> next row on; the column falls below the next
+//   row's level through the sink, so every row is approached from below by its own SF)
 //   T_GUARD 2 (20 ns, > t_edge 10 ns: no analog edge overlap)
 // Settle times are counted to the strobe's rising edge; a sample-and-hold takes its
 // sample at the falling edge, T_STROBE later.
@@ -66,7 +68,8 @@ module sequencer #(
     parameter integer T_STROBE     = 5,
     parameter integer T_CLEAR      = 100,
     parameter integer T_SHS_SETTLE = 80,
-    parameter integer T_ROW_HOLD   = 40
+    parameter integer T_ROW_HOLD   = 2,
+    parameter integer T_ROW_GAP    = 50
 ) (
     input  wire              clk,
     input  wire              rst_n,
@@ -140,7 +143,7 @@ module sequencer #(
                 S_SHS:     d = T_STROBE;
                 S_POSTSHS: d = T_GUARD;
                 S_ROWHOLD: d = T_ROW_HOLD;
-                S_ROWGAP:  d = T_GUARD;
+                S_ROWGAP:  d = T_ROW_GAP;
                 default:   d = 1;
             endcase
             if (d < 1) d = 1;

@@ -48,7 +48,8 @@ module tb_sequencer;
     parameter integer T_STROBE     = 5;
     parameter integer T_CLEAR      = 100;
     parameter integer T_SHS_SETTLE = 80;
-    parameter integer T_ROW_HOLD   = 40;
+    parameter integer T_ROW_HOLD   = 2;
+    parameter integer T_ROW_GAP    = 50;
     // bench / rule parameters
     parameter integer CLK_NS        = 10;
     parameter integer MIN_SETTLE_NS = 300;   // column settling per step (rule)
@@ -68,7 +69,7 @@ module tb_sequencer;
         .T_TXPULSE(T_TXPULSE), .T_TX2_LAG(T_TX2_LAG), .T_EXP(T_EXP),
         .T_VRST_LEAD(T_VRST_LEAD), .T_VRST_LAG(T_VRST_LAG), .T_HOLD(T_HOLD),
         .T_ROW_SETUP(T_ROW_SETUP), .T_RST_SETTLE(T_RST_SETTLE), .T_STROBE(T_STROBE),
-        .T_CLEAR(T_CLEAR), .T_SHS_SETTLE(T_SHS_SETTLE), .T_ROW_HOLD(T_ROW_HOLD)
+        .T_CLEAR(T_CLEAR), .T_SHS_SETTLE(T_SHS_SETTLE), .T_ROW_HOLD(T_ROW_HOLD), .T_ROW_GAP(T_ROW_GAP)
     ) dut (
         .clk(clk), .rst_n(rst_n), .start(start),
         .ab_n(ab_n), .txr(txr), .txx(txx), .vrst_hi(vrst_hi), .shr(shr), .shs(shs),

@@ -33,17 +33,17 @@ C {lab_pin.sym} 820 -30 0 1 {name=l17 sig_type=std_logic lab=VRST}
 C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 820 30 0 1 {name=l19 sig_type=std_logic lab=FG}
 C {lab_pin.sym} 820 0 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MSF l=0.45u w=3.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MSF l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=FG}
 C {lab_pin.sym} 1020 30 0 1 {name=l23 sig_type=std_logic lab=SFO}
 C {lab_pin.sym} 1020 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MROW l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MROW l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l25 sig_type=std_logic lab=SFO}
 C {lab_pin.sym} 1180 0 0 0 {name=l26 sig_type=std_logic lab=ROW}
 C {lab_pin.sym} 1220 30 0 1 {name=l27 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 1220 0 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/dantenna.sym} 1400 0 0 0 {name=DPD model=dantenna l=2.5u w=2.5u spiceprefix=X}
+C {sg13g2_pr/dantenna.sym} 1400 0 0 0 {name=DPD model=dantenna l=5u w=5u spiceprefix=X}
 C {lab_pin.sym} 1400 30 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1400 -30 0 0 {name=l30 sig_type=std_logic lab=PD}
 C {iopin.sym} -200 -200 0 0 {name=p31 lab=VDD}
@@ -55,7 +55,7 @@ C {iopin.sym} -200 -100 0 0 {name=p36 lab=TX2}
 C {iopin.sym} -200 -80 0 0 {name=p37 lab=RST}
 C {iopin.sym} -200 -60 0 0 {name=p38 lab=ROW}
 C {iopin.sym} -200 -40 0 0 {name=p39 lab=COL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=MDSF l=0.45u w=3.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=MDSF l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 200 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 230 0 1 {name=l42 sig_type=std_logic lab=VSS}

@@ -1,0 +1,25 @@
+{#- Pattern test of the SRAM macro: ideal clock/input sources (bench elements), the
+    macro from sim_netlist(), one supply whose current gives the energy per cycle. -#}
+* elpix sram | pattern test {{ rows }}x{{ cols }} | {{ label }}
+.lib {{ library }} {{ corner }}
+.temp {{ temp }}
+.include {{ macro }}
+.options reltol={{ reltol }} method=gear
+VDD vdd 0 {{ vdd }}
+VSS vss 0 0
+{%- for pin, pwl in sources.items() %}
+V{{ pin }} {{ pin|lower }} 0 PWL({{ pwl }})
+{%- endfor %}
+{%- for c in range(cols) %}
+CL{{ c }} do{{ c }} 0 {{ cload }}
+{%- endfor %}
+XMEM {{ ports|join(' ') }} {{ top }}
+{%- for line in ic %}
+.ic {{ line }}
+{%- endfor %}
+.control
+save {{ saves|join(' ') }}
+tran {{ step }} {{ tstop }} 0 {{ maxstep }}
+write @RAW@ {{ saves|join(' ') }}
+.endc
+.end

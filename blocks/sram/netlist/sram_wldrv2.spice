@@ -1,0 +1,12 @@
+* sram_wldrv2: row (word-line) driver for 16 rows (two 2->4 groups): WL = AND of 2 predecoded lines.
+* NAND2 (series nmos 0.6u each) + inverter n 1u / p 2u: drives a word line of up to
+* ~128 bitcell gates plus wire with a slew below ~100 ps at tt (sized by simulation).
+.subckt sram_wldrv2 P0 P1 WL VDD VSS
+*.PININFO P0:I P1:I WL:O VDD:B VSS:B
+MN0 N P0 S1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+MN1 S1 P1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+MP0 N P0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+MP1 N P1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+MNO WL N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+MPO WL N VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+.ends
