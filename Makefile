@@ -39,6 +39,7 @@ mc: setup
 
 mc-long: setup
 	$(BIN)/elpix mc --runs 400 --seed 11
+	PYTHONPATH=blocks $(BIN)/python -m sram.reports_gen yield
 
 # LVS netlist of each block, written headlessly from its xschem schematic
 netlist: setup
@@ -90,3 +91,12 @@ release: setup
 # datasheet with its figures): elpix views; quick form without the plots: elpix views
 views: setup
 	$(BIN)/elpix views --block pixel --speedup --figures
+
+# SRAM bitcell long-tier reports: PVT matrix (benches.md), MC/Vmin/tail/brute force (yield.md),
+# hand analysis (size.md), spec check (speccheck.md)
+.PHONY: sram-reports
+sram-reports: setup
+	$(BIN)/elpix size --block sram --report blocks/sram/reports/size.md
+	PYTHONPATH=blocks $(BIN)/python -m sram.reports_gen matrix
+	PYTHONPATH=blocks $(BIN)/python -m sram.reports_gen yield
+	$(BIN)/elpix check --block sram --runs 20 --seed 11 --report blocks/sram/reports/speccheck.md

@@ -112,8 +112,10 @@ def test_lvs_view_lifts_salblock_only_on_the_diode(built, tmp_path):
         ly = db.Layout()
         ly.read(str(p))
         c = ly.cell("pixel")
-        return {k: db.Region(c.begin_shapes_rec(lk.li(ly, k))) for k in
-                ("SalBlock", "Recog.diode", "Activ", "Metal1", "GatPoly")}
+        out = {k: db.Region(c.begin_shapes_rec(lk.li(ly, k))).merged() for k in
+               ("SalBlock", "Recog.diode", "Activ", "Metal1", "GatPoly")}
+        out["_ly"] = ly                            # keep the layout alive with its regions
+        return out
     a, b = regions(src), regions(view)
     assert not (a["SalBlock"] & a["Recog.diode"]).is_empty()
     assert (b["SalBlock"] & b["Recog.diode"]).is_empty()
@@ -146,8 +148,9 @@ def test_lvs_catches_a_photodiode_size_change(signoff):
 
 
 def test_reset_is_pmos_in_nwell(built):
-    """MRST is an HV PMOS: the pixel has one NWell (inside the cell, >= 0.62 um from its edge
-    so abutted pixels keep NWell spacing) with an n+ tap, and pSD only over the PMOS."""
+    """MRST is an HV PMOS: the pixel has one NWell (inside the cell) with an n+ tap, and in
+    the 3x3 array every NWell keeps 0.62 um (NW.d1) from every n+ Activ outside it, the
+    neighbours' included, so pixels abut without mirroring."""
     from elpix import layoutkit as lk
     devs = devices(pixel_layout.NETLIST.read_text())
     assert devs["MMRST"]["model"] == "sg13_hv_pmos"
@@ -159,11 +162,21 @@ def test_reset_is_pmos_in_nwell(built):
     assert nw.count() == 1
     b = nw.bbox()
     P = pixel_layout.PITCH
-    assert min(b.left, b.bottom, P - b.right, P - b.top) >= 620
+    assert min(b.left, b.bottom, P - b.right, P - b.top) > 0
     act = db.Region(cell.shapes(lk.li(ly, "Activ")))
     psd = db.Region(cell.shapes(lk.li(ly, "pSD")))
     ntap = (act & nw) - psd
     assert not ntap.is_empty()
+    arr = db.Layout()
+    arr.read(str(built["3x3"]["array_gds"]))
+    top = arr.cell(built["3x3"]["array_cell"])
+
+    def R(n):
+        return db.Region(top.begin_shapes_rec(lk.li(arr, n))).merged()
+    nwa = R("NWell")
+    nplus = (R("Activ") - R("pSD")) - nwa
+    assert nwa.count() == 9
+    assert nwa.separation_check(nplus, 620).count() == 0
 
 
 @pytest.mark.parametrize("which", ["1x1", "3x3"])
@@ -173,7 +186,7 @@ def test_layout_check_clean(built, which):
     assert res.ok, res.problems
     n = int(which[0]) * int(which[2])
     assert res.info["fg_nets"] == n and res.info["dummies"] == 2 * n and res.info["rings"] == 1
-    assert res.info["photodiodes"] == n
+    assert res.info["photodiodes"] == n and res.info["storage_um2"] > 0
     assert layout_check.check(a["pixel_gds"], "pixel").ok
 
 
@@ -193,6 +206,7 @@ def faulty(built):
     ("pd_poly", "GatPoly over the photodiode"),
     ("pd_contact", "has 2 contacts"),
     ("pd_no_salblock", "not silicide-blocked"),
+    ("storage_open", "not under the metal light shield"),
 ])
 def test_layout_check_fails_on_faults(faulty, variant, expect):
     cell, paths = faulty

@@ -71,6 +71,20 @@ def test_sequencer_other_sizes(n_rows):
 
 
 @needs_iverilog
+@pytest.mark.parametrize("n_rows,free_run", [(3, 0), (4, 1)])
+def test_sequencer_integrate_while_read(n_rows, free_run):
+    """Revision B: IWR = 1 passes the same checker with the integrate-while-read rules on
+    (no TX reset, one AB reset per frame after the transfer, AB low while rows are read,
+    no transfer before the previous frame's rows are read); the exposure spans the readout."""
+    ok, out = _verdict(cosim.run_tb(BUILD, f"iwr{n_rows}{free_run}",
+                                    params={"IWR": 1, "N_ROWS": n_rows, "FREE_RUN": free_run, "N_FRAMES": 3}))
+    assert ok, out
+    assert f"PASS: 3 frames of {n_rows} rows" in out
+    m = re.search(r"exposure (\d+)", out)
+    assert m and int(m.group(1)) > n_rows * 3000, out     # longer than the readout it overlaps
+
+
+@needs_iverilog
 @pytest.mark.parametrize("case", CASES, ids=[c["name"] for c in CASES])
 def test_checker_catches_broken_variant(case):
     src = cosim.SEQ_V

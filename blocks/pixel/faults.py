@@ -143,8 +143,9 @@ def make_fg_row_short(ctx, out: Path) -> dict:
     ep = next(iter(fg.separation_check(row, 20000, False, db.Metrics.Euclidian).each()), None)
     if ep is None:
         raise RuntimeError("no ROW Metal1 near FG")
-    b = ep.bbox().enlarged(80, 80)
-    cell.shapes(_L(ly, "Metal1")).insert(b)
+    bridge = db.Region(ep.polygon(80))       # the strip between the two facing edges
+    cell.shapes(_L(ly, "Metal1")).insert(bridge)
+    b = bridge.bbox()
     gds = out / "pixel_fg_row_short.gds"
     ly.write(str(gds))
     return {"gds": gds, "clean_gds": lay["pixel_gds"], "cell": lay["pixel_cell"],

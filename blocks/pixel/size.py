@@ -262,13 +262,40 @@ def analyse(kit: K.Kit, vdd: float = 3.3, temp_c: float = 27.0) -> tuple[list[Li
     f = np.logspace(math.log10(F_LOW), math.log10(fc) + 3, 4000)
     h2 = 4 * np.sin(np.pi * f * t_cds) ** 2 / (1 + (f / fc) ** 2)
     v2_fl = float(np.trapezoid(kf_vg / f * h2, f)) * a_sf ** 2
-    v_col = math.sqrt(v2_th + v2_fl)
+    # The floating gate follows the SF source through Cgs (RST is off in the readout): a
+    # noise current at the source sees gm(1 - Cgs/C_FG) + gmb instead of gm + gmb, so both
+    # the channel-thermal and the flicker noise of the SF (and the sink's) reach the column
+    # k_boot = (gm+gmb)/(gm(1-Cgs/C_FG)+gmb) times larger than with the gate held (the
+    # "held" figure is the brief's textbook analysis; the bench's floating and transient
+    # figures include the bootstrap).
+    c_fg = cread + cgs_sf * a_sf       # FG capacitance with the whole Cgs (Cread holds only (1-Asf)Cgs)
+    k_boot = (gm + gmb) / (gm * (1 - cgs_sf / c_fg) + gmb)
+    v_col_held = math.sqrt(v2_th + v2_fl)
+    v_col = v_col_held * k_boot
     rn = v_col / a_sf / cg
-    L.append(Line("CDS read noise", rn, "e- rms",
+    L.append(Line("CDS read noise (gate floating)", rn, "e- rms",
                   f"thermal 2·(2/3)kT/C·(gm+gm,snk)/(gm+gmb) = {math.sqrt(v2_th)*1e6:.0f} µV + SF 1/f "
                   f"(S_vg·f)/f through |2sin(πfTcds)|², Tcds = {t_cds*1e6:.2f} µs: {math.sqrt(v2_fl)*1e6:.0f} µV "
-                  f"(column), ÷Asf÷CG; S_vg·f = {kf_vg:.2e} V² is the 1/f level of the kit's PSP model "
-                  f"(one .noise point of the SF alone, fitted below 10 kHz)", key="read_noise"))
+                  f"(column, gate held: {v_col_held/a_sf/cg:.2f} e-), × bootstrap k = (gm+gmb)/(gm(1−Cgs/C_FG)+gmb) = "
+                  f"{k_boot:.2f} (Cgs {cgs_sf*1e15:.2f} fF of C_FG {c_fg*1e15:.2f} fF), ÷Asf÷CG; S_vg·f = {kf_vg:.2e} V² "
+                  f"is the 1/f level of the kit's PSP model (one .noise point of the SF alone, fitted below 10 kHz)",
+                  key="read_noise"))
+
+    # --- charge-domain (barrier reset) noise: total temporal dark noise ---------------------------
+    # Each soft reset through a barrier (subthreshold emission) leaves about kT/2C on the node.
+    # PD: reset at the TX barrier (start of exposure) and emptied to the TX barrier at the
+    # transfer: the transferred charge carries both, kT·C_PD. SN: drained by TX2 before the
+    # transfer with the SG channel inverted (FG at vxfer): kT/2·(CoxA + C_SN) stays in the
+    # storage and is read with the signal. Neither is cancelled by the floating-gate CDS
+    # (SHR follows them). The readout's own TX2 clear leaves kT/2C on the emptied SN
+    # junction, which reaches FG only through the overlaps (neglected).
+    c_pd_op = dio["cj0"] * pd["w"] * pd["l"] * 1e12 / (1 + 1.2 / dio["vj"]) ** dio["m"]
+    n_pd = math.sqrt(KB * T * c_pd_op) / Q
+    n_sn = math.sqrt(KB * T * (coxa + c_nj) / 2) / Q
+    n_tot = math.sqrt(rn ** 2 + n_pd ** 2 + n_sn ** 2)
+    L.append(Line("Total temporal dark noise (readout + barrier resets)", n_tot, "e- rms",
+                  f"√(read² + kT·C_PD/q² (PD reset + transfer, C_PD = {c_pd_op*1e15:.1f} fF: {n_pd:.1f} e-) + "
+                  f"kT·(CoxA+C_SN)/2q² (SN drain before the transfer: {n_sn:.1f} e-)); paper: 8 e- read noise"))
 
     # --- hold droop at 85 C ----------------------------------------------------------------
     # The dominant leakage is the SN diffusions' junction current (JUNCAP2: bottom area, STI

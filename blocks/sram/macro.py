@@ -181,3 +181,11 @@ def transistor_count(text: str) -> int:
         return sum(1 if s[0] == "M" else count(s.split()[-1]) for s in cells[c])
     top = [c for c in cells if c.startswith("sram_") and re.fullmatch(r"sram_\d+x\d+", c)][0]
     return count(top)
+
+
+def name_of(text: str) -> str:
+    """The generated top cell's name in a macro netlist (sram_<rows>x<cols>)."""
+    m = re.search(r"^\.subckt\s+(sram_\d+x\d+)\s", text, re.M)
+    if not m:
+        raise ValueError("no sram_<rows>x<cols> top cell in the netlist")
+    return m.group(1)

@@ -42,12 +42,22 @@ def use_netlist(block: str, path: Path | None) -> None:
         _OVERRIDE[block] = Path(path)
 
 
+def _main_cell(block: str) -> str:
+    """The block's cell (block.toml `cell`; the block's name when it declares none)."""
+    try:
+        from .blockcfg import config
+        return config(block).get("cell", block)
+    except KitError:
+        return block
+
+
 def sim_netlist(block: str, cell: str | None = None, lvs: Path | None = None) -> Path:
     """Simulation netlist derived from the committed LVS netlist (sizes from the schematic),
     or the netlist set by use_netlist() (the extracted view)."""
-    if (cell is None or cell == block) and lvs is None and block in _OVERRIDE:
+    main = _main_cell(block)
+    if (cell is None or cell in (block, main)) and lvs is None and block in _OVERRIDE:
         return _OVERRIDE[block]
-    cell = cell or block
+    cell = cell or main
     lvs = lvs or BLOCKS / block / "netlist" / f"{cell}.spice"
     out = BUILD / "sim" / block / f"{cell}_sim.spice"
     out.parent.mkdir(parents=True, exist_ok=True)

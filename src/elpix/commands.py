@@ -45,7 +45,11 @@ def sim(a) -> int:
         png = BUILD / "plots" / f"{a.block}_{a.bench}.png"
         mod.plot(rows, png)
         print(f"plot: {png}")
-    if a.report:
+    if a.report and hasattr(mod, "report"):    # a bench that writes its own stamped report
+        mod.report(rows, sp, Path(a.report), f"elpix sim {a.bench} --block {a.block} --corner "
+                   f"{a.corner} --temp={a.temp} --vdd {a.vdd} --report {a.report}")
+        print(f"report: {a.report}")
+    elif a.report:
         Path(a.report).write_text(f"# {a.block} {a.bench}\n\n{table(head, body, md=True)}\n")
     print("PASS" if ok else "FAIL: at least one point misses its limit or did not run")
     return 0 if ok else 1
@@ -100,6 +104,9 @@ def layout(a) -> int:
     out = al.build(array=(rows, cols), out_dir=BUILD)
     print(f"pitch {out['pitch_um']:.2f} um, photodiode {out['pd_area_um2']:.2f} um2, "
           f"fill factor {100 * out['fill_factor']:.1f} %")
+    if "optical_fill_factor" in out:   # open (silicide-blocked, uncovered) photodiode / pixel
+        print(f"optical fill factor {100 * out['optical_fill_factor']:.1f} % "
+              f"({out['optical_area_um2']:.2f} um2 open)")
     for k in ("pixel_gds", "array_gds", "pixel_png", "array_png"):
         if k in out:
             print(f"{k}: {out[k]}")

@@ -99,27 +99,55 @@ def lvs_param_diffs(run_dir: Path) -> list[str]:
         # the circuits of the xref carry no terminal nets when read back: use the netlists'
         cl = lvs.netlist().circuit_by_name(cl.name)
         cs = lvs.reference.circuit_by_name(cs.name)
-        lay = {}
+        def gate(d, mapped):
+            cls = d.device_class()
+            tg = [t for t in cls.terminal_definitions() if t.name == "G"]
+            if not tg:
+                return None
+            n = d.net_for_terminal(tg[0].id())
+            if n is None:
+                return None
+            return (cls.name, (nmap.get(n.name) if mapped else n.name.upper()))
+
+        def diff(dl, ds):
+            out_ = []
+            for name in ("L", "W"):
+                try:
+                    va, vb = dl.parameter(name), ds.parameter(name)
+                except Exception:
+                    continue
+                if abs(va - vb) > 1e-6 * max(abs(va), abs(vb), 1e-12):
+                    out_.append(f"{name} layout {va:.4g} um, schematic {vb:.4g} um")
+            return out_
+
+        lay, used, todo = {}, set(), []
         for d in cl.each_device():
             k = key(d, True)
             if k is not None:
                 lay.setdefault(k, []).append(d)
+        # 1: same class and the same (paired) terminal nets
         for d in cs.each_device():
             k = key(d, False)
-            cands = lay.get(k, []) if k is not None else []
+            cands = [x for x in lay.get(k, []) if x.id() not in used] if k is not None else []
+            if not cands:
+                todo.append(d)
+                continue
+            dl = min(cands, key=lambda x: len(diff(x, d)))
+            used.add(dl.id())
+            dd = diff(dl, d)
+            if dd:
+                out.append(f"{d.expanded_name()}: " + "; ".join(dd))
+        # 2: the rest by class and gate net (a mis-sized device may also have moved terminals)
+        for d in todo:
+            g = gate(d, False)
+            cands = [x for x in cl.each_device() if x.id() not in used and g is not None and gate(x, True) == g]
             if not cands:
                 continue
-            dl = cands[0]
-            diffs = []
-            for name in ("L", "W"):
-                try:
-                    va, vb = dl.parameter(name), d.parameter(name)
-                except Exception:
-                    continue
-                if abs(va - vb) > 1e-6 * max(abs(va), abs(vb), 1e-12):
-                    diffs.append(f"{name} layout {va:.4g} um, schematic {vb:.4g} um")
-            if diffs:
-                out.append(f"{d.expanded_name()}: " + "; ".join(diffs))
+            dl = min(cands, key=lambda x: len(diff(x, d)))
+            used.add(dl.id())
+            dd = diff(dl, d)
+            if dd:
+                out.append(f"{d.expanded_name()}: " + "; ".join(dd) + " (terminals differ too)")
     return out
 
 
@@ -231,14 +259,19 @@ def run(block: str, report: Path | None = None, only: list[str] | None = None) -
                 res[k] = (geo[k].result(), clean_geo[k].result())
             except KitError as e:
                 res[k] = (Verdict(True, f"check did not run: {e}"), Verdict(False, "-"))
-    body, caught_all = [], True
+    body, caught_all, caught_of = [], True, {}
+    from . import unmet
     for f in faults:
         fv, cv = res[f.name]
         words_ok = all(w.lower() in fv.detail.lower() for w in f.words)
         caught = (not fv.passes) and cv.passes and words_ok
         caught_all &= caught
+        caught_of[f.name] = caught
         seen = fv.detail
-        why = "" if caught else (" [clean fails too]" if not cv.passes else
+        view = made[f.name].get("clean_view", "schematic")
+        masked = f.check == "spec" and not cv.passes and f.row in unmet.listed(block, view)
+        why = "" if caught else (f" [masked: the clean design misses {f.row} too ({view}, in unmet.toml)]" if masked else
+                                 " [clean fails too]" if not cv.passes else
                                  " [fault passes]" if fv.passes else f" [report lacks {f.words}]")
         body.append([f.name, f.check, f.expected, seen, cv.detail,
                      ("caught" if caught else "NOT CAUGHT" + why) + (f" ({made[f.name]['note']})" if made[f.name].get("note") else "")])
@@ -253,7 +286,8 @@ def run(block: str, report: Path | None = None, only: list[str] | None = None) -
     (BUILD / "results").mkdir(parents=True, exist_ok=True)
     (BUILD / "results" / f"{block}_faults.json").write_text(json.dumps(
         {"caught_all": caught_all, "wall_s": wall,
-         "faults": {f.name: {"check": f.check, "fault": res[f.name][0].__dict__,
+         "faults": {f.name: {"check": f.check, "caught": caught_of[f.name], "words": f.words,
+                             "fault": res[f.name][0].__dict__,
                              "clean": res[f.name][1].__dict__,
                              "note": made[f.name].get("note", "")} for f in faults}}, indent=1))
     if report:

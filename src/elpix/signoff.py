@@ -200,6 +200,8 @@ def run(block: str = "pixel", runs: int = 20, seed: int = 11, report: Path | Non
         t = time.time()
         try:
             fgt = float_node_table(block, sim, gds, ex, root / "pex")
+            from .capcal import coupling as capcal
+            fgt["cal"] = capcal(root / "capcal")
             ok = abs(fgt["diff_pct"]) <= fgt["agree_pct"]
             steps.append((f"{fgt['node']} capacitance kpex vs Magic", True,
                           f"{fgt['diff_pct']:+.1f} % " + ("(within" if ok else "(outside")
@@ -280,9 +282,29 @@ def run(block: str = "pixel", runs: int = 20, seed: int = 11, report: Path | Non
                       for n, a, b in fgt["rows"]], md=True),
                f"\nTotal differs by {fgt['diff_pct']:+.1f} % (asked: within {fgt['agree_pct']} %). "
                "Device capacitance (gate oxide, junctions) is in the kit models and in neither column.", ""]
-        note = BLOCKS / block / "reports" / "signoff_notes.md"
-        if note.exists():
-            md += [note.read_text().strip(), ""]
+        cal = fgt.get("cal")
+        if cal:
+            rk, rm = cal["kpex"] / cal["field"], cal["magic"] / cal["field"]
+            lat = [(n, a, b) for n, a, b in fgt["rows"] if n not in ("total",)]
+            md += [f"Which is right: both tools use the kit's capacitance coefficients, and agree on "
+                   f"area and fringe capacitance to the substrate; they differ on wire-to-wire (sidewall) "
+                   f"coupling. Two parallel Metal1 lines, {cal['length_um']:g} um long, {cal['space_um']:g} um "
+                   f"apart (elpix.capcal): kpex {cal['kpex'] * 1e15:.2f} fF, Magic {cal['magic'] * 1e15:.2f} fF, "
+                   f"2D field solve of the same cross-section (Metal1 {cal['t']:g} um thick at {cal['z']:g} um, "
+                   f"k {cal['k']:g}) {cal['field'] * 1e15:.2f} fF: kpex x{rk:.2f}, Magic x{rm:.2f} of the field "
+                   f"solve. kpex applies half of the kit's sidewall term k/(s+offset), Magic all of it. "
+                   f"So where the two differ on {fgt['node']}, the truth lies between them, nearer kpex: "
+                   f"the extracted view (kpex) is, if anything, slightly optimistic for {fgt['node']}'s "
+                   f"capacitance, and Magic's total is an upper bound.", ""]
+    if sim is not None:
+        devs = pex.devices(sim.read_text())
+        md += [f"## Devices of the extracted `{cell}` (kit subcircuits, drawn sizes, back-annotated junctions)\n",
+               table(["device", "model", "w um", "l um", "as um2", "ad um2", "ps um", "pd um"],
+                     [[d["name"], d["model"], f"{d.get('w', 0) * 1e6:.3g}", f"{d.get('l', 0) * 1e6:.3g}"]
+                      + ([f"{d[k] * 1e12:.3g}" for k in ("as", "ad")] + [f"{d[k] * 1e6:.3g}" for k in ("ps", "pd")]
+                         if "as" in d else ["-"] * 4) for d in devs], md=True),
+               "\nThe schematic view leaves as/ad/ps/pd at the kit's pre-layout defaults; the extracted "
+               "view carries the drawn diffusion areas and perimeters (kpex from the layout).", ""]
     if lines:
         md += [f"## Row and column lines of the {st['array'][0]}x{st['array'][1]} array (kpex 2.5D RC)\n",
                table(["line", "C total fF", "R max ohm", "R*C ps"],

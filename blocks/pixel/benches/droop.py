@@ -29,6 +29,8 @@ import numpy as np
 
 from elpix.bench import render, sim_netlist
 from elpix.corners import Point
+from pathlib import Path
+
 from elpix.runner import Job, Result
 
 from .. import drive
@@ -64,8 +66,22 @@ def jobs(points, direct: bool = False) -> list[Job]:
 
 
 GMIN = 1e-15      # S, PSP103_macrodefs.include `define GMIN 1E-15
-# devices on SN: name -> which nominal terminal is SN ("d", "s" or both), the other node
-SN_DEVS = {"mtx": ("d", "pd"), "msg": ("ds", None), "mtx2": ("s", "vdd")}
+def sn_devices(netlist) -> dict:
+    """Devices of the simulated cell with drain or source on SN, read from its netlist:
+    instance (lower case, as ngspice names it) -> (which nominal terminal is SN: "d", "s" or
+    "ds"; the other node, "pd"/"vdd"/None)."""
+    out = {}
+    for line in Path(netlist).read_text().splitlines():
+        t = line.split()
+        if len(t) < 6 or not t[0][:1].upper() == "X" or "sg13_hv_nmos" not in t:
+            continue
+        d, s_ = t[1].lower(), t[3].lower()
+        if "sn" not in (d, s_):
+            continue
+        side = ("d" if d == "sn" else "") + ("s" if s_ == "sn" else "")
+        other = None if side == "ds" else (s_ if side == "d" else d)
+        out[t[0].lower()] = (side, other)
+    return out
 OPP = ("ide", "ise", "ids", "ijdbot", "ijdgat", "ijdsti", "ijsbot", "ijsgat", "ijssti",
        "igidl", "igisl", "idedge", "vds", "sdint")
 
@@ -74,7 +90,7 @@ def _op_deck(p, vsn: float, mode: str = "itr") -> str:
     op = drive.operating_point()
     lv = {k: drive.level(op, k, p.vdd) for k in op["levels"]}
     return render("pixel", "droop_op.cir.j2", label=p.label, corner=p.corner, temp=p.temp, vdd=p.vdd,
-                  pixel=sim_netlist("pixel"), lv=lv, vsn=vsn, devs=list(SN_DEVS), opp=OPP,
+                  pixel=sim_netlist("pixel"), lv=lv, vsn=vsn, devs=list(sn_devices(sim_netlist("pixel"))), opp=OPP,
                   vab=lv["vabl"] if mode == "iwr" else lv["vabh"])
 
 
@@ -89,7 +105,7 @@ def leak_split(r: Result) -> dict:
     parts = {"junction bottom": 0.0, "junction STI edge": 0.0, "junction gate edge": 0.0,
              "channel (subthreshold)": 0.0, "GIDL/GISL + edge": 0.0}
     per_dev, gmin, term_sum = {}, 0.0, 0.0
-    for d, (side, oth) in SN_DEVS.items():
+    for d, (side, oth) in r.job.meta["sn_devs"].items():
         q = lambda k: v(f"{d}_{k}")
         inter = q("sdint") < 0
         sides = [("d" if (sd == "d") != inter else "s") for sd in side]
@@ -130,6 +146,7 @@ def run(points, workdir, direct: bool = False, timeout: float = 600):
         vsn = float(np.interp(t["row_on"] - 20e-9, tr["time"], tr["v(xpix.sn)"]))
         j.deck = _op_deck(p, vsn)
         j.meta["vsn"] = vsn
+        j.meta["sn_devs"] = sn_devices(sim_netlist("pixel"))
         ops.append(j)
     return first + runner.run(ops, workdir, timeout=timeout, progress=False)
 
@@ -173,7 +190,7 @@ def table(rows, spec):
     body, ok_all = [], True
     for r in rows:
         if not r["ok"]:
-            body.append([r["point"].label, "FAIL: " + r["error"], "", "", "", "", lim.limit, lim.brief, lim.paper, "NO"])
+            body.append([r["point"].label, "FAIL: " + r["error"]] + [""] * 6 + [lim.limit, lim.brief, lim.paper, "NO"])
             ok_all = False
             continue
         worst = max(r["droop_q0"], r[f"droop_q{Q_FS}"])

@@ -28,7 +28,7 @@ IPDC 0 xpix.pd {{ ipd_comp }}
 op
 {%- for d in devs %}
 {%- for q in opp %}
-let {{ d }}_{{ q }} = @n.xpix.x{{ d }}.nsg13_hv_nmos[{{ q }}]
+let {{ d }}_{{ q }} = @n.xpix.{{ d }}.nsg13_hv_nmos[{{ q }}]
 {%- endfor %}
 {%- endfor %}
 write @RAW@ i(vsn) v(xpix.pd) v(vdd) {% for d in devs %}{% for q in opp %}{{ d }}_{{ q }} {% endfor %}{% endfor %}

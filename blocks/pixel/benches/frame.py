@@ -52,11 +52,12 @@ def pattern_e() -> np.ndarray:
     return np.array(PATTERN_KE, float) * 1000.0
 
 
-def line_levels(L: dict[str, float]) -> dict[str, tuple[str, float, float]]:
+def line_levels(L: dict[str, float], mode: str = "itr") -> dict[str, tuple[str, float, float]]:
     """Analog line -> (sequencer output, level when the logical line is low, when high),
-    from operating_point.toml [levels] (L: levels at this VDD). AB's low level is vabl
-    (anti-blooming clamp during the exposure) when the operating point has one, else 0."""
-    out = {"ab": ("ab", L.get("vabl", 0.0), L["vabh"]),
+    from operating_point.toml [levels] (L: levels at this VDD). Integrate-then-read: AB
+    0 / vabh. Integrate-while-read (sequencer IWR = 1): AB vabl (overflow drain) / vabr
+    (the PD reset pulse)."""
+    out = {"ab": ("ab", L["vabl"], L["vabr"]) if mode == "iwr" else ("ab", 0.0, L["vabh"]),
            "vrst": ("vrst_hi", L["vhold"], L["vxfer"]),
            "txr": ("txr", 0.0, 1.0), "txx": ("txx", 0.0, 1.0)}     # scaled in the TX B source
     for r in range(N):

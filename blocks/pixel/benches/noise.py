@@ -43,7 +43,9 @@
    = 0.97..1.07):
        white: 2 NA^2 NT                        -> NA   = sqrt(W_i / (2 NT))
        1/f:   2 NAMP^2 NT / (2 pi f NT)^alpha  -> NAMP = sqrt(K_i (2 pi)^alpha NT^(alpha-1) / 2)
-   NT ~ 1.95 ns (choose_nt): white band 1/(2 NT) = 256 MHz, far above the column pole.
+   NT ~ 7.9 ns (choose_nt; revision B, was 1.95 ns): white band 1/(2 NT) = 63 MHz, ten times
+   the column pole; the linearly interpolated record's density is within 2 % of flat up to
+   the pole, and the 4x longer step makes 200 frames per point affordable in CI.
    Checks of the source (tt, 200 us static runs): gate held -> CDS std 78.7 uV for 80.3 uV
    (.noise held), spectrum within 5 % from 0.3 to 30 MHz; gate floating -> 104.0 uV for
    106.0 uV (.noise float, SHR state).
@@ -69,6 +71,17 @@ Not in either figure: the TX2 clear between the samples as a noise source (the s
 kT/C on SN reaches FG through the emptied channel's small coupling; would need device
 noise in the transient), and the FG reset noise (RST is off before SHR, so it is common to
 both samples and cancels).
+
+3. Total temporal dark noise (info row, benches issue item 5). The readout noise above does
+   not see the charge-domain noise of the barrier resets: the PD is reset and emptied through
+   TX, SN is drained through TX2 before the transfer; each soft (subthreshold) reset leaves
+   about kT/2C on its node and the floating-gate CDS does not cancel it. Method: a
+   deterministic dark frame (pass 1, det_jobs) saves the channel currents I(t) of TX, TX2
+   and AB (PSP103 OPP ids); each 'tot' frame adds, across each of those channels, a white
+   current noise of density 2 q |I(t)| (shot noise, shot_records), next to the readout
+   source. The kT/2C then emerges from the simulated soft resets (it is not put in);
+   `elpix size` gives the hand figure (kT C_PD for the PD reset and transfer, kT C/2 for the
+   SN drain) beside it. TOTAL_FRAMES per point (95 % interval in the table).
 
 Forms: `jobs(points)` (the CLI) runs the full form unless ELPIX_NOISE_FORM=short;
 `jobs(points, form="short")` for CI. `jobs` runs the small-signal decks itself first (the
@@ -139,6 +152,20 @@ def ac_jobs(points) -> list[Job]:
     return out
 
 
+def barrier_devices(netlist) -> dict[str, str]:
+    """The barrier devices of the simulated cell by their channel's nodes (ngspice instance
+    names): itx = PD-SN (TX), itx2 = VDD-SN (TX2), iab = VDD-PD (AB)."""
+    want = {frozenset(("pd", "sn")): "itx", frozenset(("vdd", "sn")): "itx2", frozenset(("vdd", "pd")): "iab"}
+    out = {}
+    for line in Path(netlist).read_text().splitlines():
+        t = line.split()
+        if len(t) > 5 and t[0][:1].upper() == "X" and "sg13_hv_nmos" in t:
+            k = want.get(frozenset((t[1].lower(), t[3].lower())))
+            if k:
+                out[k] = t[0].lower()
+    return out
+
+
 def det_jobs(points) -> list[Job]:
     """Pass 1 of the total temporal noise: the deterministic dark frame with the channel
     currents of TX, TX2 and AB saved (PSP103 OPP ids) to size their shot-noise records."""
@@ -148,7 +175,8 @@ def det_jobs(points) -> list[Job]:
         f = drive.frame(p.vdd, op)
         deck = render("pixel", "noise_tr.cir.j2", pixel=sim_netlist("pixel"), **_common(p, op, f),
                       seeds=[], recs={}, na=0.0, nt=1e-9, alpha=1.0, namp=0.0,
-                      vrowh=drive.level(op, "vrowh", p.vdd), tstop=f.t["tstop"], det=True)
+                      vrowh=drive.level(op, "vrowh", p.vdd), tstop=f.t["tstop"],
+                      det=barrier_devices(sim_netlist("pixel")))
         out.append(Job(f"noisedet_{p.tag}", deck, tstop=f.t["tstop"], meta={"point": p, "t": f.t}))
     return out
 
@@ -366,7 +394,7 @@ def jobs(points, form: str | None = None, frames: int | None = None,
     pre = ac_jobs(points)
     if total:
         pre += det_jobs(points)
-    done = runner.run(pre, ac_dir, timeout=300, progress=False)
+    done = runner.run(pre, ac_dir, timeout=1500, progress=False)
     acs = [r for r in done if r.name.startswith("noiseac_")]
     dets = {r.job.meta["point"]: r for r in done if r.name.startswith("noisedet_")}
     op = drive.operating_point()
@@ -526,11 +554,11 @@ def table(rows: list[dict], spec) -> tuple[list[str], list[list], bool]:
     head = ["PVT", "CG µV/e-", "A0", ".noise held µV@FG / e-", "held white / 1/f e-",
             ".noise float µV@FG / e-", "float white / 1/f e-", "trnoise µV@FG",
             "trnoise e- [95 % CI]", "frames", "tr/float", "tr/held", "read noise e-",
-            "limit", "brief", "paper", "pass"]
+            "total dark e- [95 % CI] (frames)", "limit", "brief", "paper", "pass"]
     body, ok_all = [], True
     for r in rows:
         if not r["ok"]:
-            body.append([r["point"].label, "FAIL: " + r["error"]] + [""] * 11
+            body.append([r["point"].label, "FAIL: " + r["error"]] + [""] * 12
                         + [lim.limit, lim.brief, lim.paper, "NO"])
             ok_all = False
             continue
@@ -546,8 +574,10 @@ def table(rows: list[dict], spec) -> tuple[list[str], list[list], bool]:
                      f"{r['frames']}" + (f" ({r['frames_lost']} lost)" if r["frames_lost"] else ""),
                      f"{r['ratio']:.2f}" + ("" if r["agree"] else f" (>{r['tol']:.0%})"),
                      f"{r['ratio_held']:.2f}",
-                     round(r["read_noise_e"], 2), lim.limit, lim.brief, lim.paper,
-                     "yes" if ok else "NO"])
+                     round(r["read_noise_e"], 2),
+                     (f"{r['tot_e']:.1f} [{r['tot_e_ci'][0]:.1f}, {r['tot_e_ci'][1]:.1f}] ({r['tot_frames']})"
+                      if r.get("tot_e_ci") else "-"),
+                     lim.limit, lim.brief, lim.paper, "yes" if ok else "NO"])
     return head, body, ok_all
 
 
@@ -594,8 +624,8 @@ def figures(rows) -> dict:
     """Worst read noise; a point whose transient and small-signal figures disagree counts
     as a miss (nan), as in table()."""
     if not rows or not all(r["ok"] and r["agree"] for r in rows):
-        return {"read_noise": float("nan"), "total_dark_noise": float("nan")}
+        return {"read_noise": float("nan"), "total_temporal_dark_noise": float("nan")}
     out = {"read_noise": max(r["read_noise_e"] for r in rows)}
     if all("tot_e" in r for r in rows):
-        out["total_dark_noise"] = max(r["tot_e"] for r in rows)
+        out["total_temporal_dark_noise"] = max(r["tot_e"] for r in rows)
     return out

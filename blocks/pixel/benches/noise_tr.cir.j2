@@ -18,11 +18,11 @@
 {%- if det is defined %}
 * pass 1 of the total temporal noise: no noise source; channel currents saved
 .control
-save v(col) v(xpix.pd) v(xpix.sn) @n.xpix.xmtx.nsg13_hv_nmos[ids] @n.xpix.xmtx2.nsg13_hv_nmos[ids] @n.xpix.xmab.nsg13_hv_nmos[ids]
+save v(col) v(xpix.pd) v(xpix.sn){% for k, d in det.items() %} @n.xpix.{{ d }}.nsg13_hv_nmos[ids]{% endfor %}
 tran 2n {{ tstop }} 0 5n
-let itx = @n.xpix.xmtx.nsg13_hv_nmos[ids]
-let itx2 = @n.xpix.xmtx2.nsg13_hv_nmos[ids]
-let iab = @n.xpix.xmab.nsg13_hv_nmos[ids]
+{%- for k, d in det.items() %}
+let {{ k }} = @n.xpix.{{ d }}.nsg13_hv_nmos[ids]
+{%- endfor %}
 write @RAW@ v(col) v(xpix.pd) v(xpix.sn) itx itx2 iab
 .endc
 .end

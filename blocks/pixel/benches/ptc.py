@@ -46,6 +46,12 @@ Analysis (EMVA 1288 release 4, linear sensor model), at the column
   K             slope of (s2 - s2_dark) against (mu - mu_dark) through the origin, weighted
                 by 1 / var(s2_k), over 0 < mu - mu_dark <= 70 % of saturation: CG at the
                 column (V/e-); at SG: K times dS_fg/dS_col (same runs)
+  K_match       the same slope over the injected-charge gain bench's own charge range
+                (0 < q <= Q_MATCH = 15 ke-): the cross-check against that bench's column CG
+                (|K_match / CG_col - 1| <= GAIN_TOL = 5 %). The two benches then measure the
+                same range; over the EMVA range K reads lower where the storage compresses
+                (the PTC slope is the differential gain S' + 2 S'' q, the gain bench a secant
+                through the origin), and both are printed.
   saturation    mean at the variance maximum -> mu_sat / K in e-
   dark noise    sqrt(s2_dark) / K: the total temporal dark noise (paper: 8 e-)
   intercept     free weighted line s2 = A + K' (mu - mu_dark) over the same range:
@@ -79,16 +85,15 @@ from . import gain, noise
 Q_E = 1.602176634e-19
 K_B = 1.380649e-23
 
-LEVELS_SHORT = (0, 1000, 5000, 10000, 15000, 20000, 25000, 30000, 35000, 40000, 50000,
-                60000, 80000)
-LEVELS_FULL = (0, 500, 1000, 2000, 3500, 5000, 7500, 10000, 12500, 15000, 17500, 20000,
-               22500, 25000, 27500, 30000, 32500, 35000, 37500, 40000, 42500, 45000, 47500,
-               50000, 55000, 60000, 70000, 80000, 100000)
+LEVELS_SHORT = (0, 1000, 5000, 10000, 15000, 20000, 25000, 30000, 35000, 40000, 50000, 60000)
+LEVELS_FULL = (0, 500, 1000, 2500, 5000, 7500, 10000, 12500, 15000, 17500, 20000, 22500,
+               25000, 27500, 30000, 32500, 35000, 40000, 45000, 50000, 60000, 80000)
 FRAMES_SHORT, FRAMES_FULL = 20000, 100000
 Q_CAL1, Q_CAL2 = 500.0, 200.0      # e-: calibration charges (small: the response stays linear)
-VAL_LEVELS = (0, 10000, 20000)     # full form: genuine transient frames at these levels
-VAL_FRAMES = 40
+VAL_LEVELS = (0, 15000)            # full form: genuine transient frames at these levels,
+VAL_FRAMES = 30                    # at the first point (each costs a noise-bench frame)
 GAIN_TOL = 0.05                    # |PTC gain / injected gain - 1| (issue 18)
+Q_MATCH = max(gain.PACKETS)        # the gain bench's charge range: the matched-range PTC fit
 LIN_FRAC = 0.70                    # fit range: up to 70 % of saturation (EMVA 1288)
 SEED0 = 18018
 SEED_REC = 7_000_000_000        # readout-noise record seeds (ReadNoise.seed)
@@ -309,7 +314,7 @@ def validation_jobs(points, res: list[Result]) -> list[Job]:
     by = bench_by_point(res)
     op = drive.operating_point()
     out = []
-    for p in points:
+    for p in points[:1]:
         rs = by.get(p, [])
         if not all(r.ok for r in rs):
             continue
@@ -361,11 +366,18 @@ def ptc_fit(q, mu, s2, n: int) -> dict:
     A = np.vstack([np.ones(sel.sum()), dm[sel]]).T
     cov = np.linalg.inv(A.T @ (A * W[:, None]))
     a0, k2 = cov @ (A.T @ (W * s2[sel]))
+    # matched range: the injected-charge gain bench fits 0..Q_MATCH through the origin; the
+    # PTC over the same charge range measures the same thing (the cross-check)
+    mm = (q > 0) & (q <= Q_MATCH)
+    wm = 1.0 / (var_s2[mm] + var_s2[0])
+    Km = float(np.sum(wm * dm[mm] * dv[mm]) / np.sum(wm * dm[mm] ** 2))
+    Km_se = float(1.0 / np.sqrt(np.sum(wm * dm[mm] ** 2)))
     sat_e = float(mu_sat / K)
     dark_e = float(np.sqrt(s2_d) / K)
     icpt_e = float(np.sqrt(max(a0, 0.0)) / k2)
     lo, hi = _chi2_var(n)
     return {"K": K, "K_ci": (K - 1.96 * K_se, K + 1.96 * K_se), "K_rel95": 1.96 * K_se / K,
+            "K_match": Km, "K_match_ci": (Km - 1.96 * Km_se, Km + 1.96 * Km_se),
             "k_sat": ksat, "mu_sat": float(mu_sat), "sat_e": sat_e, "fit": rng,
             "dark_e": dark_e, "dark_e_ci": (dark_e * np.sqrt(lo), dark_e * np.sqrt(hi)),
             "icpt_e": icpt_e, "k_free": float(k2), "icpt_v2": float(a0),
@@ -415,7 +427,10 @@ def evaluate(results: list[Result]) -> list[dict]:
                "cg_col": K * 1e6, "cg_sg": K * ratio * 1e6,
                "cg_col_ci": tuple(x * 1e6 for x in fit["K_ci"]),
                "gain_cg_col": grow["cg_col"], "gain_cg_sg": grow["cg_sg"],
-               "gain_err": K * 1e6 / grow["cg_col"] - 1,
+               "cg_col_match": fit["K_match"] * 1e6,
+               "cg_col_match_ci": tuple(x * 1e6 for x in fit["K_match_ci"]),
+               "gain_err": fit["K_match"] * 1e6 / grow["cg_col"] - 1,
+               "gain_err_emva": K * 1e6 / grow["cg_col"] - 1,
                "parts_e": {k: float(v / K) for k, v in parts.items()},
                "read_float_e_col": float(rn.ac["float_col"] / K),
                **fit}
@@ -452,19 +467,21 @@ def _validate(p, val: list[Result], cal, rn, S, q) -> list[dict]:
 def table(rows, spec):
     info = {i["key"]: i for i in spec.info}
     pap = lambda k: info[k]["paper"] if k in info else "-"      # noqa: E731
-    head = ["PVT", "frames/level", "CG@col PTC µV/e- [95 %]", "CG@col gain bench", "diff %",
-            "CG@SG PTC", "paper", "dark noise e- [95 %]", "PTC intercept e-", "paper",
+    head = ["PVT", "frames/level", "CG@col PTC µV/e- [95 %]", "PTC 0..15 ke- [95 %]",
+            "CG@col gain bench", "diff %", "CG@SG PTC", "paper", "dark noise e- [95 %]", "PTC intercept e-", "paper",
             "saturation e-", "paper", "DR dB", "paper", "pass"]
     body, ok_all = [], True
     for r in rows:
         if not r["ok"]:
-            body.append([r["point"].label, "FAIL: " + r["error"]] + [""] * 12 + ["NO"])
+            body.append([r["point"].label, "FAIL: " + r["error"]] + [""] * 13 + ["NO"])
             ok_all = False
             continue
         ok_all &= r["agree"]
         lo, hi = r["cg_col_ci"]
         dlo, dhi = r["dark_e_ci"]
+        mlo, mhi = r["cg_col_match_ci"]
         body.append([r["point"].label, r["frames"], f"{r['cg_col']:.2f} [{lo:.2f}, {hi:.2f}]",
+                     f"{r['cg_col_match']:.2f} [{mlo:.2f}, {mhi:.2f}]",
                      round(r["gain_cg_col"], 2), f"{100 * r['gain_err']:+.2f}",
                      round(r["cg_sg"], 2), pap("ptc_cg"),
                      f"{r['dark_e']:.1f} [{dlo:.1f}, {dhi:.1f}]", round(r["icpt_e"], 1),
@@ -530,3 +547,144 @@ def figures(rows) -> dict:
             "ptc_read_noise": max(r["icpt_e"] for r in rows),
             "ptc_saturation": min(r["sat_e"] for r in rows),
             "ptc_dynamic_range": min(r["dr_db"] for r in rows)}
+
+
+# ---------------------------------------------------------------- the report (issue 18)
+
+LAG_POINTS = (("mos_tt", 27.0, 3.3), ("mos_ss", 85.0, 2.97))
+
+
+def _md(head, body) -> str:
+    from elpix.report import table as tbl
+    return tbl(head, body, md=True)
+
+
+def lag_rows(timeout: float = 900.0) -> list[dict]:
+    """Transfer residual against signal: the residual bench's own jobs and evaluation
+    (helper A's residual.py: the real back-to-back frame sequence) at LAG_POINTS."""
+    from elpix.bench import workdir
+    from elpix.corners import Point
+    from . import residual
+    pts = [Point(*p) for p in LAG_POINTS]
+    res = runner.run(residual.jobs(pts), workdir("pixel", "ptc_lag"), timeout=timeout)
+    return residual.evaluate(res)
+
+
+def lag_table(rows) -> tuple[list, list]:
+    """Per signal: residual in e- (through the full-scale calibration S_FS / Q_FS), in % of
+    the signal, in % of full scale (the spec's definition)."""
+    from . import residual
+    head = ["PVT", "signal e-", "signal mV", "lag mV", "lag e-", "% of signal", "% of full scale",
+            "limit (% FS)"]
+    body = []
+    for r in rows:
+        if not r["ok"]:
+            body.append([r["point"].label, "FAIL: " + r["error"]] + [""] * 6)
+            continue
+        for q, v in sorted(r["per_q"].items()):
+            lag_v = v["transfer"] / 100 * r["s_fs"]
+            body.append([r["point"].label, f"{q}" + (" (over-exposed)" if q == residual.Q_OVER else ""),
+                         round(v["signal"] * 1e3, 1), f"{lag_v * 1e3:.3f}",
+                         round(lag_v / r["s_fs"] * residual.Q_FS, 1),
+                         f"{100 * lag_v / v['signal']:.3f}", f"{v['transfer']:.3f}", "0.5"])
+    return head, body
+
+
+def shutter_rows(points, timeout: float = 900.0) -> list[dict]:
+    from elpix.bench import workdir
+    from . import shutter
+    res = runner.run(shutter.jobs(points, over=shutter.OVER_REPORT), workdir("pixel", "ptc_shutter"),
+                     timeout=timeout)
+    return shutter.evaluate(res)
+
+
+def report(rows, sp, path: Path, command: str) -> Path:
+    """blocks/pixel/reports/ptc.md: PTC figures, dark-noise budget, validation, lag against
+    signal (residual bench), shutter efficiency and PLS in both modes (shutter bench)."""
+    from elpix.report import write_report
+    from . import shutter
+    fm = next((r["form"] for r in rows if r["ok"]), "short")
+    if fm == "full" and not command.startswith("ELPIX_PTC_FORM"):
+        command = f"ELPIX_PTC_FORM=full {command}"
+    png = plot(rows, BUILD / "plots" / "pixel_ptc.png")
+    head, body, ok = table(rows, sp)
+    out = [f"# Pixel photon-transfer characterisation (issue 18)\n",
+           f"Written by `{command}` (bench `blocks/pixel/benches/ptc.py`, shutter "
+           f"`shutter.py`, lag from `residual.py`). Plot: `{png.relative_to(BUILD.parent) if BUILD.parent in png.parents else png}` "
+           f"(log-log PTC, variance against mean, SNR).\n",
+           "## Method\n",
+           "Simulated: one transistor-level frame per exposure level (the cell from "
+           "`elpix.bench.sim_netlist`, so the extracted view swaps in), two calibration frames "
+           "(a small charge into SN after each TX2 clear), the injected-charge gain bench and the "
+           "noise bench's small-signal run. Composed per frame (numpy, fixed seeds): Poisson "
+           "photo-charge, kT/2C of the two photodiode barrier events (TX reset end, transfer end), "
+           "kT/2C of the two storage clears (pre-transfer, readout), each through its simulated "
+           "gain, and the readout noise from the noise bench's record through the column "
+           "transimpedances. Details and the reasons are in the module docstring.\n"]
+    ex = next((r for r in rows if r["ok"]), None)
+    if ex:
+        lo, hi = ex["var_ci"]
+        out.append(f"Frames per exposure level: {ex['frames']}; each variance is known to "
+                   f"{100 * (lo - 1):+.1f} / {100 * (hi - 1):+.1f} % (95 %, chi-square with "
+                   f"{ex['frames'] - 1} degrees of freedom). Levels: "
+                   f"{', '.join(f'{q / 1000:g}' for q in ex['q'])} ke-.\n")
+    out += ["## PTC figures (column; CG at SG through dS_FG/dS_col of the same runs)\n", _md(head, body), "",
+            f"Cross-check: PTC gain over the gain bench's charge range (0..{Q_MATCH // 1000} ke-) against "
+            f"the injected-charge gain bench, |diff| <= {GAIN_TOL:.0%}: "
+            + ("all points agree." if ok else "**a point disagrees**.") + " The EMVA-range gain "
+            "(0..70 % of saturation) is lower where the storage compresses: "
+            + ", ".join(f"{r['point'].label} {100 * r['gain_err_emva']:+.1f} %" for r in rows if r["ok"]) + ".\n"]
+    bh = ["PVT", "C_PD fF", "C_SN pre-transfer fF", "C_SN after clear fF", "g1 µV/e-", "g2 µV/e-"]
+    bb = []
+    for r in rows:
+        if r["ok"]:
+            c = r["cal"]
+            bb.append([r["point"].label, round(c["c_pd"] * 1e15, 2), round(c["c_sn1"] * 1e15, 2),
+                       round(c["c_sn2"] * 1e15, 2), round(c["g1"] * 1e6, 2), round(c["g2"] * 1e6, 2)])
+    keys = list(ex["parts_e"]) if ex else []
+    dh = ["PVT"] + [f"{k} e-" for k in keys] + ["root-sum-square", "dark noise (frames)",
+                                                   ".noise float (readout) e-"]
+    db = []
+    for r in rows:
+        if r["ok"]:
+            v = [r["parts_e"][k] for k in keys]
+            db.append([r["point"].label] + [round(x, 1) for x in v] + [round(float(np.sqrt(np.sum(np.square(v)))), 1),
+                                                                       round(r["dark_e"], 1),
+                                                                       round(r["read_float_e_col"], 1)])
+    out += ["## Temporal dark noise budget (e- through the EMVA K)\n",
+            "The capacitances are measured in the calibration frames (charge over voltage step); "
+            "each barrier event is kT/2C (emission-limited soft reset). The readout term is the "
+            "brief's read-noise row (readout path only); the rest are the charge-domain sources "
+            "the floating-gate CDS does not cancel.\n", _md(bh, bb), "", _md(dh, db), ""]
+    val = [(r["point"].label, v) for r in rows if r["ok"] for v in r.get("validation", [])]
+    if val:
+        vh = ["PVT", "level e-", "frames", "std transient mV", "std composed mV", "mean diff mV",
+              "std of frame diff mV", "correlation"]
+        vb = [[lab, v["q"], f"{v['n']}" + (f" ({v['lost']} lost)" if v["lost"] else ""),
+               round(v["std_tr"] * 1e3, 3), round(v["std_comp"] * 1e3, 3), round(v["mean_diff"] * 1e3, 3),
+               round(v["std_diff"] * 1e3, 3), round(v["corr"], 4)] for lab, v in val]
+        out += ["## Composition against genuine transient frames\n",
+                f"{VAL_FRAMES} frames per level with the same draws run as full transients (Poisson "
+                "and PD-event charge as photocurrent, the SN kT/C charges as pulses, the readout "
+                "record as the noise bench's gated current source), compared frame by frame.\n",
+                _md(vh, vb), ""]
+    lr = lag_rows()
+    lh, lb = lag_table(lr)
+    out += ["## Transfer residual (lag) against signal\n",
+            "From the residual bench (`residual.py`: two back-to-back frames, the first lit, "
+            "the sequencer's own clear and drain before the second transfer). e- through the "
+            "full-scale calibration S(20 ke-)/20 ke-; the spec holds it in % of full scale.\n",
+            _md(lh, lb), ""]
+    pts = [r["point"] for r in rows if r["ok"]]
+    srows = shutter_rows(pts)
+    sh, sb, _ = shutter.table(srows, sp)
+    out += ["## Shutter efficiency and parasitic light sensitivity\n",
+            "PLS = signal from photo-charge generated while the frame is stored / signal of the "
+            "same charge during the exposure (per unit charge); efficiency = 1 - PLS; paper "
+            "99.84 % (PLS 1:600, -55.9 dB). itr: integrate-then-read (AB drains the PD in "
+            "storage); iwr: integrate-while-read (the next exposure integrates, TX isolates, AB "
+            "at vabl is the overflow drain). 'floor' is the simulator's own resolution (the "
+            "null run); a PLS inside it is printed as a bound (>=, <=). This is the electrical "
+            "path only: light or carriers reaching SN directly (the paper's figure is mostly "
+            "that) need an optical/device model.\n", _md(sh, sb), ""]
+    return write_report(path, "\n".join(out), "pixel", command)

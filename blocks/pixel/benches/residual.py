@@ -38,11 +38,12 @@ SHORT = (5000, Q_FS, Q_OVER)
 
 
 def jobs(points, charges=CHARGES, leak_comp: bool = False, mode: str = "itr",
-         t_clear: float | None = None, prefix: str = "resid") -> list[Job]:
+         t_clear: float | None = None, prefix: str = "resid", frames: int = 2) -> list[Job]:
+    """frames=1: the clear residual alone (the clear-time search)."""
     out = []
     qs = sorted(set(charges) | {0, Q_FS})
     for p in points:
-        f = drive.frame(p.vdd, frames=2, light_frame=0, clears=2, mode=mode, t_clear=t_clear)
+        f = drive.frame(p.vdd, frames=frames, light_frame=0, clears=2, mode=mode, t_clear=t_clear)
         for q in qs:
             out.append(deck_job(f"{prefix}_{p.tag}_q{q}", p, f, q_light=q, leak_comp=leak_comp,
                                 meta={"mode": mode, "t_clear": t_clear}))
@@ -52,7 +53,8 @@ def jobs(points, charges=CHARGES, leak_comp: bool = False, mode: str = "itr",
 def _reads(r: Result) -> np.ndarray:
     """[frame-0 CDS, frame-1 CDS, frame-0 second-clear step] at the column."""
     t = r.job.meta["t"]
-    c = lambda j: sample(r, "v(col)", t[f"shs{j}"]) - sample(r, "v(col)", t[f"shr{j}"])
+    c = lambda j: (sample(r, "v(col)", t[f"shs{j}"]) - sample(r, "v(col)", t[f"shr{j}"])
+                   if f"shs{j}" in t else float("nan"))
     second = sample(r, "v(col)", t["shs0_1"]) - sample(r, "v(col)", t["shs0"])
     return np.array([c(0), c(1), second])
 

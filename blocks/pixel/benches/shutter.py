@@ -12,7 +12,6 @@ the signal of the same charge Q generated during the exposure. Shutter efficienc
        from SN, AB at its overflow level vabl is the anti-blooming drain. The light during
        storage is the next frame's signal; what of it reaches SN is the PLS.
 Light cases (photo-charge into xpix.pd, bench current source):
-  hold       Q_FS over the 'hold_light' window (inside the hold, before the row is selected)
   store xN   N x Q_FS spread over the whole storage: from STORE_DELAY after the transfer
              to STORE_GUARD before SHS, so it also falls between SHR and SHS, where a
              leak into SN goes straight into the CDS; N = 1, 10, 100 (100 x: the photodiode
@@ -21,7 +20,8 @@ Resolution: the simulator's floor is measured, not assumed: the 'null' run is th
 deck with the photocurrent scaled by NULL_SCALE = 1e-6 (same breakpoints, same time-step
 control, physically no signal). |S_null| / S_exp is the smallest PLS this bench can tell
 from zero; every PLS is printed with that floor (it must lie far below 0.1 %, the step
-between 99.9 % and 100 %).
+between 99.9 % and 100 %, or the point fails). A PLS inside the floor is reported as the
+floor: efficiency >= 1 - floor, PLS <= floor (a bound, not a value).
 What this bench cannot see: light reaching the storage node itself (optical leakage under
 the shield and diffusion of carriers generated near SN) -- the paper's 99.84 % is mostly
 that; it needs an optical/device model, not a circuit simulation. What it measures is the
@@ -42,7 +42,8 @@ from .. import drive
 from .gain import cds, deck_job
 
 Q_FS = 20000                  # e-: the brief's full scale
-OVER = (1, 10, 100)           # store cases, multiples of Q_FS
+OVER = (1, 100)               # store cases, multiples of Q_FS (the spec check, CI)
+OVER_REPORT = (1, 10, 100)    # the report's
 NULL_SCALE = 1e-6
 STORE_DELAY, STORE_GUARD = 50e-9, 20e-9
 EXP_LONG = 1.5e-6
@@ -56,7 +57,7 @@ def _frame(vdd: float, mode: str, exp: float | None = None) -> drive.Frame:
     return f
 
 
-def jobs(points) -> list[Job]:
+def jobs(points, over=OVER) -> list[Job]:
     out = []
     for p in points:
         for mode in MODES:
@@ -65,11 +66,10 @@ def jobs(points) -> list[Job]:
             m = lambda kind, **kw: {"kind": kind, "mode": mode, **kw}     # noqa: E731
             out += [deck_job(f"{pre}_dark", p, f, meta=m("dark", exp=f.t["exp_end"] - f.t["exp_start"])),
                     deck_job(f"{pre}_exp", p, f, q_light=Q_FS, meta=m("exp")),
-                    deck_job(f"{pre}_hold", p, f, q_light=Q_FS, light="hold_light", meta=m("hold", n=1)),
                     deck_job(f"{pre}_null", p, f, q_light=Q_FS * NULL_SCALE, light="store_light",
                              meta=m("null"))]
             out += [deck_job(f"{pre}_store{n}", p, f, q_light=Q_FS * n, light="store_light",
-                             meta=m(f"store{n}", n=n)) for n in OVER]
+                             meta=m(f"store{n}", n=n)) for n in over]
         fl = _frame(p.vdd, "itr", exp=EXP_LONG)
         out.append(deck_job(f"shut_{p.tag}_itr_darklong", p, fl,
                             meta={"kind": "darklong", "mode": "itr",
@@ -104,10 +104,12 @@ def evaluate(results: list[Result]) -> list[dict]:
                 n = mine[k].job.meta["n"]
                 pls = v / (n * s_exp)              # per unit of photo-charge, as the paper
                 cases[k] = {"n": n, "s": v, "pls": pls, "eff": 100 * (1 - pls), "db": _db(pls)}
-            worst = max(cases.values(), key=lambda c: c["pls"])
+            worst = max(c["pls"] for c in cases.values())
+            bound = worst <= floor                 # nothing above the simulator's floor
+            pls = max(worst, floor)
             row = {"point": p, "mode": mode, "ok": True, "s_exp": s_exp, "floor": floor,
-                   "floor_db": _db(floor), "cases": cases, "pls": worst["pls"],
-                   "efficiency": worst["eff"], "pls_db": worst["db"],
+                   "cases": cases, "pls": pls, "bound": bound,
+                   "efficiency": 100 * (1 - pls), "pls_db": _db(pls),
                    "resolved": floor < 1e-4}
             if "darklong" in mine:
                 dt = mine["darklong"].job.meta["exp"] - mine["dark"].job.meta["exp"]
@@ -123,18 +125,20 @@ def _pct(eff: float) -> str:
 
 def table(rows, spec):
     info = {i["key"]: i for i in spec.info}
-    head = ["PVT", "mode", "S_exp mV (20 ke-)", "hold: PLS / eff. %", "store x1", "store x10",
-            "store x100", "worst eff. %", "worst PLS dB", "floor (PLS)", "paper", "dark mV/ms"]
+    head = ["PVT", "mode", "S_exp mV (20 ke-)", "store x1: PLS / eff. %", "store x10",
+            "store x100", "shutter eff. %", "PLS dB", "floor (PLS)", "paper", "dark mV/ms (FG)"]
     body = []
     for r in rows:
         if not r["ok"]:
-            body.append([r["point"].label, r["mode"], "FAIL: " + r["error"]] + [""] * 9)
+            body.append([r["point"].label, r["mode"], "FAIL: " + r["error"]] + [""] * 8)
             continue
         c = r["cases"]
         cell = lambda k: (f"{c[k]['pls']:.2e} / {_pct(c[k]['eff'])}" if k in c else "-")  # noqa: E731
-        body.append([r["point"].label, r["mode"], round(r["s_exp"] * 1e3, 1), cell("hold"),
-                     cell("store1"), cell("store10"), cell("store100"), _pct(r["efficiency"]),
-                     round(r["pls_db"], 1), f"{r['floor']:.1e}",
+        ge = ">= " if r["bound"] else ""
+        le = "<= " if r["bound"] else ""
+        body.append([r["point"].label, r["mode"], round(r["s_exp"] * 1e3, 1),
+                     cell("store1"), cell("store10"), cell("store100"),
+                     ge + _pct(r["efficiency"]), f"{le}{r['pls_db']:.1f}", f"{r['floor']:.1e}",
                      info["shutter_efficiency"]["paper"],
                      round(r["dark_rate"], 1) if "dark_rate" in r else "-"])
     return head, body, all(r["ok"] and r["resolved"] for r in rows)

@@ -16,6 +16,9 @@ Rules
           SHIELD_MARGIN is covered by Metal2 on VSS; no row/column net shape on Metal1 or
           Metal2 within LATERAL_MIN of FG Metal1 (beside); row/column shapes on Metal3..5
           over the FG footprint only where the VSS Metal2 shield is between (over).
+  storage the storage node under a metal light shield: SG gates (on FG, MSG size), TX2
+          gates (poly on a TX2 line) and the diffusions touching the SG gates (SN) are
+          covered by Metal1..Metal5.
   photodiode  every photodiode junction (Activ inside Recog.diode, not pSD) is silicide-
           blocked: SalBlock covers it but one notch of at most PD_NOTCH_MAX um2; exactly one
           contact on it, in the notch, within PD_EDGE of the junction edge; no GatPoly over
@@ -240,6 +243,28 @@ def check(gds: Path, topcell: str, require_ring: bool | None = None,
             problems.append(f"no {name} ({d['w'] * 1e6:g}/{d['l'] * 1e6:g} um) gate on FG found")
     info["dummies"] = n_dummies
 
+    # ---------------------------------------------------------------- storage light shield
+    sg_dims = wl(devs["MMSG"])
+    sg_gates = db.Region()
+    for g in gates:
+        gnet = N.l2n.probe_net(N.poly, g.bbox().center())
+        if dims(g) == sg_dims and gnet is not None and gnet.cluster_id in fg_ids:
+            sg_gates.insert(g)
+    tx2_poly = N.union(N.nets_named(lambda s: _base(s) == "TX2"), N.poly)
+    tx2_gates = N.gate.merged() & tx2_poly
+    sn = N.sd.merged().interacting(sg_gates.sized(5))
+    storage = (sg_gates + tx2_gates + sn).merged()
+    opaque = db.Region()
+    for m in lk.METALS:
+        opaque += N.m[m]
+    bare = storage - opaque.merged()
+    info["storage_um2"] = storage.area() * 1e-6
+    if sg_gates.is_empty() or tx2_gates.is_empty():
+        problems.append("storage chain (SG gate on FG, TX2 gate) not found")
+    if not bare.is_empty():
+        problems.append(f"storage (SG / SN / TX2) not under the metal light shield at "
+                        f"{bare.bbox().center()} ({bare.area() * 1e-6:.3f} um2 open)")
+
     # ---------------------------------------------------------------- guard ring
     if require_ring:
         ptap = (N.activ & N.psd).merged()
@@ -450,6 +475,19 @@ def make_variants(gds: Path, topcell: str, out_dir: Path) -> dict[str, Path]:
     # SalBlock removed (a silicided photodiode)
     variant("pd_no_salblock", lambda ly, pix, b: pix.shapes(
         ly.layer(*lk.LAYERS["SalBlock"])).clear())
+
+    # 10. a window in the light shield over TX2 (0.2 um clear of the FG shield zone)
+    def storage_window(ly, pix, b):
+        N = _Nets(ly, pix)
+        t2 = (N.gate.merged() & N.union(N.nets_named(lambda s: s == "TX2"), N.poly)).bbox()
+        fgz = N.union(N.nets_named(lambda s: s == "FG"), N.m["Metal1"]).sized(SHIELD_MARGIN + 200)
+        win = db.Region(lk.box(t2.left - 200, t2.center().y - 400, t2.right + 200,
+                               t2.center().y + 400)) - fgz
+        li = ly.layer(*lk.LAYERS["Metal2"])
+        r = db.Region(pix.shapes(li))
+        pix.shapes(li).clear()
+        pix.shapes(li).insert(r - win)
+    variant("storage_open", storage_window)
     return out
 
 

@@ -120,10 +120,11 @@ class PixelBuilder:
 
     def stack(self, x, y, top: str, net: str, pads=None):
         """Vias Metal1 -> `top` at (x, y) with min-area pads (M1.d 0.09, Mn.d 0.144 um2).
-        pads: {metal: 'h'|'v'|'s'} pad shape per metal (h 0.5x0.3, v 0.3x0.5, s 0.38 sq)."""
+        pads: {metal: 'h'|'v'|'s'|'n'} pad shape per metal (h 0.5x0.3, v 0.3x0.5, s 0.38 sq,
+        n 0.24x0.6)."""
         pads = pads or {}
         order = lk.METALS[: lk.METALS.index(top) + 1]
-        shp = {"h": (250, 150), "v": (150, 250), "s": (190, 190)}
+        shp = {"h": (250, 150), "v": (150, 250), "s": (190, 190), "n": (120, 300)}
         for i, m in enumerate(order):
             if m == "Metal1":
                 self.rect("Metal1", x - 130, y - 180, x + 130, y + 180) if pads.get(m, "v") == "v" \
@@ -205,8 +206,9 @@ class PixelBuilder:
         ytp = ctx + 80 + 180 + 180                 # pad Metal1 0.18 above the hub Metal1
         R("GatPoly", XR - 250, g1TX - 400, XR - 70, ytp + 150)
         R("GatPoly", XR - 250, ytp - 150, XR + 270, ytp + 150)
-        txp = (XR + 120, ytp)
-        self.poly_pad(*txp)
+        self.poly_pad(XR + 120, ytp)
+        R("Metal1", XR - 160, ytp - 130, XR + 250, ytp + 130)
+        txp = (XR - 30, ytp)                       # TX stack (Metal4 jog) left of the pad
 
         # ---- col B: SG (up from the bar), SN2, TX2 in line above; U-bar joins col A
         XS = XR + wTX + 180 + 180 + 180
@@ -262,13 +264,15 @@ class PixelBuilder:
         column(colx, ya0, ya0 + wRW)
         vdx = xr1 - 150
         column(vdx, ya0, ya0 + wSF)
-        m4["COL"] = colx
         col_y = max(ya0 + wRW // 2, yb1 + CLR + 250)
-        self.stack(colx, col_y, "Metal4", "COL", {"Metal2": "v", "Metal3": "v", "Metal4": "v"})
-        # ROW pad above the ROW poly, clear of the SF gate's shield zone
-        ytop_sf = ya0 + max(wSF, wRW) + 180
-        rpy = ytop_sf + CLR + 250 + 10
-        rpx = max((rgx0 + rgx1) // 2, colx + 120 + 210 + 150)
+        self.stack(colx, col_y, "Metal4", "COL", {"Metal2": "v", "Metal3": "v", "Metal4": "h"})
+        # the COL Metal4 line runs over column B (0.45 right of the VSS line); a Metal4 jog
+        # joins it to the stack, so the ROW stack above may sit over the COL column
+        m4["COL"] = XS + wSG // 2 + 480          # clear of the array's VSS tie stacks too
+        R("Metal4", m4["COL"], col_y - 150, colx, col_y + 150)
+        # ROW pad just above the ROW poly, left of the SF gate's shield zone (0.45 + pad)
+        rpx = sgx0 - CLR - 150
+        rpy = max(ya0 + max(wSF, wRW) + 350, col_y + 250 + 210 + 250)
         R("GatPoly", rgx0, ya0 + wRW, rgx1, rpy + 150)
         R("GatPoly", min(rgx0, rpx - 150), rpy - 150, max(rgx1, rpx + 150), rpy + 150)
         self.poly_pad(rpx, rpy)
@@ -304,10 +308,10 @@ class PixelBuilder:
 
         # ---- MRST: HV PMOS in an NWell above MDSF: n+ tap at the bottom, drain (FG) next
         l_rst = self.wl("MMRST")[1]
-        nwl = XS + wT2 + 620                       # NWell 0.62 from the TX2 Activ
+        nwl = XS + max(wSG, wT2) + 620             # NWell 0.62 from the SG / TX2 Activ
         nwb = max(yd1, ya0 + wSF) + 620
-        xp = nwl + 650
-        tap = lk.box(xp - 30, nwb + 620, xp + 330, nwb + 620 + 360)
+        xp = nwl + 620
+        tap = lk.box(xp, nwb + 620, xp + 360, nwb + 620 + 360)
         yp = tap.top + 300
         rst = self.pmos("MMRST", xp, yp)
         ra = rst["activ"]
@@ -336,19 +340,22 @@ class PixelBuilder:
         R("GatPoly", ra.right, gate_y - 150, rgx, gate_y + 150)
         R("GatPoly", rgx - 150, gate_y - 150, rgx + 150, rst_y)
         self.poly_pad(rgx, rst_y)
-        self.stack(rgx, rst_y, "Metal5", "RST", {"Metal2": "v", "Metal3": "v", "Metal4": "v"})
+        self.stack(rgx, rst_y, "Metal5", "RST", {"Metal2": "v", "Metal3": "v", "Metal4": "n"})
         # VRST: source contact -> Metal1 straight up -> stack on the VRST line
-        vr_y = rst_y + 250 + 210 + 150             # 'h' pads above the RST 'v' pads (Mn.b)
+        vr_y = rst_y + 300 + 210 + 150             # 'h' pads above the RST Metal4 'n' pad (Mn.b)
         scx, scy = dcx, ra.top - 150
         R("Metal1", scx - 150, scy - 130, scx + 150, vr_y)
         self.stack(scx, vr_y, "Metal5", "VRST", {"Metal2": "h", "Metal3": "h", "Metal4": "h"})
 
         # ---- TX2: gate pad right of its poly on the TX2 line; drain to the Metal3 VDD line
         t2x = XS - 180 - 150                     # TX2 pad left of its poly (col A, above TX)
+        t2s = XS - 500                             # its stack: plate hole clear of the TX2 gate
         cxB = XS + wT2 // 2
         self.cont(cxB, cT2, "h")
-        self.stack(cxB, M3_VDD_Y, "Metal3", "VDD", {"Metal2": "s"})
-        R("Metal1", cxB - 80, cT2, cxB + 80, M3_VDD_Y)
+        # drain -> Metal1 left -> stack to the Metal3 VDD line (hole clear of the TX2 gate)
+        R("Metal1", t2s - 130, cT2 - 80, cxB + 80, cT2 + 80)
+        R("Metal1", t2s - 130, M3_VDD_Y - 180, t2s + 130, cT2 + 80)
+        self.stack(t2s, M3_VDD_Y, "Metal3", "VDD", {"Metal2": "s"})
 
         # ---- TX: stack at its pad, Metal4 jog up to the TX line
         self.stack(txp[0], txp[1], "Metal4", "TX", {"Metal2": "v", "Metal3": "h", "Metal4": "v"})
@@ -426,7 +433,8 @@ class PixelBuilder:
         # TX2 pad on its line
         R("GatPoly", t2x, rows["TX2"] - 150, XS, rows["TX2"] + 150)
         self.poly_pad(t2x, rows["TX2"])
-        self.stack(t2x, rows["TX2"], "Metal5", "TX2", {"Metal2": "h", "Metal3": "h", "Metal4": "v"})
+        R("Metal1", t2s - 130, rows["TX2"] - 130, t2x, rows["TX2"] + 130)
+        self.stack(t2s, rows["TX2"], "Metal5", "TX2", {"Metal2": "h", "Metal3": "h", "Metal4": "v"})
         # Metal4 jogs (TX, ROW) up to their lines
         for net, (x, y) in (("TX", txp), ("ROW", (rpx, rpy))):
             R("Metal4", x - 100, y, x + 100, rows[net] + 150)

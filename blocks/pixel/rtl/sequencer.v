@@ -17,6 +17,17 @@
 //   then idle (init levels); a new frame starts when start=1 (level sensitive), or at
 //   once if FREE_RUN=1.
 //
+// Integrate-while-read (IWR = 1; revision B): the exposure of frame n+1 overlaps the
+// readout of frame n. TX stays low outside the transfer (it isolates the PD from SN, which
+// holds frame n), and AB is the PD's overflow (anti-blooming) drain: the row driver puts
+// AB at its overflow level vabl when ab is low and at its reset level vabr when high.
+// First frame: init, ABOFF, the AB reset pulse in place of txr (S_TXR, txr stays low),
+// exposure, transfer; then after every transfer an AB reset pulse (S_ARST) starts the next
+// exposure before the hold and readout; after the last row, with start (or FREE_RUN), all
+// tx2 drain SN (S_DRAIN, T_DRAIN) and the next transfer follows (S_VLEAD, S_TXX, ...).
+// Exposure in IWR, from the S_ARST fall to txx: T_HOLD + N_ROWS row times
+// + T_DRAIN + T_VRST_LEAD cycles. IWR = 0 is integrate-then-read as above.
+//
 // Active-low outputs: the three lines that must be HIGH at power-up and in reset (AB, TX2,
 // RST: every pixel node defined, toolchain note) leave the module inverted, as ab_n,
 // tx2_n and prst_n, each from its own flip-flop (no decode glitch). So the reset/idle state
@@ -54,6 +65,8 @@
 module sequencer #(
     parameter integer N_ROWS       = 3,
     parameter integer FREE_RUN     = 0,
+    parameter integer IWR          = 0,    // 1: integrate-while-read (see header)
+    parameter integer T_DRAIN      = 50,   // IWR: SN drain (all tx2) before the next transfer
     parameter integer CW           = 16,   // duration counter width
     parameter integer T_INIT       = 30,
     parameter integer T_GUARD      = 2,
@@ -108,7 +121,9 @@ module sequencer #(
                      S_SHS      = 5'd17,
                      S_POSTSHS  = 5'd18,
                      S_ROWHOLD  = 5'd19,  // rst on again, row still selected
-                     S_ROWGAP   = 5'd20;  // row off, before the next row
+                     S_ROWGAP   = 5'd20,  // row off, before the next row
+                     S_ARST     = 5'd21,  // IWR: AB reset pulse (next exposure starts at its fall)
+                     S_DRAIN    = 5'd22;  // IWR: all tx2 high (SN drained) before the next transfer
 
     reg  [4:0]    state, nstate;
     reg  [CW-1:0] cnt, ncnt;
@@ -144,6 +159,8 @@ module sequencer #(
                 S_POSTSHS: d = T_GUARD;
                 S_ROWHOLD: d = T_ROW_HOLD;
                 S_ROWGAP:  d = T_ROW_GAP;
+                S_ARST:    d = T_TXPULSE;
+                S_DRAIN:   d = T_DRAIN;
                 default:   d = 1;
             endcase
             if (d < 1) d = 1;
@@ -172,7 +189,9 @@ module sequencer #(
                 S_VLEAD:   nstate = S_TXX;
                 S_TXX:     nstate = S_VLAG;
                 S_VLAG:    nstate = S_ABGAP;
-                S_ABGAP:   nstate = S_HOLD;
+                S_ABGAP:   nstate = (IWR != 0) ? S_ARST : S_HOLD;
+                S_ARST:    nstate = S_HOLD;
+                S_DRAIN:   nstate = S_VLEAD;
                 S_HOLD:    begin nstate = S_ROWON; nridx = {RW{1'b0}}; end
                 S_ROWON:   nstate = S_RSTSET;
                 S_RSTSET:  nstate = S_SHR;
@@ -185,7 +204,9 @@ module sequencer #(
                 S_ROWHOLD: nstate = S_ROWGAP;
                 S_ROWGAP:  begin
                     if (ridx == LAST_ROW) begin
-                        nstate = S_IDLE;
+                        // IWR: the next exposure already runs (AB reset after the
+                        // transfer); with start (or FREE_RUN) it ends in the next transfer
+                        nstate = ((IWR != 0) && (start || FREE_RUN != 0)) ? S_DRAIN : S_IDLE;
                     end else begin
                         nstate = S_ROWON;
                         nridx  = ridx + ROW_ONE;
@@ -202,10 +223,17 @@ module sequencer #(
     wire [N_ROWS-1:0] one_hot = {{(N_ROWS-1){1'b0}}, 1'b1} << nridx;
     wire n_global_tx2 = (nstate == S_IDLE)  || (nstate == S_INIT) || (nstate == S_ABOFF) ||
                         (nstate == S_TXR)   || (nstate == S_TX2LAG) ||
-                        (nstate == S_EXP);  // SN drained through the exposure: the TX
-                                            // overflow barrier (vtxl) spills into it
-    wire n_ab    = (nstate == S_IDLE) || (nstate == S_INIT) || (nstate == S_HOLD) ||
-                   (nstate >= S_ROWON);
+                        (nstate == S_EXP) ||  // SN drained through the exposure: the TX
+                                              // overflow barrier (vtxl) spills into it
+                        (nstate == S_DRAIN);  // IWR: SN drained before the next transfer
+    // ITR: AB high (PD drained) in idle, hold and readout. IWR: AB high only in idle/init
+    // and in the reset pulses (S_TXR of the first frame, S_ARST after every transfer); low
+    // (the overflow level: the PD integrates the next frame) through hold and readout
+    wire n_ab_itr = (nstate == S_IDLE) || (nstate == S_INIT) || (nstate == S_HOLD) ||
+                    ((nstate >= S_ROWON) && (nstate <= S_ROWGAP));
+    wire n_ab_iwr = (nstate == S_IDLE) || (nstate == S_INIT) || (nstate == S_TXR) ||
+                    (nstate == S_ARST);
+    wire n_ab    = (IWR != 0) ? n_ab_iwr : n_ab_itr;
     wire n_rowon = (nstate >= S_ROWON) && (nstate <= S_ROWHOLD);
     wire n_rstof = (nstate >= S_RSTSET) && (nstate <= S_POSTSHS);
     // logical (active-high) next values of the row lines
@@ -232,7 +260,7 @@ module sequencer #(
             cnt     <= ncnt;
             ridx    <= nridx;
             ab_n    <= ~n_ab;
-            txr     <= (nstate == S_TXR);
+            txr     <= (nstate == S_TXR) && (IWR == 0);   // IWR: the PD reset is AB's
             txx     <= (nstate == S_TXX);
             vrst_hi <= (nstate == S_VLEAD) || (nstate == S_TXX) || (nstate == S_VLAG);
             shr     <= (nstate == S_SHR);

@@ -35,6 +35,8 @@ module tb_sequencer;
     // DUT parameters (forwarded; override with iverilog -P tb_sequencer.NAME=value)
     parameter integer N_ROWS       = 3;
     parameter integer FREE_RUN     = 0;
+    parameter integer IWR          = 0;
+    parameter integer T_DRAIN      = 50;
     parameter integer T_INIT       = 30;
     parameter integer T_GUARD      = 2;
     parameter integer T_TXPULSE    = 50;
@@ -65,7 +67,7 @@ module tb_sequencer;
     wire [N_ROWS-1:0] tx2 = ~tx2_n, rstv = ~prst_n;
 
     sequencer #(
-        .N_ROWS(N_ROWS), .FREE_RUN(FREE_RUN), .T_INIT(T_INIT), .T_GUARD(T_GUARD),
+        .N_ROWS(N_ROWS), .FREE_RUN(FREE_RUN), .IWR(IWR), .T_DRAIN(T_DRAIN), .T_INIT(T_INIT), .T_GUARD(T_GUARD),
         .T_TXPULSE(T_TXPULSE), .T_TX2_LAG(T_TX2_LAG), .T_EXP(T_EXP),
         .T_VRST_LEAD(T_VRST_LEAD), .T_VRST_LAG(T_VRST_LAG), .T_HOLD(T_HOLD),
         .T_ROW_SETUP(T_ROW_SETUP), .T_RST_SETTLE(T_RST_SETTLE), .T_STROBE(T_STROBE),
@@ -127,6 +129,9 @@ module tb_sequencer;
     real m_clear = 0, t_tx2_on = 0;
 
     integer i, r;
+    reg exp_on = 1'b0;       // IWR: an exposure runs (AB reset pulse ended, no transfer since)
+    integer arst_in_frame = 0;
+    real t_exp_start = 0;
     reg txr_r, txr_f, txx_r, txx_f, ab_r, shr_r, shr_f, shs_r, shs_f;
 
     always @(negedge clk) if (rst_n) begin
@@ -159,26 +164,52 @@ module tb_sequencer;
             if (txx_f & ~vrst_hi)        fail("VRST", "vrst_hi falls on the edge txx falls");
             if (vrst_hi & txr)           fail("VRST", "vrst_hi high during the global reset");
             if (vrst_hi & |row)          fail("VRST", "vrst_hi high during the readout");
-            if (ph >= 1 && ph <= 3 && ab) fail("AB_EXP", "AB high between txr and txx");
+            if (IWR == 0 && ph >= 1 && ph <= 3 && ab) fail("AB_EXP", "AB high between txr and txx");
 
-            // ---- frame phase
-            if (txr_r) begin
+            // ---- integrate-while-read rules (IWR = 1): no TX reset (txr) ever; the PD reset
+            // is an AB pulse; a transfer needs an exposure (AB reset) before it and the
+            // previous frame's rows all read; one AB reset per frame, after the transfer and
+            // before the first row; AB stays low (overflow level) while a row is read
+            if (IWR != 0) begin
+                if (txr) fail("IWR_TXR", "txr high in integrate-while-read");
+                if (~ab & p_ab) begin exp_on = 1'b1; t_exp_start = $realtime; end
+                if (ab_r && ph == 4) begin
+                    if (rows_read != 0 || sel != -1) fail("IWR_ARST", "AB reset after the readout began");
+                    arst_in_frame = arst_in_frame + 1;
+                    if (arst_in_frame > 1) fail("IWR_ARST", "more than one AB reset per frame");
+                end
+                if (ab && |row) fail("IWR_AB", "AB high while a row is read (the PD must integrate)");
+                if (txx_r) begin
+                    if (!exp_on) fail("IWR_XFER", "transfer without an AB reset (exposure) before it");
+                    if (ph == 4) fail("IWR_XFER", "transfer before the previous frame's rows were all read");
+                    ph = 3; frames_started = frames_started + 1; t_txx_rise = $realtime;
+                    m_exp = t_txx_rise - t_exp_start;
+                    next_row = 0; rows_read = 0; sel = -1; rp = 0; arst_in_frame = 0;
+                end
+                if (txx_f) begin
+                    if (ph != 3) fail("FRAME", "txx falls out of sequence");
+                    ph = 4; exp_on = 1'b0; w_txx = $realtime - t_txx_rise;
+                end
+            end
+
+            // ---- frame phase (integrate-then-read)
+            if (IWR == 0 && txr_r) begin
                 if (ph != 0 || (frames_started > 0 && rows_read != 0))
                     fail("FRAME", "txr rises before the previous frame's readout ended");
                 ph = 1; frames_started = frames_started + 1;
                 next_row = 0; rows_read = 0; sel = -1; rp = 0;
                 t_txr_rise = $realtime;
             end
-            if (txr_f) begin
+            if (IWR == 0 && txr_f) begin
                 if (ph != 1) fail("FRAME", "txr falls out of sequence");
                 ph = 2; t_txr_fall = $realtime; w_txr = t_txr_fall - t_txr_rise;
             end
-            if (txx_r) begin
+            if (IWR == 0 && txx_r) begin
                 if (ph != 2) fail("FRAME", "txx without a preceding global reset");
                 ph = 3; t_txx_rise = $realtime; m_exp = t_txx_rise - t_txr_fall;
                 if (m_exp != T_EXP * CLK_NS) fail("WIDTH", "exposure txr fall -> txx rise != T_EXP");
             end
-            if (txx_f) begin
+            if (IWR == 0 && txx_f) begin
                 if (ph != 3) fail("FRAME", "txx falls out of sequence");
                 ph = 4; w_txx = $realtime - t_txx_rise;
                 if (w_txx != w_txr) fail("WIDTH", "txx width differs from txr width");
@@ -191,7 +222,7 @@ module tb_sequencer;
                 if (!row[r] && !rstv[r]) fail("READ_SEQ", "rst low on an unselected row");
                 if (row[r] && !p_row[r]) begin                       // row r selected
                     if (ph != 4)       fail("ROW_ORDER", "row selected outside the readout");
-                    if (!ab)           fail("ROW_ORDER", "row selected with AB low");
+                    if (!ab && IWR == 0) fail("ROW_ORDER", "row selected with AB low");
                     if (r != next_row) fail("ROW_ORDER", "row selected out of order (skipped?)");
                     if (!rstv[r] || !p_rst[r])
                         fail("READ_SEQ", "rst not high when the row is selected");

@@ -24,6 +24,7 @@ HERE = Path(__file__).resolve().parent
 FIG = HERE / "figures"
 BLOCK = "pixel"
 CMD = "elpix views --block pixel --figures"
+TIMEOUT = 3600.0     # s per run: the figure benches run on a shared machine
 
 PIN_ROLE = {
     "VDD": ("supply", "analog supply 3.3 V ±10 %; drains of AB, TX2, SF"),
@@ -89,8 +90,10 @@ def _plt():
 
 
 # ------------------------------------------------------------------ figures
-def figures(log=print) -> None:
-    """Rerun the benches behind the plots and write small PNGs to views/figures/."""
+def figures(log=print, only=None) -> None:
+    """Rerun the benches behind the plots and write small PNGs to views/figures/ (`only`: a
+    set of figure keys: transfer, cg_matrix, noise, settling, mc, layout, timing)."""
+    want = lambda k: only is None or k in only  # noqa: E731
     from elpix.bench import load_block
     load_block(BLOCK)
     from pixel.benches import chargesweep, gain, mc, noise, settling
@@ -99,99 +102,114 @@ def figures(log=print) -> None:
     cfg = block_config(BLOCK)["pvt"]
     tt = Point(*cfg.get("nominal", ["mos_tt", 27, 3.3]))
     plt = _plt()
-    # CDS transfer curve and INL at the check points
-    log("figure: CDS transfer curve / INL")
-    pts = check_points(BLOCK)[:3]
-    rows = chargesweep.evaluate(runner.run(chargesweep.jobs(pts), workdir(BLOCK, "ds_chargesweep")))
-    fig, (a1, a2) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
-    for r in rows:
-        if r["ok"]:
-            a1.plot(r["q"] / 1e3, r["cds_col"] * 1e3, "o-", ms=3, label=f"{r['point'].label}: {r['capacity']/1e3:.0f} ke-")
-            a2.plot(r["q"] / 1e3, r["inl"], "o-", ms=3)
-    a1.set_xlabel("photo-charge, ke-"); a1.set_ylabel("CDS at column, mV (dark subtracted)")
-    a1.legend(fontsize=7, title="capacity at INL ≤ 1 %", title_fontsize=7)
-    a2.axhline(1.0, color="r", lw=0.8); a2.set_ylim(0, 5)
-    a2.set_xlabel("photo-charge, ke-"); a2.set_ylabel("INL, % FS (best fit 0..Q)")
-    fig.tight_layout(); fig.savefig(_fig("transfer_inl.png")); plt.close(fig)
-    ds.register_figure(BLOCK, "transfer", _fig("transfer_inl.png"), CMD,
-                       "Chargesweep bench (photo-charge through the photodiode and TX), schematic view.")
-    # CG over the full PVT matrix
-    log("figure: CG over the PVT matrix")
-    from elpix.corners import matrix
-    mpts = matrix(",".join(cfg["corners"]), ",".join(str(t) for t in cfg["temps"]),
-                  ",".join(str(v) for v in cfg["vdds"]))
-    grows = gain.evaluate(runner.run(gain.jobs(mpts), workdir(BLOCK, "ds_gain_matrix")))
-    lim = spec.load(BLOCK)["cg_sg"]
-    fig, ax = plt.subplots(figsize=(8, 3.2), dpi=80)
-    good = [r for r in grows if r["ok"]]
-    ax.plot(range(len(good)), [r["cg_sg"] for r in good], "o", ms=4)
-    ax.axhline(lim.min, color="r", lw=0.8, label=f"limit {lim.limit}")
-    ax.set_xticks(range(len(good)))
-    ax.set_xticklabels([r["point"].label.replace("C/", "/").replace("V", "") for r in good], rotation=90, fontsize=5)
-    ax.set_ylabel("CG at SG, µV/e-")
-    nbad = len(grows) - len(good)
-    ax.set_title(f"{len(good)} of {len(grows)} PVT points ran" + (f" ({nbad} FAILED)" if nbad else "")
-                 + f"; min {min(r['cg_sg'] for r in good):.2f} µV/e-" if good else "", fontsize=8)
-    ax.legend(fontsize=7); fig.tight_layout(); fig.savefig(_fig("cg_matrix.png")); plt.close(fig)
-    ds.register_figure(BLOCK, "cg_matrix", _fig("cg_matrix.png"), CMD,
-                       f"Gain bench at all {len(mpts)} points of block.toml's matrix, schematic view.")
-    # noise spectrum at tt
-    log("figure: noise spectrum")
-    try:
-        nrows = noise.evaluate(runner.run(noise.jobs([tt], form="short", ac_dir=workdir(BLOCK, "ds_noise") / "ac"),
-                                          workdir(BLOCK, "ds_noise")))
-        noise.plot(nrows, _fig("noise.png"))
-        _shrink(_fig("noise.png"))
-        ds.register_figure(BLOCK, "noise", _fig("noise.png"), CMD, "Noise bench (.noise and transient), schematic, tt.")
-    except Exception as exc:   # the noise bench is another helper's and changes under us
-        log(f"  noise figure failed: {exc}")
-    # settling waveform at the check points (+ the model at tt from the last model run)
-    log("figure: settling")
-    srows = settling.evaluate(runner.run(settling.jobs(pts), workdir(BLOCK, "ds_settling")))
-    fig, ax = plt.subplots(figsize=(7, 3.2), dpi=80)
-    for r in srows:
-        if r["ok"]:
-            t0 = r["t"]["t_sw"]
-            m = r["time"] > t0 - 0.2e-6
-            ax.plot((r["time"][m] - t0) * 1e9, r["col"][m],
-                    label=f"{r['point'].label}: {max(r['t_fs_dark'], r['t_release'], r['t_shr_shs']):.0f} ns")
-    mr = model_results_path(BLOCK)
-    if mr.exists():
-        w = json.loads(mr.read_text()).get("waves", {}).get("model")
-        if w:
-            ax.plot(np.array(w[0]) * 1e9, w[1], "k--", lw=0.8, label="Verilog-A model, tt")
-    ax.axvline(300, color="r", lw=0.8, ls=":")
-    ax.set_xlabel("time from row switch, ns"); ax.set_ylabel("column, V"); ax.legend(fontsize=7)
-    fig.tight_layout(); fig.savefig(_fig("settling.png")); plt.close(fig)
-    ds.register_figure(BLOCK, "settling", _fig("settling.png"), CMD,
-                       "Settling bench: full-scale row followed by a dark row on one 2 pF / 5 µA column.")
-    # Monte Carlo histogram
-    log("figure: Monte Carlo")
-    seeds = [mc_seed(11, k) for k in range(40)]
-    out = mc.evaluate(runner.run(mc.jobs(tt, seeds), workdir(BLOCK, "ds_mc")))
-    dark = np.asarray(out["dark_col"]) * 1e3
-    fig, ax = plt.subplots(figsize=(6, 3), dpi=80)
-    ax.hist(dark, bins=12, color="#4477aa", edgecolor="white")
-    ax.set_xlabel("dark CDS output at the column, mV")
-    ax.set_title(f"mismatch MC at {tt.label}, seed 11, {len(dark)} of 40 runs: σ {np.std(dark, ddof=1):.3f} mV "
-                 f"(limit {spec.load(BLOCK)['mc_sigma_dark'].limit})", fontsize=8)
-    fig.tight_layout(); fig.savefig(_fig("mc_hist.png")); plt.close(fig)
-    ds.register_figure(BLOCK, "mc", _fig("mc_hist.png"), CMD, "Fixed-seed mismatch Monte Carlo (kit _mismatch sections).")
-    # layout with the photodiode outlined
-    log("figure: layout")
-    from elpix.views.build import layout as build_layout
-    lay = build_layout(BLOCK)
-    layout_picture(lay["pixel_gds"], lay["pixel_cell"], _fig("layout_pd.png"))
-    ds.register_figure(BLOCK, "layout", _fig("layout_pd.png"), CMD,
-                       f"Generated pixel cell ({lay['pitch_um']:g} µm pitch); red outline: photodiode "
-                       f"({lay['pd_area_um2']:.2f} µm², fill factor {100 * lay['fill_factor']:.1f} %).")
-    # timing diagram from the sequencer
-    log("figure: timing")
-    timing_picture(_fig("timing.png"))
-    ds.register_figure(BLOCK, "timing", _fig("timing.png"), CMD,
-                       "Outputs of the Verilog sequencer (rtl/sequencer.v, Verilator in ngspice d_cosim), one frame, "
-                       "timing from operating_point.toml.")
-
+    # CDS transfer curve and INL at tt
+    if want("transfer"):
+        log("figure: CDS transfer curve / INL")
+        pts = check_points(BLOCK)[:3]
+        rows = chargesweep.evaluate(runner.run(chargesweep.jobs([tt]), workdir(BLOCK, "ds_chargesweep"), timeout=TIMEOUT))
+        fig, (a1, a2) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
+        for r in rows:
+            if r["ok"]:
+                a1.plot(r["q"] / 1e3, r["cds_col"] * 1e3, "o-", ms=3, label=f"{r['point'].label}: {r['capacity']/1e3:.0f} ke-")
+                a2.plot(r["q"] / 1e3, r["inl"], "o-", ms=3)
+        a1.set_xlabel("photo-charge, ke-"); a1.set_ylabel("CDS at column, mV (dark subtracted)")
+        a1.legend(fontsize=7, title="capacity at INL ≤ 1 %", title_fontsize=7)
+        a2.axhline(1.0, color="r", lw=0.8); a2.set_ylim(0, 5)
+        a2.set_xlabel("photo-charge, ke-"); a2.set_ylabel("INL, % FS (best fit 0..Q)")
+        fig.tight_layout(); fig.savefig(_fig("transfer_inl.png")); plt.close(fig)
+        ds.register_figure(BLOCK, "transfer", _fig("transfer_inl.png"), CMD,
+                           "Chargesweep bench (photo-charge through the photodiode and TX), schematic view, tt.")
+        # CG over the full PVT matrix
+    
+    if want("cg_matrix"):
+        log("figure: CG over the PVT matrix")
+        from elpix.corners import matrix
+        mpts = matrix(",".join(cfg["corners"]), ",".join(str(t) for t in cfg["temps"]),
+                      ",".join(str(v) for v in cfg["vdds"]))
+        # two packets per point (dark and 10 ke-): CG is the slope through the dark run, as the bench's fit
+        grows = gain.evaluate(runner.run(gain.jobs(mpts, packets=(0, 10000)), workdir(BLOCK, "ds_gain_matrix"), timeout=TIMEOUT))
+        lim = spec.load(BLOCK)["cg_sg"]
+        fig, ax = plt.subplots(figsize=(8, 3.2), dpi=80)
+        good = [r for r in grows if r["ok"]]
+        ax.plot(range(len(good)), [r["cg_sg"] for r in good], "o", ms=4)
+        ax.axhline(lim.min, color="r", lw=0.8, label=f"limit {lim.limit}")
+        ax.set_xticks(range(len(good)))
+        ax.set_xticklabels([r["point"].label.replace("C/", "/").replace("V", "") for r in good], rotation=90, fontsize=5)
+        ax.set_ylabel("CG at SG, µV/e-")
+        nbad = len(grows) - len(good)
+        ax.set_title(f"{len(good)} of {len(grows)} PVT points ran" + (f" ({nbad} FAILED)" if nbad else "")
+                     + f"; min {min(r['cg_sg'] for r in good):.2f} µV/e-" if good else "", fontsize=8)
+        ax.legend(fontsize=7); fig.tight_layout(); fig.savefig(_fig("cg_matrix.png")); plt.close(fig)
+        ds.register_figure(BLOCK, "cg_matrix", _fig("cg_matrix.png"), CMD,
+                           f"Gain bench (dark and 10 ke- packets) at all {len(mpts)} points of block.toml's matrix, schematic view.")
+        # noise spectrum at tt
+    
+    if want("noise"):
+        log("figure: noise spectrum")
+        try:
+            nrows = noise.evaluate(runner.run(noise.jobs([tt], form="short", ac_dir=workdir(BLOCK, "ds_noise") / "ac"),
+                                              workdir(BLOCK, "ds_noise"), timeout=TIMEOUT))
+            noise.plot(nrows, _fig("noise.png"))
+            _shrink(_fig("noise.png"))
+            ds.register_figure(BLOCK, "noise", _fig("noise.png"), CMD, "Noise bench (.noise and transient), schematic, tt.")
+        except Exception as exc:   # the noise bench is another helper's and changes under us
+            log(f"  noise figure failed: {exc}")
+        # settling waveform at the check points (+ the model at tt from the last model run)
+    
+    if want("settling"):
+        log("figure: settling")
+        srows = settling.evaluate(runner.run(settling.jobs([tt], charges=(0, 20000, 100000)),
+                                             workdir(BLOCK, "ds_settling"), timeout=TIMEOUT))
+        fig, ax = plt.subplots(figsize=(8, 3.4), dpi=80)
+        for r in srows:
+            if r["ok"]:
+                for q, v in sorted(r.get("per_q", {}).items()):
+                    t0 = v["t"]["row_on0"]
+                    m = v["time"] > t0 - 0.2e-6
+                    ax.plot((v["time"][m] - t0) * 1e9, v["col"][m], lw=0.8,
+                            label=f"{r['point'].label}, row A {q / 1e3:g} ke- (worst {r['settling']:.0f} ns)")
+        mr = model_results_path(BLOCK)
+        if mr.exists():
+            w = json.loads(mr.read_text()).get("waves", {}).get("model")
+            if w:
+                ax.plot(np.array(w[0]) * 1e9, w[1], "k--", lw=0.8, label="Verilog-A model, tt, 20 ke-")
+        ax.set_xlabel("time from row A select, ns"); ax.set_ylabel("column, V"); ax.legend(fontsize=7)
+        fig.tight_layout(); fig.savefig(_fig("settling.png")); plt.close(fig)
+        ds.register_figure(BLOCK, "settling", _fig("settling.png"), CMD,
+                           "Settling bench at tt: row A (dark, full scale, over-exposed) then dark row B on one 2 pF / 5 µA "
+                           "column; dashed: the Verilog-A model (last `elpix views --only model`).")
+        # Monte Carlo histogram
+    
+    if want("mc"):
+        log("figure: Monte Carlo")
+        seeds = [mc_seed(11, k) for k in range(20)]
+        out = mc.evaluate(runner.run(mc.jobs(tt, seeds), workdir(BLOCK, "ds_mc"), timeout=TIMEOUT))
+        dark = np.asarray(out["dark_col"]) * 1e3
+        fig, ax = plt.subplots(figsize=(6, 3), dpi=80)
+        ax.hist(dark, bins=12, color="#4477aa", edgecolor="white")
+        ax.set_xlabel("dark CDS output at the column, mV")
+        ax.set_title(f"mismatch MC at {tt.label}, seed 11, {len(dark)} of {len(seeds)} runs: σ {np.std(dark, ddof=1):.3f} mV "
+                     f"(limit {spec.load(BLOCK)['mc_sigma_dark'].limit})", fontsize=8)
+        fig.tight_layout(); fig.savefig(_fig("mc_hist.png")); plt.close(fig)
+        ds.register_figure(BLOCK, "mc", _fig("mc_hist.png"), CMD, "Fixed-seed mismatch Monte Carlo (kit _mismatch sections).")
+        # layout with the photodiode outlined
+    
+    if want("layout"):
+        log("figure: layout")
+        from elpix.views.build import layout as build_layout
+        lay = build_layout(BLOCK)
+        layout_picture(lay["pixel_gds"], lay["pixel_cell"], _fig("layout_pd.png"))
+        ds.register_figure(BLOCK, "layout", _fig("layout_pd.png"), CMD,
+                           f"Generated pixel cell ({lay['pitch_um']:g} µm pitch); red outline: photodiode "
+                           f"({lay['pd_area_um2']:.2f} µm², fill factor {100 * lay['fill_factor']:.1f} %).")
+        # timing diagram from the sequencer
+    
+    if want("timing"):
+        log("figure: timing")
+        timing_picture(_fig("timing.png"))
+        ds.register_figure(BLOCK, "timing", _fig("timing.png"), CMD,
+                           "Outputs of the Verilog sequencer (rtl/sequencer.v, Verilator in ngspice d_cosim), one frame, "
+                           "timing from operating_point.toml.")
 
 def _shrink(png: Path, width: int = 800) -> None:
     """Re-save a PNG at most `width` px wide (committed figures stay small)."""
@@ -214,7 +232,7 @@ def layout_picture(gds: Path, cell: str, png: Path) -> None:
     top = ly.cell(cell)
     layers = [("Activ", (1, 0), "#2ca02c"), ("GatPoly", (5, 0), "#d62728"), ("Metal1", (8, 0), "#1f77b4"),
               ("Metal2", (10, 0), "#9467bd"), ("Metal3", (30, 0), "#ff7f0e"), ("Metal4", (50, 0), "#8c564b")]
-    fig, ax = plt.subplots(figsize=(4.6, 4.6), dpi=80)
+    fig, ax = plt.subplots(figsize=(5.6, 4.4), dpi=80)
     for name, (l, d), col in layers:
         li = ly.find_layer(l, d)
         if li is None:
@@ -234,7 +252,7 @@ def layout_picture(gds: Path, cell: str, png: Path) -> None:
     ax.set_ylim(b.bottom * ly.dbu, b.top * ly.dbu)
     ax.set_aspect("equal")
     ax.set_xlabel("µm")
-    ax.legend(fontsize=6, loc="upper right", framealpha=0.8)
+    ax.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0))
     fig.tight_layout()
     fig.savefig(png)
     plt.close(fig)

@@ -10,9 +10,9 @@ each free parameter is tied to the figure it dominates (PAIRS: FG capacitance <-
 SF slope <- column/SG gain ratio, SF threshold <- column reset level, SG threshold <- dark
 CDS level, RST overlap <- reset-release step, SF strength <- SHR-to-SHS settling) and all
 move together by secant steps. The comparison then checks the figures that were not fitted
-directly (CG at the column, the worst settling time, the dark column level, partial readout)
-and re-checks the fitted ones against today's netlist: a schematic change shows up as a
-deviation until the cards are refitted.
+directly (CG at the column, the bench's worst settling time over all charges, the dark
+column level, partial readout) and re-checks the fitted ones against today's netlist: a
+schematic change shows up as a deviation until the cards are refitted.
 """
 from __future__ import annotations
 
@@ -22,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from elpix import BLOCKS, BUILD, runner
+from elpix import BUILD, runner
 from elpix.bench import use_netlist
 from elpix.corners import FAST_HOT_HIGH, SLOW_COLD_LOW, TYPICAL
 from elpix.views import vamodel
@@ -36,6 +36,15 @@ PINS = ["VDD", "VSS", "VRST", "AB", "TX", "TX2", "RST", "ROW", "COL"]
 POINTS = [TYPICAL, SLOW_COLD_LOW, FAST_HOT_HIGH]
 TOL = {"cg_sg": 3.0, "cg_col": 3.0, "settling": 10.0}    # % (issue 17)
 FIT_PACKETS = (0, 15000)     # e-: the fit's gain runs (the comparison uses the bench's own)
+FIT_CHARGES = (0, 20000)     # e- in the settling bench's row A during the fit (dark, full scale)
+
+# parameter <- the figure it dominates (space, first slope guess, bounds); see vamodel.fit_secant
+PAIRS = [("cfg", "cg_sg", "log", -0.8, (0.5e-15, 30e-15)),
+         ("n_sf", "sf_ratio", "log", -1.0, (1.0, 2.0)),
+         ("vt_sf", "col_shr", "lin", -0.85, (-0.5, 2.0)),
+         ("vt_sg", "dark_fg", "lin", -0.5, (-0.5, 2.5)),
+         ("c_rst", "step_release", "log", 0.7, (0.005e-15, 5e-15)),
+         ("k_sf", "t_signal", "log", -0.5, (5e-6, 5e-3))]
 
 
 def card_name(p) -> str:
@@ -44,6 +53,11 @@ def card_name(p) -> str:
 
 def cards() -> dict[str, dict[str, float]]:
     return vamodel.load_cards(PARAMS) if PARAMS.exists() else {}
+
+
+def cards_meta() -> dict:
+    import tomllib
+    return tomllib.loads(PARAMS.read_text()).get("meta", {}) if PARAMS.exists() else {}
 
 
 def model_netlist(p, params: dict[str, float] | None = None, tag: str = "") -> Path:
@@ -57,7 +71,31 @@ def model_netlist(p, params: dict[str, float] | None = None, tag: str = "") -> P
                            BUILD / "views" / "model" / f"pixel_model_{p.tag}{tag}.spice")
 
 
-def _jobs(points, netlists, benches, packets=gain.PACKETS):
+# ------------------------------------------------------------------ figures from the benches
+def settle_figs(row: dict) -> dict:
+    """Settling figures of one bench row: the bench's worst time, its SHR-to-SHS time and the
+    reset-release step of the dark row B (column at B's SHR minus at B's RST opening)."""
+    d = {"settling": row["settling"], "t_signal": row.get("t_signal", row.get("t_shr_shs"))}
+    per = row.get("per_q", {})
+    if per:
+        v = per.get(20000, per[max(per)])          # full scale (or the largest charge run)
+        t = v["t"]
+        dark = per[min(per)]
+        d["step_release"] = float(np.interp(dark["t"]["shr1"], dark["time"], dark["col"]) -
+                                  np.interp(dark["t"]["rst_off1"], dark["time"], dark["col"]))
+        d["_wave"] = (v["time"] - t["row_on0"], v["col"])
+    return d
+
+
+def gain_figs(g: dict, rs) -> dict:
+    d = {x: g[x] for x in ("cg_sg", "cg_col", "dark_fg", "dark_col")}
+    d["sf_ratio"] = g["cg_col"] / g["cg_sg"]
+    dark = min((r for r in rs if r.name.startswith("gain")), key=lambda r: r.job.meta["q"])
+    d["col_shr"] = gain.sample(dark, "v(col)", dark.job.meta["t"]["shr"])
+    return d
+
+
+def _jobs(points, netlists, benches, packets=gain.PACKETS, charges=None):
     """Jobs of the named benches at each point with that point's netlist (None = schematic)."""
     out = []
     for p in points:
@@ -66,7 +104,7 @@ def _jobs(points, netlists, benches, packets=gain.PACKETS):
             if "gain" in benches:
                 out += gain.jobs([p], packets=packets)
             if "settling" in benches:
-                out += settling.jobs([p])
+                out += settling.jobs([p]) if charges is None else settling.jobs([p], charges=charges)
             if "partial" in benches:
                 out += partial.jobs([p])
         finally:
@@ -75,13 +113,13 @@ def _jobs(points, netlists, benches, packets=gain.PACKETS):
 
 
 def figures(points, view: str = "model", benches=("gain", "settling"), workdir: Path | None = None,
-            params: dict | None = None, timeout: float = 300.0, progress: bool = False,
-            packets=gain.PACKETS) -> dict:
+            params: dict | None = None, timeout: float = 900.0, progress: bool = False,
+            packets=gain.PACKETS, charges=None) -> dict:
     """{point: {figure: value}} from the benches on the model (view 'model') or the schematic."""
     nets = {}
     if view == "model":
         nets = {p: model_netlist(p, params.get(p) if params else None) for p in points}
-    jobs = _jobs(points, nets, benches, packets)
+    jobs = _jobs(points, nets, benches, packets, charges)
     wd = workdir or BUILD / "views" / "run" / view
     t0 = time.time()
     res = runner.run(jobs, wd, timeout=timeout, progress=progress)
@@ -92,17 +130,15 @@ def figures(points, view: str = "model", benches=("gain", "settling"), workdir: 
         for row in gain.evaluate([r for r in res if kind(r) == "gain"]):
             d = out[row["point"]]
             if row["ok"]:
-                d.update({k: row[k] for k in ("cg_sg", "cg_col", "dark_fg", "dark_col")})
+                d.update(gain_figs(row, [r for r in res if r.job.meta.get("point") == row["point"]
+                                         and kind(r) == "gain"]))
             else:
                 d["error"] = row["error"]
     if "settling" in benches:
         for row in settling.evaluate([r for r in res if kind(r) == "settle"]):
             d = out[row["point"]]
             if row["ok"]:
-                d.update({k: row[k] for k in ("t_fs_dark", "t_release", "t_shr_shs", "step_fs_dark",
-                                              "step_release", "step_shr_shs")})
-                d["settling"] = max(row["t_fs_dark"], row["t_release"], row["t_shr_shs"])
-                d["_wave"] = (row["time"] - row["t"]["t_sw"], row["col"])
+                d.update(settle_figs(row))
             else:
                 d["error"] = row["error"]
     if "partial" in benches:
@@ -117,44 +153,37 @@ def figures(points, view: str = "model", benches=("gain", "settling"), workdir: 
     return out
 
 
+# ------------------------------------------------------------------ fit
 def _batch(requests: dict, tag: str) -> dict:
     """{point: params} -> {point: figures}: every model run of an iteration in one runner batch."""
     jobs = []
     for p, params in requests.items():
         use_netlist("pixel", model_netlist(p, params, tag=f"_{tag}"))
         try:
-            jobs += gain.jobs([p], packets=FIT_PACKETS) + settling.jobs([p])
+            jobs += gain.jobs([p], packets=FIT_PACKETS) + settling.jobs([p], charges=FIT_CHARGES)
         finally:
             use_netlist("pixel", None)
-    res = runner.run(jobs, BUILD / "views" / "fit" / tag, timeout=900, progress=False)
+    res = runner.run(jobs, BUILD / "views" / "fit" / tag, timeout=3600, progress=False)
     return {p: _figs([r for r in res if r.job.meta.get("point") == p]) for p in requests}
 
 
 def _figs(rs) -> dict:
     """Fit figures of one point from its gain and settling runs."""
-    d: dict = {}
     g = gain.evaluate([r for r in rs if r.name.startswith("gain")])
     s = settling.evaluate([r for r in rs if r.name.startswith("settle")])
     if not g or not g[0]["ok"] or not s or not s[0]["ok"]:
-        d["error"] = (g[0].get("error") if g and not g[0]["ok"] else None) or \
+        err = (g[0].get("error") if g and not g[0]["ok"] else None) or \
             (s[0].get("error") if s and not s[0]["ok"] else "missing run")
-        return d
-    d.update({x: g[0][x] for x in ("cg_sg", "cg_col", "dark_fg", "dark_col")})
-    d["sf_ratio"] = g[0]["cg_col"] / g[0]["cg_sg"]
-    dark = min((r for r in rs if r.name.startswith("gain")), key=lambda r: r.job.meta["q"])
-    d["col_shr"] = gain.sample(dark, "v(col)", dark.job.meta["t"]["shr"])
-    d.update({x: s[0][x] for x in ("t_fs_dark", "t_release", "t_shr_shs", "step_release")})
-    d["settling"] = max(s[0]["t_fs_dark"], s[0]["t_release"], s[0]["t_shr_shs"])
+        return {"error": err}
+    d = gain_figs(g[0], rs)
+    d.update({k: v for k, v in settle_figs(s[0]).items() if not k.startswith("_")})
     return d
 
 
-# parameter <- the figure it dominates (space, first slope guess, bounds); see vamodel.fit_secant
-PAIRS = [("cfg", "cg_sg", "log", -0.8, (0.5e-15, 30e-15)),
-         ("n_sf", "sf_ratio", "log", -1.0, (1.0, 2.0)),
-         ("vt_sf", "col_shr", "lin", -0.85, (-0.5, 2.0)),
-         ("vt_sg", "dark_fg", "lin", -0.5, (-0.5, 2.5)),
-         ("c_rst", "step_release", "log", 0.7, (0.005e-15, 5e-15)),
-         ("k_sf", "t_shr_shs", "log", -0.5, (5e-6, 5e-3))]
+def _ref_runs(points) -> dict:
+    jobs = gain.jobs(points, packets=FIT_PACKETS) + settling.jobs(points, charges=FIT_CHARGES)
+    res = runner.run(jobs, BUILD / "views" / "fit" / "schematic", timeout=3600, progress=False)
+    return {p: [r for r in res if r.job.meta.get("point") == p] for p in points}
 
 
 def fit(points=POINTS, iters: int = 8, log=print) -> dict:
@@ -190,13 +219,8 @@ def fit(points=POINTS, iters: int = 8, log=print) -> dict:
     return out
 
 
-def _ref_runs(points) -> dict:
-    jobs = gain.jobs(points, packets=FIT_PACKETS) + settling.jobs(points)
-    res = runner.run(jobs, BUILD / "views" / "fit" / "schematic", timeout=900, progress=False)
-    return {p: [r for r in res if r.job.meta.get("point") == p] for p in points}
-
-
-def compare(points=POINTS, benches=("gain", "settling", "partial")) -> list[dict]:
+# ------------------------------------------------------------------ comparison
+def compare(points=POINTS, benches=("gain", "settling", "partial")):
     """Model vs schematic at each point: one row per (point, figure) with the deviation."""
     ref = figures(points, "schematic", benches=benches)
     got = figures(points, "model", benches=benches)
@@ -212,11 +236,6 @@ def compare(points=POINTS, benches=("gain", "settling", "partial")) -> list[dict
     return rows, ref, got
 
 
-def cards_meta() -> dict:
-    import tomllib
-    return tomllib.loads(PARAMS.read_text()).get("meta", {}) if PARAMS.exists() else {}
-
-
 def waves_for_plot(ref: dict, got: dict) -> dict:
     """Column waveforms of the settling bench at tt, schematic and model (for the datasheet)."""
     out = {}
@@ -224,7 +243,7 @@ def waves_for_plot(ref: dict, got: dict) -> dict:
         w = d.get(TYPICAL, {}).get("_wave")
         if w is not None:
             t, v = w
-            m = (t > -0.3e-6)
+            m = t > -0.2e-6
             k = max(1, int(m.sum() // 600))
             out[view] = [list(map(float, t[m][::k])), list(map(float, v[m][::k]))]
     return out
@@ -250,7 +269,7 @@ def frame_speedup(point=TYPICAL) -> dict:
     return out
 
 
-def runner_cpu(job, wd: Path, timeout: float = 1200.0) -> dict:
+def runner_cpu(job, wd: Path, timeout: float = 1800.0) -> dict:
     """Run one deck with `ngspice -b` in wd; CPU seconds (user + sys) of the child."""
     import os
     import resource

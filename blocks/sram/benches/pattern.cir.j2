@@ -14,12 +14,14 @@ V{{ pin }} {{ pin|lower }} 0 PWL({{ pwl }})
 CL{{ c }} do{{ c }} 0 {{ cload }}
 {%- endfor %}
 XMEM {{ ports|join(' ') }} {{ top }}
+{#- uic: the transient starts from these cell states and 0 V elsewhere, without an operating
+    point (gmin stepping on 3000 devices costs more than the first idle cycle) #}
 {%- for line in ic %}
 .ic {{ line }}
 {%- endfor %}
 .control
 save {{ saves|join(' ') }}
-tran {{ step }} {{ tstop }} 0 {{ maxstep }}
+tran {{ step }} {{ tstop }} 0 {{ maxstep }} uic
 write @RAW@ {{ saves|join(' ') }}
 .endc
 .end

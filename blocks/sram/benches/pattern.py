@@ -144,7 +144,7 @@ def deck(name: str, p, rows: int = 16, cols: int = 16, form: str = "short", name
                   library=devices(BLOCK)["library"], corner=p.corner, temp=p.temp, vdd=p.vdd,
                   macro=netlist, sources=src, cload=f"{cload:g}", ports=ports,
                   top=macro.name(rows, cols), ic=ic, saves=saves, step=f"{T / 100:g}",
-                  tstop=f"{tstop:g}", maxstep=f"{T / 40:g}", reltol="1e-3")
+                  tstop=f"{tstop:g}", maxstep=f"{T / 20:g}", reltol="1e-3")
     meta = {"point": p, "T": T, "cycles": cyc, "marks": marks, "tail": tail_idx, "rows": rows,
             "cols": cols, "n_stop": len(cyc), "init": init}
     return Job(name, text, tstop=tstop, meta=meta)

@@ -1,6 +1,7 @@
 """Verilog-A behavioural models: OpenVAF compile to OSDI (under build/), a wrapper subckt
 with the cell's pins so that the block's own benches simulate the model unchanged
-(elpix.bench.use_netlist), parameter cards in TOML, and a generic least-squares fit.
+(elpix.bench.use_netlist), parameter cards in TOML, and a paired-secant parameter
+extraction (fit_secant: few simulations per step, all cards in one batch).
 
 The wrapper loads the OSDI file itself (`pre_osdi` in a .control block of the included
 file: ngspice gathers .control blocks from includes), so no bench deck changes.
@@ -95,66 +96,6 @@ def wrapper(cell: str, pins: list[str], va: Path, params: dict[str, float], out:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return out
-
-
-def fit_batched(evaluate, x0s: dict, free: list[str], bounds: dict[str, tuple[float, float]],
-                iters: int = 8, step: float = 0.03, log=print) -> dict:
-    """Levenberg-Marquardt on several independent cards at once, every simulation of an
-    iteration in one batch: evaluate({card: [params, ...]}) -> {card: [residual vector, ...]}.
-    Each iteration runs the centre, one finite-difference point per free parameter and three
-    damped steps, for every card together (so a parallel runner is kept busy).
-    Parameters are scaled by their start value; bounds are clipped. Returns
-    {card: (params, cost)}."""
-    import numpy as np
-
-    cards = list(x0s)
-    scale = {c: np.array([abs(x0s[c][k]) or 1.0 for k in free]) for c in cards}
-    lo = {c: np.array([bounds.get(k, (-np.inf, np.inf))[0] for k in free]) / scale[c] for c in cards}
-    hi = {c: np.array([bounds.get(k, (-np.inf, np.inf))[1] for k in free]) / scale[c] for c in cards}
-    z = {c: np.clip(np.ones(len(free)), lo[c], hi[c]) for c in cards}
-    lam = {c: 1e-2 for c in cards}
-    par = lambda c, zz: dict(x0s[c], **{k: float(v * s) for k, v, s in zip(free, zz, scale[c])})  # noqa: E731
-    clean = lambda r: np.where(np.isfinite(np.asarray(r, float)), np.asarray(r, float), 1e3)  # noqa: E731
-    best = {}
-    for it in range(iters):
-        # centre + Jacobian columns
-        req = {}
-        for c in cards:
-            pts = [z[c]]
-            for j in range(len(free)):
-                zz = z[c].copy()
-                h = step if zz[j] + step <= hi[c][j] else -step
-                zz[j] += h
-                pts.append(zz)
-            req[c] = pts
-        got = evaluate({c: [par(c, zz) for zz in req[c]] for c in cards})
-        steps = {}
-        for c in cards:
-            r0 = clean(got[c][0])
-            cost = 0.5 * float(r0 @ r0)
-            if c not in best or cost < best[c][1]:
-                best[c] = (par(c, z[c]), cost)
-            J = np.column_stack([(clean(got[c][j + 1]) - r0) / (req[c][j + 1][j] - z[c][j])
-                                 for j in range(len(free))])
-            g, A = J.T @ r0, J.T @ J
-            cand = []
-            for m in (0.1, 1.0, 10.0):
-                d = np.linalg.solve(A + lam[c] * m * np.diag(np.diag(A) + 1e-12), -g)
-                cand.append((m, np.clip(z[c] + d, lo[c], hi[c])))
-            steps[c] = cand
-            log(f"  [{c}] iteration {it}: cost {cost:.4g}, residuals {np.round(r0, 2).tolist()}")
-        got = evaluate({c: [par(c, zz) for _, zz in steps[c]] for c in cards})
-        for c in cards:
-            costs = [0.5 * float(clean(r) @ clean(r)) for r in got[c]]
-            k = int(np.argmin(costs))
-            if costs[k] < best[c][1]:
-                m, zz = steps[c][k]
-                z[c] = zz
-                best[c] = (par(c, zz), costs[k])
-                lam[c] = max(lam[c] * m * 0.5, 1e-6)
-            else:
-                lam[c] *= 20
-    return best
 
 
 def fit_secant(evaluate, x0s: dict, pairs: list[tuple], iters: int = 8, tol: float = 0.005,

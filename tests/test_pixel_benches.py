@@ -1,0 +1,117 @@
+"""Pixel benches of revision B (benches issue): the drive modes, the model-leakage
+compensation, the droop's GMIN split, the TX2 minimum-width fault and `elpix sim all`.
+The spec rows themselves are held by tests/test_speccheck.py."""
+from __future__ import annotations
+
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from elpix import BUILD, REPO, runner, spec
+from elpix.bench import load_block, use_netlist, workdir
+from elpix.corners import Point
+from elpix.netlist import devices
+
+load_block("pixel")
+from pixel import drive  # noqa: E402
+from pixel.benches import droop, gain, residual  # noqa: E402
+
+
+def _at(pwl, t):
+    ts, vs = zip(*pwl)
+    return float(np.interp(t, ts, vs))
+
+
+def test_drive_row_off_gap_and_row_time():
+    """Every read ends with RST on, then ROW off, and the next row comes t_row_gap later;
+    the instants follow operating_point.toml (the file the RTL parameters come from)."""
+    op = drive.operating_point()
+    T = {k: v * 1e-9 for k, v in op["timing"].items()}
+    f = drive.frame(3.3, reads=2)
+    t = f.t
+    assert np.isclose(t["row_off0"] - t["rst_on0"], T["t_row_hold"])
+    assert np.isclose(t["row_on1"] - t["row_off0"], T["t_row_gap"])
+    assert np.isclose(t["rst_off0"] - t["row_on0"], T["t_row_setup"])
+    assert _at(f.pwl["ROW"], (t["row_off0"] + t["row_on1"]) / 2) == 0.0
+    row_time = t["row_on1"] - t["row_on0"]
+    assert np.isclose(row_time, T["t_row_setup"] + T["t_rst_settle"] + T["t_clear"] + T["t_shs_settle"]
+                      + 100e-9 + T["t_row_hold"] + T["t_row_gap"])
+
+
+def test_drive_integrate_while_read():
+    """IWR: TX at 0 outside the transfer (no overflow into SN), AB at its overflow level
+    through hold and readout, the PD reset an AB pulse to vabr; ITR keeps AB at vabh."""
+    op = drive.operating_point()
+    L = {k: drive.level(op, k, 3.3) for k in op["levels"]}
+    fi, ft = drive.frame(3.3, mode="iwr"), drive.frame(3.3)
+    for tt in (fi.t["exp_start"] + 50e-9, fi.t["hold_light_on"], fi.t["shr"], fi.t["shs"]):
+        assert _at(fi.pwl["TX"], tt) == 0.0
+        assert _at(fi.pwl["AB"], tt) == L["vabl"]
+    assert max(v for _, v in fi.pwl["AB"]) == L["vabr"]
+    assert _at(ft.pwl["AB"], ft.t["shr"]) == L["vabh"]
+    assert _at(ft.pwl["TX"], ft.t["exp_start"] + 50e-9) == L["vtxl"]
+    with pytest.raises(ValueError):
+        drive.frame(3.3, mode="xyz")
+
+
+def test_back_to_back_frames_light_in_first():
+    f = drive.frame(3.3, frames=2, light_frame=0, clears=2)
+    assert f.t["light_off"] < f.t["shr0"] < f.t["shr1"] == f.t["shr"]
+    assert "shs0_1" in f.t
+
+
+def test_pd_leak_table_is_the_dantenna_reverse_current():
+    v, i = gain.pd_leak_table(85.0)
+    v, i = np.array(v), np.array(i)
+    assert np.all(i[(v > 0) & (v < 4)] > 0)                      # reverse current, positive
+    pd = devices((REPO / "blocks/pixel/netlist/pixel.spice").read_text())["DDPD"]
+    area_um2 = pd["w"] * pd["l"] * 1e12
+    i1 = float(np.interp(1.0, v, i))
+    # toolchain note: ~9 pA/um2 at 85 C near 0.5 V (breakdown tail, grows with V)
+    assert 3e-12 * area_um2 < i1 < 40e-12 * area_um2, i1
+
+
+@pytest.fixture(scope="module")
+def droop_rows():
+    pts = [Point("mos_tt", 85.0, 3.3)]
+    return droop.evaluate(droop.run(pts, workdir("pixel", "test_droop"), timeout=1800))
+
+
+def test_droop_gmin_removed_and_split_closes(droop_rows):
+    """GMIN = 1e-15 S x (V_other - V_SN) of TX and TX2 is removed; the physical current equals
+    the sum of the PSP103 OPP terminal currents (closure); the split's parts add up."""
+    (r,) = droop_rows
+    assert r["ok"], r.get("error")
+    for q in (0, droop.Q_FS):
+        s = r[f"split_q{q}"]
+        assert s["gmin"] > 1e-15, s                  # (VDD - V_SN) + (V_PD - V_SN) volts x 1 fS
+        assert abs(s["closure"]) < 0.05 * abs(s["physical"]) + 1e-18, s
+        parts = sum(s["parts"].values())
+        assert abs(parts - s["opp_sum"]) < 0.05 * abs(s["opp_sum"]) + 1e-18, (parts, s["opp_sum"])
+        assert r[f"droop_q{q}"] > r[f"droop_model_q{q}"]   # GMIN opposes the junction leakage
+
+
+def test_clear_residual_catches_min_width_tx2():
+    """Planted fault (brief): TX2 cut to the kit's minimum HV NMOS width (0.30 um). With the
+    clear time chosen with >= 10 % margin at the worst point, the clear residual must miss."""
+    sys.path.insert(0, str(REPO / "blocks" / "pixel"))
+    import benchreport
+    use_netlist("pixel", benchreport.tx2_min_netlist())
+    try:
+        rows = residual.evaluate(runner.run(
+            residual.jobs([benchreport.clear_worst_point()], charges=(residual.Q_FS,), frames=1,
+                          prefix="tx2min"), workdir("pixel", "test_tx2min"), timeout=1800, progress=False))
+    finally:
+        use_netlist("pixel", None)
+    (r,) = rows
+    assert r["ok"], r.get("error")
+    lim = spec.load("pixel")["clear_residual"]
+    assert not lim.passes(abs(r["clear_residual"])), r["clear_residual"]
+
+
+def test_sim_all_rejects_bad_input():
+    p = subprocess.run([sys.executable, "-m", "elpix.cli", "sim", "all", "--corner", "mos_xx"],
+                       capture_output=True, text=True, timeout=120)
+    assert p.returncode == 2 and "unknown corner" in p.stderr

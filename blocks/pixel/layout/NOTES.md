@@ -73,3 +73,28 @@ faulty variants), src/elpix/{layoutkit,drc,lvs}.py, tests/test_layout.py.
   /tmp/via_stack_code_pre.py (FileNotFoundError); start parallel builds a few s apart.
 - tests/test_layout.py: 18 passed in ~45 s (added PMOS/NWell test and a 2x2 DRC/LVS with
   TX l=2.5u, PD 3u).
+
+## Revision B (issue 13): open photodiode, contact-free storage chain — progress log
+- Kit facts found: the LVS deck extracts dantenna only where Recog.diode is NOT under SalBlock
+  (diode_derivations.lvs: antenna_d_exc = pwell_block + salblock_drw + ...); a silicide-blocked
+  junction would be extracted at the size of its contact notch. elpix.lvs.run_lvs now compares
+  an LVS view (lvs_view(): SalBlock removed inside Recog.diode only). DRC reads the real GDS.
+- SalBlock rules (maximal deck): Sal.a/b 0.42 width/space, Sal.c 0.20 over Activ, Sal.d 0.20 to
+  unrelated Activ AND GatPoly, Sal.e 0.20 to Cont. HV gate-to-gate space over Activ Gat.b1 0.25;
+  Act.c 0.23 S/D extension (a width step next to a gate needs 0.23 + 0.07 Gat.d).
+- A gate over the dead end of an Activ strip is not extracted at all (tried: no device).
+- The chain TX | SG | TX2 with contact-free SN diffusions makes SG's two sides two nets (SN1
+  between TX and SG, SN2 between SG and TX2): the LVS netlist must read MMSG SN FG SN2 and
+  MMTX2 VDD TX2 SN2 (helper A's files; until then LVS reports MSG/MTX2 net mismatches).
+  Verified with that split netlist (build/B/nets/split.spice): pixel, 2x2 (variant), 3x3:
+  DRC 0, LVS match, layout check PASS.
+- Floorplan (10 um): PD 5x5 um lower-left; col A TX (down), SN1 U-bar, col B SG up + TX2 in
+  line; R1: SF stack [COL|ROW|SFO|SF|VDD] fed by an FG poly bridge, MDSF above, MRST NWell
+  above that; top band: MDSG (horizontal), p+ tap, MAB; rows on Metal5, COL/VDD/VSS Metal4,
+  VDD Metal3 row at y 9.7. Optical fill factor 24.8 %.
+- Limits: MSF/MROW/MDSF W <= 1.6 um (R1 vertical budget); TX L <= PD height - 0.75 um;
+  col B height = 0.38 + L_SG + 0.25 + L_TX2 + 0.34 must stay <= 9.85 um (pitch 10).
+- layout_check: photodiode rules (SalBlock, one edge contact in the notch, no poly / metal /
+  via over the junction) and the storage light shield (SG, SN, TX2 under metal); planted:
+  pd_metal, pd_poly, pd_contact, pd_no_salblock, storage_open (each FAILS).
+- tests/test_layout.py: 25 tests, 151 s under taskset -c 0,1.
