@@ -20,12 +20,15 @@ def test_pixel_devices_are_3v3_and_no_ideal_elements():
     for n, d in devs.items():
         assert d["model"] in ("sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "dantenna"), n
     sg = devs["MMSG"]
-    assert sg["nodes"][0] == sg["nodes"][2] == "SN" and sg["nodes"][1] == "FG"   # MOS capacitor
+    # storage gate: gate FG over the channel between the TX side (SN) and the TX2 side (SN2)
+    # of one contact-free TX|SG|TX2 strip (revision B); the two are joined only by the channel
+    assert sg["nodes"][:3] == ["SN", "FG", "SN2"]
+    assert devs["MMTX2"]["nodes"][2] == "SN2" and devs["MMTX"]["nodes"][0] == "SN"
     body = [ln for ln in net.splitlines() if ln and ln[0] not in "*.M D"]
     assert not [ln for ln in body if ln[0] in "VIRCBEFGHL"], "ideal element inside the cell"
 
 
 def test_sim_netlist_uses_subckt_instances():
     sim = sim_from_lvs((BLOCKS / "pixel" / "netlist" / "pixel.spice").read_text())
-    assert "XMMSG SN FG SN VSS sg13_hv_nmos" in sim
+    assert "XMMSG SN FG SN2 VSS sg13_hv_nmos" in sim
     assert "XDDPD VSS PD dantenna" in sim

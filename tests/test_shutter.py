@@ -42,7 +42,7 @@ def test_shutter_both_modes_resolved(shutter_rows):
     assert ok and len(body) == 2
 
 
-def test_planted_tx_leak_in_storage_breaks_iwr_shutter(shutter_rows):
+def test_planted_tx_leak_in_storage_breaks_iwr_shutter():
     """Same bench evaluation on a frame whose TX is raised during storage."""
     p = TYPICAL
     f = shutter._frame(p.vdd, "iwr")
@@ -57,6 +57,6 @@ def test_planted_tx_leak_in_storage_breaks_iwr_shutter(shutter_rows):
             deck_job("fault_store100", p, f, q_light=shutter.Q_FS * 100, light="store_light",
                      meta=m("store100", n=100))]
     res = runner.run(jobs, workdir("pixel", "test_shutter_fault"), timeout=1200, progress=False)
-    rows = shutter.evaluate(res)
+    rows = [r for r in shutter.evaluate(res) if r["mode"] == "iwr"]
     assert rows[0]["ok"], rows[0].get("error")
     assert rows[0]["efficiency"] < MIN_EFF, rows[0]["efficiency"]

@@ -16,7 +16,8 @@ from pixel.benches import gain, mc
 def test_size_rows_and_derivations():
     lines, x = size.analyse(find_kit())
     keys = {ln.key for ln in lines if ln.key}
-    for k in ("cg_sg", "fwc", "read_noise", "settling", "hold_droop", "mc_sigma_dark"):
+    for k in ("cg_sg", "fwc", "read_noise", "settling", "hold_droop", "mc_sigma_dark", "pitch",
+              "transfer_residual"):
         assert k in keys, k
     for ln in lines:
         assert ln.how and ln.value == ln.value, ln.name

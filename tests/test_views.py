@@ -140,3 +140,9 @@ def test_datasheet_marks_unmet_and_missing_runs(monkeypatch):
     assert "**UNMET**" in line and "not run" in line
     other = next(ln for ln in tab.splitlines() if ln.startswith(f"| {sp.rows[3].name} |"))
     assert other.rstrip(" |").endswith("not run")
+
+
+def test_views_cli_refuses_unknown_block_and_view(capsys):
+    from elpix.cli import main
+    assert main(["views", "--block", "nosuch"]) == 2
+    assert main(["views", "--only", "gds"]) == 2

@@ -242,10 +242,49 @@ def render(d: dict) -> str:
               "source, TX2 source). 'physical' = the simulated net current minus the model's GMIN term; "
               "closure = physical − sum of the OPP terminal currents.", "",
               table(split_head, split_rows, md=True), ""]
+    lines += _misses(d, sp)
     for k in ("m_gain", "m_settling", "m_droop"):
         if k in T:
             lines += [f"### Full matrix: {k[2:]} ({secs.get('matrix ' + k[2:], 0):.0f} s wall)", "", tab(k), ""]
     return "\n".join(lines) + "\n"
+
+
+def _misses(d: dict, sp) -> list[str]:
+    """Derivations for the rows that miss at the check points (filled with this run's numbers)."""
+    F = d["figures"]
+    out = ["## Rows that miss, and why", ""]
+    dr = [r for r in d["rows"]["droop"] if r.get("ok")]
+    nz = [r for r in d["rows"]["noise"] if r.get("ok")]
+    droop_v = F["droop"].get("hold_droop")
+    if droop_v is not None and not sp["hold_droop"].passes(droop_v) and dr and nz:
+        w = max(dr, key=lambda r: r["droop_q0"])
+        i_fa = abs(w["i_q0"]) * 1e15
+        cg = w["cg"]
+        vn_fg = max(r["read_noise_e"] * r["cg_sg"] for r in nz)          # uV at FG
+        t = droop.T_HOLD
+        # droop [mV] = CG [uV/e-] x I t / q x 1e-3 ; noise [e-] = vn_FG / CG
+        i_max = (0.9 * sp["hold_droop"].max * 1e-3) * (0.9 * sp["read_noise"].max) / (vn_fg * 1e-6) \
+            * 1.602176634e-19 / t
+        out += [f"**Hold droop** ({droop_v:.2f} mV physical, limit {sp['hold_droop'].limit}). In mV the droop is "
+                f"CG·I_SN·t/q, in e- the read noise is v_n,FG/CG: their product v_n,FG·I_SN·t/q does not depend on "
+                f"the conversion gain. With the measured floating-gate noise v_n,FG = {vn_fg:.0f} µV and 10 % margin on "
+                f"both rows (droop ≤ {0.9 * sp['hold_droop'].max:.1f} mV, noise ≤ {0.9 * sp['read_noise'].max:.0f} e-), the "
+                f"storage node may leak at most I_max = {i_max * 1e15:.2f} fA at 85 °C; it leaks {i_fa:.2f} fA (physical, "
+                f"{w['point']}, CG {cg:.1f} µV/e-), about half through the SN diffusions' gate edges (table above). "
+                "No CG choice fixes it; the levers are less gate width and diffusion on SN (the shared TX|SG|TX2 chain "
+                "of the layout, seen only in the extracted view) and a lower SN reverse bias in hold (which costs "
+                "capacity and INL, milestone record).", ""]
+    tr = F["residual"].get("transfer_residual")
+    if tr is not None and not sp["transfer_residual"].passes(abs(tr)):
+        out += [f"**Transfer residual** ({tr:.3f} % FS, limit {sp['transfer_residual'].limit}). The photodiode is "
+                "not pinned: it empties through the TX barrier by subthreshold emission, so after a pulse t_x its "
+                "voltage approaches V_b + nVt·ln(t_x/τ0) whatever it started from; the part of the start-dependence "
+                "that is left, C_PD·nVt·ln((t_x/τ0 + e^(−ΔV_fz/nVt))/(t_x/τ0 + e^(−ΔV_Q/nVt))), grows with C_PD "
+                "(the 5 x 5 µm open photodiode is 4x the previous one) and with temperature (`elpix size`). A fat zero "
+                "larger than ΔV_fz costs dark pedestal, and without the model's leakage the fat zero cannot be "
+                "restored at all: every drain in the pixel (AB, TX2) is at VDD, so nothing can refill the PD "
+                "(item 7; a fill-and-spill needs a pulsed drain rail, a pin and layout change).", ""]
+    return out
 
 
 def main(argv=None) -> int:

@@ -42,7 +42,7 @@ class Frame:
 
 def frame(vdd: float = 3.3, op: dict | None = None, reads: int = 1, transfers: int = 1,
           vtx2h: float | None = None, hold: float | None = None, exp: float | None = None,
-          clears: int = 1, mode: str = "itr", frames: int = 1, fill: bool | None = None,
+          clears: int = 1, mode: str = "itr", frames: int = 1,
           t_clear: float | None = None, light_frame: int = -1) -> Frame:
     """Build the frame.
 
@@ -63,9 +63,8 @@ def frame(vdd: float = 3.3, op: dict | None = None, reads: int = 1, transfers: i
                AB pulse to vabr.
     frames     back-to-back frames (no init between them); instants refer to the LAST
                frame; the light window to frame `light_frame` (default the last)
-    fill       TX fill-and-spill before the global reset (ITR): the SG channel's charge is
-               pushed into the PD through TX (FG pulled to vfill) and spilled back to the TX
-               reset barrier; default: operating_point [levels] fill
+    (No fill-and-spill: every drain in this pixel (AB, TX2) sits at VDD, so nothing can
+    supply electrons to the PD; a fill needs a pulsed drain rail, benches issue item 7.)
     vtx2h      override of the clear level (partial readout); t_clear: clear width (s)
     hold       override of the hold time, s (droop); exp: override of the exposure, s
     Instants: t['shr<j>'], t['shs<j>'] for read j (counted over all transfers), windows
@@ -83,8 +82,6 @@ def frame(vdd: float = 3.3, op: dict | None = None, reads: int = 1, transfers: i
     L = {k: level(op, k, vdd) for k in op["levels"]}
     if vtx2h is not None:
         L["vtx2h"] = vtx2h
-    if fill is None:
-        fill = bool(op["levels"].get("fill", 0)) and mode == "itr"
     iwr = mode == "iwr"
     if mode not in ("itr", "iwr"):
         raise ValueError(f"mode {mode!r}: itr or iwr")
@@ -158,21 +155,7 @@ def frame(vdd: float = 3.3, op: dict | None = None, reads: int = 1, transfers: i
             step("TX2", t, L["vtx2h"])
             t += 50e-9
         step("AB", t, 0.0)                     # shutter open
-        if fill:
-            # fill-and-spill: TX2 off, TX at the reset barrier, FG pulled down to vfill: the
-            # SG channel's electrons are pushed out of SN into the PD (fill); FG back up,
-            # the PD spills over TX to its reset barrier (spill); TX2 drains SN again
-            step("TX2", t, 0.0)
-            step("TX", t + 20e-9, L["vtxr"])
-            step("RST", t + 20e-9, L["rst_on"])
-            step("VRST", t + 40e-9, L["vfill"], T["t_vrst"])
-            t += 40e-9 + T["t_vrst"] + T["t_fill"]
-            step("VRST", t, L["vxfer"], T["t_vrst"])
-            t += T["t_vrst"] + T["t_fill"]
-            step("TX2", t, L["vtx2h"])
-            t += 50e-9
-        else:
-            step("TX", t, L["vtxr"])           # global TX reset into the drained SN
+        step("TX", t, L["vtxr"])               # global TX reset into the drained SN
         t += T["t_txpulse"]
         # exposure: TX drops to the overflow barrier vtxl and TX2 keeps SN drained, so an
         # over-exposed PD spills over TX (same device that set its start level: the clamp sits

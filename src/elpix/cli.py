@@ -51,6 +51,8 @@ def _validate(a) -> None:
         if not (1 <= rows <= 64 and 1 <= cols <= 64):
             raise KitError(f"--array {arr}: rows and columns must each be 1..64")
     if getattr(a, "cmd", None) == "signoff":
+        if a.report and (a.only or a.no_spec or a.pex_only):
+            raise KitError("signoff --report writes the committed report: run the whole sign-off (no --only/--no-spec/--pex-only)")
         from .pex import kpex_exe, magic_exe
         kpex_exe()
         magic_exe()
@@ -82,6 +84,7 @@ def main(argv: list[str] | None = None) -> int:
     pg.add_argument("--report", action="store_true", help="write blocks/<block>/reports/signoff.md")
     pg.add_argument("--no-spec", action="store_true", help="checks and extraction only")
     pg.add_argument("--pex-only", action="store_true", help="extraction only (make pex)")
+    pg.add_argument("--only", help="comma list of benches for the extracted spec check (quick look)")
     pv = sub.add_parser("views", help="symbols, LEF, Verilog-A model, datasheet (elpix.views.build)")
     pv.add_argument("--block", default="pixel")
     pv.add_argument("--only", help="comma list of symbol,lef,model,datasheet")
@@ -115,7 +118,8 @@ def main(argv: list[str] | None = None) -> int:
             from . import BLOCKS
             ok, _ = signoff_run(a.block, a.runs, a.seed,
                                 BLOCKS / a.block / "reports" / "signoff.md" if a.report else None,
-                                spec_check=not a.no_spec, pex_only=a.pex_only)
+                                spec_check=not a.no_spec, pex_only=a.pex_only,
+                                only=a.only.split(",") if a.only else None)
             rc = 0 if ok else 1
         elif a.cmd == "layout":
             from .commands import layout

@@ -193,6 +193,10 @@ def sim_all(a, points) -> int:
           f"(CPU per bench: " + ", ".join(f"{n} {secs[n]:.0f} s" for n in names) + ")")
     print(text)
     if a.report:
-        Path(a.report).write_text(f"# {a.block}: all benches\n\n{table(head, body, md=True)}\n")
+        from .report import write_report
+        write_report(a.report, f"# {a.block}: all benches over {len(points)} PVT points\n\n"
+                     f"{table(head, body, md=True)}\n\nWall time {wall:.0f} s.\n", a.block,
+                     f"elpix sim all --block {a.block} --corner {a.corner} --temp={a.temp} --vdd {a.vdd} "
+                     f"--report {a.report}")
     print("PASS" if ok_all else "FAIL: at least one row misses its limit or a run failed")
     return 0 if ok_all else 1

@@ -121,7 +121,8 @@ def _fmt(v, unit=""):
 
 
 def run(block: str = "pixel", runs: int = 20, seed: int = 11, report: Path | None = None,
-        spec_check: bool = True, pex_only: bool = False) -> tuple[bool, str]:
+        spec_check: bool = True, pex_only: bool = False,
+        only: list[str] | None = None) -> tuple[bool, str]:
     t0 = time.time()
     find_kit()
     pex.kpex_exe()
@@ -229,11 +230,11 @@ def run(block: str = "pixel", runs: int = 20, seed: int = 11, report: Path | Non
     if spec_check and sim is not None:
         if not sch_json.exists():
             print(f"[signoff] {sch_json.name} missing: running the schematic spec check first", flush=True)
-            speccheck.check(block, runs, seed, view="schematic")
+            speccheck.check(block, runs, seed, benches=only, view="schematic")
         t = time.time()
         bench.use_netlist(block, sim.resolve())
         try:
-            speccheck.check(block, runs, seed, view="extracted")
+            speccheck.check(block, runs, seed, benches=only, view="extracted")
         finally:
             bench.use_netlist(block, None)
         timing["spec check (extracted)"] = time.time() - t

@@ -150,3 +150,20 @@ def figures(rows) -> dict:
     if not rows or not all(r["ok"] for r in rows):
         return {"cg_sg": float("nan")}
     return {"cg_sg": min(r["cg_sg"] for r in rows)}
+
+
+def report(rows, sp, path, command: str) -> None:
+    """reports/gain_corners.md: the conversion gain over the PVT points this run covered,
+    stamped with the command that wrote it (elpix.report.write_report)."""
+    from elpix.report import table as md_table, write_report
+    head, body, ok = table(rows, sp)
+    good = [r for r in rows if r["ok"]]
+    lo = min(good, key=lambda r: r["cg_sg"]) if good else None
+    hi = max(good, key=lambda r: r["cg_sg"]) if good else None
+    text = (f"# Pixel conversion gain over PVT\n\n"
+            f"Injected charge packets 0..15 ke- into the storage node during the hold, CDS at the "
+            f"floating gate and at the column (gain.py). {len(rows)} PVT points"
+            + (f"; CG at SG {lo['cg_sg']:.2f} µV/e- ({lo['point'].label}) .. {hi['cg_sg']:.2f} µV/e- "
+               f"({hi['point'].label})" if good else "") + f"; {'all pass' if ok else 'NOT all pass'}.\n\n"
+            f"{md_table(head, body, md=True)}\n")
+    write_report(path, text, "pixel", command)

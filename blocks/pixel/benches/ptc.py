@@ -610,7 +610,7 @@ def report(rows, sp, path: Path, command: str) -> Path:
     head, body, ok = table(rows, sp)
     out = [f"# Pixel photon-transfer characterisation (issue 18)\n",
            f"Written by `{command}` (bench `blocks/pixel/benches/ptc.py`, shutter "
-           f"`shutter.py`, lag from `residual.py`). Plot: `{png.relative_to(BUILD.parent) if BUILD.parent in png.parents else png}` "
+           f"`shutter.py`, lag from `residual.py`). Plot: `build/plots/{png.name}` "
            f"(log-log PTC, variance against mean, SNR).\n",
            "## Method\n",
            "Simulated: one transistor-level frame per exposure level (the cell from "

@@ -58,7 +58,10 @@ def array_netlist(rows: int, cols: int, pixel_netlist: Path = pl.NETLIST) -> str
     return "\n".join(lines)
 
 
-def build_array(ly, pixel_cell, rows: int, cols: int):
+def build_array(ly, pixel_cell, rows: int, cols: int, pb=None):
+    """pb: the PixelBuilder of pixel_cell (its track positions); default: the module's last."""
+    m5 = pb.m5_tracks if pb is not None else pl.M5_TRACKS
+    m4 = pb.m4_tracks if pb is not None else pl.M4_TRACKS
     db = lk.pya()
     P = pl.PITCH
     top = ly.create_cell(array_name(rows, cols))
@@ -75,23 +78,23 @@ def build_array(ly, pixel_cell, rows: int, cols: int):
     # row lines: Metal5 out to the left edge, pins there
     for r in range(rows):
         for net in pl.ROW_NETS:
-            y, w = pl.M5_TRACKS[net]
+            y, w = m5[net]
             b = lk.box(ext.left, r * P + y - w // 2, 0, r * P + y + w // 2)
             lk.pin(top, ly, pl.ROW_METAL, b, row_net(net, r))
     # columns: Metal4 COL out at the bottom; VDD/VSS Metal4 out at the top
     for c in range(cols):
-        x, w = pl.M4_TRACKS["COL"]
+        x, w = m4["COL"]
         lk.pin(top, ly, "Metal4", lk.box(c * P + x - w // 2, ext.bottom, c * P + x + w // 2, 0),
                f"COL_{c}")
         for net in ("VDD", "VSS"):
-            x, w = pl.M4_TRACKS[net]
+            x, w = m4[net]
             b = lk.box(c * P + x - w // 2, rows * P, c * P + x + w // 2, ext.top)
             if c == 0:
                 lk.pin(top, ly, "Metal4", b, net)
             else:
                 top.shapes(lk.li(ly, "Metal4")).insert(b)
         # VSS Metal4 also down over the bottom ring side; tie the ring to VSS at both ends
-        x, w = pl.M4_TRACKS["VSS"]
+        x, w = m4["VSS"]
         top.shapes(lk.li(ly, "Metal4")).insert(lk.box(c * P + x - w // 2, -ring_mid - 300,
                                                       c * P + x + w // 2, 0))
         vs = lk.pcell(ly, "via_stack", b_layer="Metal1", t_layer="Metal4",
@@ -121,7 +124,7 @@ def build(array=(3, 3), out_dir: Path = pl.REPO / "build", netlist: Path = pl.NE
     ly2 = lk.new_layout()
     pb2 = pl.PixelBuilder(ly2, pl.sizes(netlist))
     pcell = pb2.build()
-    build_array(ly2, pcell, rows, cols)
+    build_array(ly2, pcell, rows, cols, pb2)
     name = array_name(rows, cols)
     arr_gds = gdir / f"{name}.gds"
     ly2.write(str(arr_gds))

@@ -51,8 +51,9 @@ COL_NETS = ("COL",)
 ROW_METAL = "Metal5"        # row lines (pins of the array on this layer)
 COL_METAL = "Metal4"
 
-# Metal5 row tracks (y centre, width) and Metal4 column tracks (x centre, width), nm.
-# The Metal4 x positions are set by the floorplan (PixelBuilder.build checks the spacing).
+# Metal5 row tracks (y centre, width) and Metal4 column tracks (x centre, width), nm: placed
+# by PixelBuilder.build() from the device sizes (its m5_tracks / m4_tracks); these module
+# dicts are updated to the last build (the values below are only placeholders).
 M5_TRACKS = {"ROW": (6400, 240), "RST": (7000, 240), "VRST": (7600, 240), "AB": (8200, 240),
              "TX2": (8800, 240), "TX": (9400, 240)}
 M3_TRACKS = M5_TRACKS       # (name kept for older callers: the row lines, now on Metal5)
@@ -239,12 +240,12 @@ class PixelBuilder:
         ya0 = yb1 + 360                            # ROW poly endcap 0.18 above the bridge
         rgx0 = xs0 + 340
         rgx1 = rgx0 + lRW
-        sgx0 = rgx1 + 250
+        sgx0 = rgx1 + (250 if wSF == wRW else 300)   # SFO: Gat.b1; a width step Act.c + Gat.d
         sgx1 = sgx0 + lSF
         xr1 = sgx1 + 340
         if xr1 > P + PD_XY - sal_keep:
             problems.append(f"SF stack ends at {xr1} nm, into the right neighbour's SalBlock keep-out")
-        xmid = rgx1 + 125
+        xmid = (rgx1 + sgx0) // 2 if wSF == wRW else (sgx0 - 230 if wSF > wRW else rgx1 + 230)
         R("Activ", xs0, ya0, xmid, ya0 + wRW)
         R("Activ", xmid, ya0, xr1, ya0 + wSF)
         R("GatPoly", rgx0, ya0 - 180, rgx1, ya0 + wRW + 180)
@@ -307,7 +308,6 @@ class PixelBuilder:
         self.poly_pad(*fgp)
 
         # ---- MRST: HV PMOS in an NWell above MDSF: n+ tap at the bottom, drain (FG) next
-        l_rst = self.wl("MMRST")[1]
         nwl = XS + max(wSG, wT2) + 620             # NWell 0.62 from the SG / TX2 Activ
         nwb = max(yd1, ya0 + wSF) + 620
         xp = nwl + 620
@@ -412,7 +412,7 @@ class PixelBuilder:
         if vr_y > M3_VDD_Y - 150 - 210 - 150:
             problems.append("VRST line above the cell")
         # (lines with a full stack stay 0.36 below the Metal3 VDD line: M3 pad + Mn.b)
-        free = [y for y in range(pdy1 + sal_keep + 120, M3_VDD_Y - 150 - 210 - 150, 50)]
+        free = [y for y in range(pdy1 + sal_keep + 120, M3_VDD_Y - 150 - 210 - 150, 10)]
 
         def ok(y, near=450):
             return all(abs(y - v) >= near for v in rows.values())
@@ -424,8 +424,8 @@ class PixelBuilder:
             rows[net] = cand[0]
         if problems:
             raise ValueError("pixel floorplan: " + "; ".join(problems))
-        for net in ROW_NETS:
-            M5_TRACKS[net] = (rows[net], 240)
+        self.m5_tracks = {net: (rows[net], 240) for net in ROW_NETS}
+        M5_TRACKS.update(self.m5_tracks)          # module view of the last build
         # AB pad on its line
         R("GatPoly", abx - 150, yab + wAB, abx + 150, rows["AB"])
         self.poly_pad(abx, rows["AB"])
@@ -449,8 +449,8 @@ class PixelBuilder:
         R("Metal3", vsx - 150, 2000 - 250, vsx + 150, 2000 + 250)
         self.via("Via3", vsx, 2000)
         self.plate_extra.append(lk.box(vsx - 250, 1600, XS, 2400))
-        for net in ("VSS", "VDD", "COL"):
-            M4_TRACKS[net] = (m4[net], 240)
+        self.m4_tracks = {net: (m4[net], 240) for net in ("VSS", "VDD", "COL")}
+        M4_TRACKS.update(self.m4_tracks)
         self.geom = dict(XR=XR, XS=XS, XB=XB, xs0=xs0, topA=topA, topB=topB, ydg=ydg, yab=yab,
                          g1SG=g1SG)
         self.finish()
@@ -492,13 +492,12 @@ class PixelBuilder:
         cell.shapes(lk.li(ly, "Metal2")).insert(plate)
         self.shield = plate
         # Metal5 row lines, Metal4 column lines, Metal3 VDD line: full pitch (abut)
-        for net, (y, w) in M5_TRACKS.items():
+        for net, (y, w) in self.m5_tracks.items():
             lk.pin(cell, ly, ROW_METAL, lk.box(0, y - w // 2, P, y + w // 2), net)
-        for net, (x, w) in M4_TRACKS.items():
+        for net, (x, w) in self.m4_tracks.items():
             lk.pin(cell, ly, COL_METAL, lk.box(x - w // 2, 0, x + w // 2, P), net)
         cell.shapes(lk.li(ly, "Metal3")).insert(lk.box(0, M3_VDD_Y - 150, P, M3_VDD_Y + 150))
-        vdx = M4_TRACKS["VDD"][0]
-        self.via("Via3", vdx, M3_VDD_Y)
+        self.via("Via3", self.m4_tracks["VDD"][0], M3_VDD_Y)
         for n in ("Metal1", "GatPoly", "Activ", "pSD", "Metal2", "Metal3", "Metal4", "Metal5",
                   "NWell", "SalBlock"):
             r = db.Region(cell.shapes(lk.li(ly, n))).merged()

@@ -36,7 +36,7 @@ PINS = ["VDD", "VSS", "VRST", "AB", "TX", "TX2", "RST", "ROW", "COL"]
 POINTS = [TYPICAL, SLOW_COLD_LOW, FAST_HOT_HIGH]
 TOL = {"cg_sg": 3.0, "cg_col": 3.0, "settling": 10.0}    # % (issue 17)
 FIT_PACKETS = (0, 15000)     # e-: the fit's gain runs (the comparison uses the bench's own)
-FIT_CHARGES = (0, 20000)     # e- in the settling bench's row A during the fit (dark, full scale)
+FIT_CHARGES = (20000,)       # e- in the settling bench's row A during the fit (full scale; row B is dark)
 
 # parameter <- the figure it dominates (space, first slope guess, bounds); see vamodel.fit_secant
 PAIRS = [("cfg", "cg_sg", "log", -0.8, (0.5e-15, 30e-15)),
@@ -163,7 +163,9 @@ def _batch(requests: dict, tag: str) -> dict:
             jobs += gain.jobs([p], packets=FIT_PACKETS) + settling.jobs([p], charges=FIT_CHARGES)
         finally:
             use_netlist("pixel", None)
-    res = runner.run(jobs, BUILD / "views" / "fit" / tag, timeout=3600, progress=False)
+    # one wave: every run of the step at once (a step waits for its slowest run anyway)
+    res = runner.run(jobs, BUILD / "views" / "fit" / tag, timeout=3600, progress=False,
+                     parallel=max(len(jobs), 1))
     return {p: _figs([r for r in res if r.job.meta.get("point") == p]) for p in requests}
 
 
@@ -182,7 +184,8 @@ def _figs(rs) -> dict:
 
 def _ref_runs(points) -> dict:
     jobs = gain.jobs(points, packets=FIT_PACKETS) + settling.jobs(points, charges=FIT_CHARGES)
-    res = runner.run(jobs, BUILD / "views" / "fit" / "schematic", timeout=3600, progress=False)
+    res = runner.run(jobs, BUILD / "views" / "fit" / "schematic", timeout=3600, progress=False,
+                     parallel=max(len(jobs), 1))
     return {p: [r for r in res if r.job.meta.get("point") == p] for p in points}
 
 

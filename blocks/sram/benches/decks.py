@@ -7,7 +7,7 @@ importance-sampled tail with explicit threshold offsets per instance).
   in the kit's model, so the two halves of a sample are statistically one cell.
   mode "hold": WWL=0, bit lines precharged at VDD; "read": WWL=VDD with both bit lines at
   VDD (the disturb a half-selected cell would see; info only: the row is written in full).
-- write (DC): the write-mode butterfly (WBL=0, WBLB=VDD) at WWL levels 0.4..1.6 VDD; the
+- write (DC): the write-mode butterfly (WBL=0, WBLB=VDD) at WWL levels 0.5..1.5 VDD; the
   lobe of the old state (Q=1) shrinks as WWL rises and the cell is written where it closes
   (static: the loop's stable points are the curves' crossings). Write margin = VDD - that
   WWL, interpolated (the WWL-sweep margin without tracing a bistable loop, so many cells
@@ -22,9 +22,9 @@ from elpix.runner import Job
 
 from . import cell
 
-WM_OVERDRIVE = 1.6      # WWL ramp end, x VDD
-WM_WWL = (0.4, 1.6)     # x VDD: WWL range of the write margin
-WM_STEPS = 12           # WWL levels (0.1 VDD apart; the lobe size is interpolated between them)
+WM_WWL = (0.5, 1.5)     # x VDD: WWL range of the write margin (margins -0.5..+0.5 VDD)
+WM_STEPS = 10           # WWL levels (0.1 VDD apart; the lobe size is interpolated between them)
+WM_NPTS = 80            # sweep points of each write-mode butterfly
 NPTS = 120              # butterfly sweep points (linear interpolation between them)
 
 
@@ -71,7 +71,7 @@ def write_margin(name: str, point, vdd: float, n: int = 1, mismatch: bool = Fals
         lines.append(f"XB{k} bl blb wwl 0 vdd vdd 0 qb{k} qbb{k} vdd sw half{p}")
     save = " ".join(f"v(qba{k}) v(qb{k})" for k in range(n))
     ctl = [".control"] + ([f"setseed {seed}", "reset"] if seed is not None else []) + [
-        f"dc VSW 0 {vdd:g} {vdd / NPTS:.6g} VWWL {w0:.6g} {w1 + dw / 2:.6g} {dw:.6g}",
+        f"dc VSW 0 {vdd:g} {vdd / WM_NPTS:.6g} VWWL {w0:.6g} {w1 + dw / 2:.6g} {dw:.6g}",
         f"write @RAW@ v(sw) v(wwl) {save}", "quit", ".endc", ".end"]
     return Job(name, "\n".join(lines + ctl) + "\n", meta=dict(meta or {}, kind="wm", n=n, vdd=vdd))
 
@@ -145,9 +145,9 @@ def write_margins(r) -> np.ndarray:
         lobe = np.array(lobe)
         closed = np.nonzero(lobe <= 0)[0]
         if not closed.size:
-            out.append(vdd - levels[-1])          # censored: still not written at 1.6 VDD
+            out.append(vdd - levels[-1])          # censored: still not written at 1.5 VDD
         elif closed[0] == 0:
-            out.append(vdd - levels[0])           # censored: written below 0.4 VDD
+            out.append(vdd - levels[0])           # censored: written below 0.5 VDD
         else:
             i = closed[0]
             w = levels[i - 1] + (levels[i] - levels[i - 1]) * lobe[i - 1] / (lobe[i - 1] - lobe[i])

@@ -11,7 +11,7 @@ VSS vss 0 0
 V{{ pin }} {{ pin|lower }} 0 PWL({{ pwl }})
 {%- endfor %}
 {%- for c in range(cols) %}
-CL{{ c }} do{{ c }} 0 {{ cload }}
+CL{{ c }} do{{ c }} 0 {{ cloads[c] }}
 {%- endfor %}
 XMEM {{ ports|join(' ') }} {{ top }}
 {#- uic: the transient starts from these cell states and 0 V elsewhere, without an operating

@@ -67,20 +67,23 @@ def pwl(points: list[tuple[float, float]]) -> str:
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
 
-def _edge_wave(levels: list[int], times: list[float], vdd: float) -> str:
-    """PWL of a digital input that takes levels[k] at times[k] (ramp SLEW)."""
+def _edge_wave(levels: list[int], times: list[float], vdd: float, slew: float = SLEW) -> str:
+    """PWL of a digital input that takes levels[k] at times[k] (linear ramp `slew`)."""
     pts = [(0.0, levels[0] * vdd)]
     cur = levels[0]
     for lv, t in zip(levels[1:], times[1:]):
         if lv != cur:
-            pts += [(t, cur * vdd), (t + SLEW, lv * vdd)]
+            pts += [(t, cur * vdd), (t + slew, lv * vdd)]
             cur = lv
     return pwl(pts)
 
 
-def sources(cycles, rows, cols, T, vdd, n_stop: int, slew_clk: float = SLEW) -> tuple[dict, float]:
+def sources(cycles, rows, cols, T, vdd, n_stop: int, slew_clk: float = SLEW,
+            slew_in: float = SLEW, moves: dict | None = None) -> tuple[dict, float]:
     """PWL of CLK and every input pin; returns (sources, tstop). Cycle k rises at
-    (LEAD + k) * T; the clock stops (low) after n_stop cycles, then 3 idle periods."""
+    (LEAD + k) * T; an input takes cycle k's value at rise(k) - T/4 unless `moves` gives
+    {(pin, k): time relative to rise(k)} (setup/hold probes); the clock stops (low) after
+    n_stop cycles, then 3 idle periods."""
     n = macro.abits(rows)
     rise = lambda k: (LEAD + k) * T  # noqa: E731
     clk = [(0.0, 0.0)]
@@ -89,7 +92,7 @@ def sources(cycles, rows, cols, T, vdd, n_stop: int, slew_clk: float = SLEW) -> 
         clk += [(t - slew_clk / 2, 0), (t + slew_clk / 2, vdd),
                 (t + T / 2 - slew_clk / 2, vdd), (t + T / 2 + slew_clk / 2, 0)]
     tstop = rise(n_stop) + 3 * T
-    # per-cycle input values (held until the next cycle's change at rise(k) - T/4)
+    # per-cycle input values (held until the next cycle's change)
     vals: dict[str, list[int]] = {p: [] for p in ["WE", "RE"] + [f"WA{i}" for i in range(n)]
                                   + [f"RA{i}" for i in range(n)] + [f"DI{c}" for c in range(cols)]}
     prev = {p: 0 for p in vals}
@@ -108,10 +111,11 @@ def sources(cycles, rows, cols, T, vdd, n_stop: int, slew_clk: float = SLEW) -> 
         for p in vals:
             vals[p].append(cur[p])
         prev = cur
-    times = [0.0] + [rise(k) - T / 4 for k in range(len(cycles))]
+    moves = moves or {}
     src = {"CLK": pwl(clk)}
     for p, lv in vals.items():
-        src[p] = _edge_wave([0] + lv, times, vdd)
+        times = [0.0] + [rise(k) + moves.get((p, k), -T / 4) - slew_in / 2 for k in range(len(cycles))]
+        src[p] = _edge_wave([0] + lv, times, vdd, slew_in)
     return src, tstop
 
 
@@ -126,10 +130,16 @@ def init_state(rows: int, cols: int, seed: int = 5) -> dict[tuple[int, int], int
 
 def deck(name: str, p, rows: int = 16, cols: int = 16, form: str = "short", names=None,
          netlist: Path | None = None, T: float | None = None, slew_clk: float = SLEW,
-         cload: float = CLOAD, extra_saves: tuple = ()) -> Job:
+         cload=CLOAD, extra_saves: tuple = (), cycles: list | None = None,
+         slew_in: float = SLEW, moves: dict | None = None, meta: dict | None = None) -> Job:
+    """One pattern run. `cycles` replaces the pattern schedule (characterisation decks);
+    `cload` is one load for every DO pin or a list (one per pin)."""
     T = T or period_for(p)
-    cyc, marks, tail_idx = schedule(rows, cols, form, names)
-    src, tstop = sources(cyc, rows, cols, T, p.vdd, len(cyc), slew_clk)
+    if cycles is None:
+        cyc, marks, tail_idx = schedule(rows, cols, form, names)
+    else:
+        cyc, marks, tail_idx = cycles, [], {}
+    src, tstop = sources(cyc, rows, cols, T, p.vdd, len(cyc), slew_clk, slew_in, moves)
     netlist = netlist or sim_netlist(BLOCK, macro.name(rows, cols), BUILD / "sram" / f"{macro.name(rows, cols)}.spice")
     init = init_state(rows, cols)
     ic = []
@@ -142,11 +152,13 @@ def deck(name: str, p, rows: int = 16, cols: int = 16, form: str = "short", name
     ports = [pn.lower() if pn not in ("VDD", "VSS") else pn.lower() for pn in macro.port_list(rows, cols)]
     text = render(BLOCK, "pattern.cir.j2", label=f"{name} | {p.label}", rows=rows, cols=cols,
                   library=devices(BLOCK)["library"], corner=p.corner, temp=p.temp, vdd=p.vdd,
-                  macro=netlist, sources=src, cload=f"{cload:g}", ports=ports,
+                  macro=netlist, sources=src, ports=ports,
+                  cloads=[f"{x:g}" for x in (cload if isinstance(cload, (list, tuple)) else [cload] * cols)],
                   top=macro.name(rows, cols), ic=ic, saves=saves, step=f"{T / 100:g}",
                   tstop=f"{tstop:g}", maxstep=f"{T / 20:g}", reltol="1e-3")
     meta = {"point": p, "T": T, "cycles": cyc, "marks": marks, "tail": tail_idx, "rows": rows,
-            "cols": cols, "n_stop": len(cyc), "init": init}
+            "cols": cols, "n_stop": len(cyc), "init": init, "slew_clk": slew_clk, "slew_in": slew_in,
+            **(meta or {})}
     return Job(name, text, tstop=tstop, meta=meta)
 
 
@@ -255,6 +267,8 @@ def evaluate_one(res: Result) -> dict:
         sel = (t >= a) & (t <= b)
         return float(np.trapezoid(pw[sel], t[sel])) if hasattr(np, "trapezoid") else float(np.trapz(pw[sel], t[sel]))
     ti = m["tail"]
+    if not ti:
+        return out
     out["e_idle"] = energy(ti["idle"])
     out["e_write"] = energy(ti["write"])
     out["e_read"] = energy(ti["read"])

@@ -81,9 +81,27 @@ def walking_ones(rows: int, cols: int, passes: int = 1) -> list[Cycle]:
     return c
 
 
+def checker_pair(rows: int, cols: int) -> list[Cycle]:
+    """Checkerboard then inverse checkerboard, pipelined over the two ports: every row is
+    written the checkerboard word, read back, written the inverse word (the write of row
+    j-1 rides in the cycle that reads row j) and read back again. Every bit holds and
+    returns both values; 3*rows cycles."""
+    a = int("01" * cols, 2) & ((1 << cols) - 1)
+    b = a ^ ((1 << cols) - 1)
+    cb = {r: (b if r % 2 == 0 else a) for r in range(rows)}
+    icb = {r: cb[r] ^ ((1 << cols) - 1) for r in range(rows)}
+    c: list[Cycle] = [((r, cb[r]), None) for r in range(rows)]
+    c += [(((r - 1), icb[r - 1]) if r else None, r) for r in range(rows)]
+    c += [((rows - 1, icb[rows - 1]), 0)]
+    c += [(None, r) for r in range(1, rows)]
+    return c
+
+
 def suite(rows: int, cols: int, form: str = "full") -> dict[str, list[Cycle]]:
     """Named patterns. 'full': all four complete; 'short' (CI): the same four, walking ones
     in one pass (march C-, both checkerboards complete)."""
+    if form == "ci":
+        return {"checker_pair": checker_pair(rows, cols)}
     return {"march_cm": march_cm(rows, cols), "checker": checker(rows, cols),
             "checker_inv": checker(rows, cols, True),
             "walk1": walking_ones(rows, cols, cols if form == "full" else 1)}

@@ -92,9 +92,14 @@ faulty variants), src/elpix/{layoutkit,drc,lvs}.py, tests/test_layout.py.
   line; R1: SF stack [COL|ROW|SFO|SF|VDD] fed by an FG poly bridge, MDSF above, MRST NWell
   above that; top band: MDSG (horizontal), p+ tap, MAB; rows on Metal5, COL/VDD/VSS Metal4,
   VDD Metal3 row at y 9.7. Optical fill factor 24.8 %.
-- Limits: MSF/MROW/MDSF W <= 1.6 um (R1 vertical budget); TX L <= PD height - 0.75 um;
+- Limits (floorplan errors, not bad layouts): MSF/MROW/MDSF all W <= 1.8 um, or MSF alone up
+  to 2.0 um (R1 vertical budget: SF stack, MDSF, MRST well); TX L <= PD height - 0.75 um;
   col B height = 0.38 + L_SG + 0.25 + L_TX2 + 0.34 must stay <= 9.85 um (pitch 10).
 - layout_check: photodiode rules (SalBlock, one edge contact in the notch, no poly / metal /
   via over the junction) and the storage light shield (SG, SN, TX2 under metal); planted:
   pd_metal, pd_poly, pd_contact, pd_no_salblock, storage_open (each FAILS).
-- tests/test_layout.py: 25 tests, 151 s under taskset -c 0,1.
+- tests/test_layout.py: 25 tests, 131-148 s under taskset -c 0,1 (all pass with the split-SN
+  netlist; the 4 LVS-match tests fail with today's MSG D=S netlist).
+- Checked variants (2x2, DRC 0 + LVS match each): SF/ROW/DSF 1.0 / 1.6 / 1.8 um, MSF 2.0 +
+  MRST L 0.5 (helper C's missized fault), TX 3 um + SG 4 um, PD 4.4 x 4.6 um. Antenna deck on
+  pixel and 3x3: 0.

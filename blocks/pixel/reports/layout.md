@@ -17,25 +17,33 @@ faulty copies; optical fill factor >= 20 %; LVS view).
 
 | cell | kit DRC (full deck, --no_density) | kit LVS (deep) | layout check |
 |---|---|---|---|
-| pixel | 0 errors / 862 rule categories | **MISMATCH**: circuit pixel <-> PIXEL: NoMatch | PASS |
-| 1x1 array | 0 errors / 862 rule categories | **MISMATCH**: circuit pixel <-> PIXEL: NoMatch | PASS |
-| 3x3 array | 0 errors / 862 rule categories | **MISMATCH**: circuit pixel <-> PIXEL: NoMatch | PASS |
-| 4x4 array | 0 errors / 862 rule categories | **MISMATCH**: circuit pixel <-> PIXEL: NoMatch | PASS |
+| pixel | 0 errors / 862 rule categories | **MISMATCH**: pixel: device $3 <-> MTX2: Mismatch; pixel: device $2 <-> MSG: Mismatch; pixel: net $11 <-> -: Mismatch | PASS |
+| 1x1 array | 0 errors / 862 rule categories | **MISMATCH**: pixel: device $3 <-> MTX2: Mismatch; pixel: device $2 <-> MSG: Mismatch; pixel: net $11 <-> -: Mismatch | PASS |
+| 3x3 array | 0 errors / 862 rule categories | **MISMATCH**: pixel: device $3 <-> MTX2: Mismatch; pixel: device $2 <-> MSG: Mismatch; pixel: net $11 <-> -: Mismatch | PASS |
+| 4x4 array | 0 errors / 862 rule categories | **MISMATCH**: pixel: device $3 <-> MTX2: Mismatch; pixel: device $2 <-> MSG: Mismatch; pixel: net $11 <-> -: Mismatch | PASS |
+
+
+**The schematic netlist names both sides of MSG as one net** (`MMSG SN FG SN`): in the
+contact-free chain SN1 (TX | SG) and SN2 (SG | TX2) are two diffusions joined only by the SG
+channel, so LVS cannot match until the netlist reads `MMSG SN FG SN2` and `MMTX2 VDD TX2 SN2`.
+Diagnostic (not a sign-off figure), LVS against a copy of the netlist with only that change
+(`pixel_sn_split.spice` under the build folder): pixel match, 3x3 array
+match.
 
 Layout check on faulty copies of the 3x3 array (each must fail):
 
 | variant | verdict | first problem |
 |---|---|---|
-| no_shield | FAIL (as it must) | FG at 8090,3985 not covered by the VSS Metal2 shield (11.479 um2 bare) |
+| no_shield | FAIL (as it must) | FG at 8090,3715 not covered by the VSS Metal2 shield (11.188 um2 bare) |
 | no_ring | FAIL (as it must) | no closed p+ substrate-tap ring around the array |
 | open_ring | FAIL (as it must) | no closed p+ substrate-tap ring around the array |
-| no_dummy | FAIL (as it must) | MSF gate at 19245,21700 has no dummy (1.5/0.45 um, gate and S/D on supplies) within 1500 nm |
-| rst_beside_fg | FAIL (as it must) | row/column line beside FG (Metal1/Metal2 closer than 300 nm) at 8195,6235 |
+| no_dummy | FAIL (as it must) | MSF gate at 29245,11700 has no dummy (1.5/0.45 um, gate and S/D on supplies) within 1500 nm |
+| rst_beside_fg | FAIL (as it must) | row/column line beside FG (Metal1/Metal2 closer than 300 nm) at 8935,6860 |
 | pd_metal | FAIL (as it must) | Metal3 over the photodiode at 2800,2800 (1.500 um2) |
 | pd_poly | FAIL (as it must) | GatPoly over the photodiode at 2800,2800 |
 | pd_contact | FAIL (as it must) | photodiode at 2800,2800 has 2 contacts (one edge contact allowed) |
 | pd_no_salblock | FAIL (as it must) | photodiode at 2800,2800 not silicide-blocked (SalBlock over 0 % of it) |
-| storage_open | FAIL (as it must) | storage (SG / SN / TX2) not under the metal light shield at 17090,17580 (0.549 um2 open) |
+| storage_open | FAIL (as it must) | storage (SG / SN / TX2) not under the metal light shield at 17090,17580 (0.727 um2 open) |
 
 ## Construction
 - **Photodiode**: n+ Activ 5 x 5 um in the lower-left corner, drawn from
@@ -67,8 +75,8 @@ Layout check on faulty copies of the 3x3 array (each must fail):
   SFO contact) with MDSF above it, MRST (HV PMOS) with its n+ tap in an NWell above that.
 - **Dummies** as before: MDSG (horizontal, above the photodiode, 0.6 um from the SG gate),
   MDSF (above the SF stack); gate VDD, S/D VSS.
-- Row lines (Metal5) at y = ROW 5.82, TX 6.27, TX2 6.87, AB 7.82, RST 8.29, VRST 8.90 um;
-  Metal4 COL x 8.13, VDD x 9.66, VSS x 7.12 um; Metal3 VDD row at
+- Row lines (Metal5) at y = ROW 5.82, TX 6.27, TX2 6.84, RST 7.75, VRST 8.41, AB 8.86 um;
+  Metal4 COL x 7.59, VDD x 9.66, VSS x 7.12 um; Metal3 VDD row at
   y 9.70 um. Array pins: rows on Metal5 (left edge), COL on Metal4 (bottom),
   VDD / VSS on Metal4 (top).
 
@@ -84,4 +92,4 @@ Layout check on faulty copies of the 3x3 array (each must fail):
 ![pixel, open photodiode outlined in magenta](layout_pixel.png)
 ![3x3 array](layout_array_3x3.png)
 
-<!-- elpix-stamp: command=".venv/bin/python blocks/pixel/layout/layout_report.py" inputs=8599335075f0fdaa -->
+<!-- elpix-stamp: command=".venv/bin/python blocks/pixel/layout/layout_report.py" inputs=a77c5afe50c0fe45 -->

@@ -105,3 +105,5 @@ ff/−20 °C/3.63 V); at the column 18.2–19.7 µV/e-. Full table: `gain_corner
 - The kit's dantenna leaks ≈ 200 pA per pixel at 85 °C, which adds ≈ 40 mV of dark pedestal even in
   a 0.5 µs exposure; real photodiodes would not. Benches keep exposures short and subtract dark runs.
 - Charge-capacity/INL, residuals, droop, settling, noise, MC over corners: benches of issue 3.
+
+<!-- elpix-stamp: command="record" inputs=record -->
