@@ -228,8 +228,10 @@ def run(block: str = "pixel", runs: int = 20, seed: int = 11, report: Path | Non
     ext_json = BUILD / "results" / f"{block}_extracted.json"
     probs: list[str] = []
     if spec_check and sim is not None:
-        if not sch_json.exists():
-            print(f"[signoff] {sch_json.name} missing: running the schematic spec check first", flush=True)
+        have = json.loads(sch_json.read_text()).get("rows", {}) if sch_json.exists() else {}
+        want = [r.key for r in sp.rows] if not only else []
+        if not sch_json.exists() or any(k not in have for k in want):
+            print(f"[signoff] {sch_json.name} missing or partial: running the schematic spec check first", flush=True)
             speccheck.check(block, runs, seed, benches=only, view="schematic")
         t = time.time()
         bench.use_netlist(block, sim.resolve())

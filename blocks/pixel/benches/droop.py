@@ -25,6 +25,8 @@ leakage table of reports/benches.md.
 """
 from __future__ import annotations
 
+import re
+
 import numpy as np
 
 from elpix.bench import render, sim_netlist
@@ -66,24 +68,37 @@ def jobs(points, direct: bool = False) -> list[Job]:
 
 
 GMIN = 1e-15      # S, PSP103_macrodefs.include `define GMIN 1E-15
+OPP = ("ide", "ise", "ids", "ijdbot", "ijdgat", "ijdsti", "ijsbot", "ijsgat", "ijssti",
+       "igidl", "igisl", "idedge", "vds", "sdint")
+STORAGE = re.compile(r"^sn\d*$")     # the storage node's nets (SN, and SN2 when the layout's
+                                     # TX|SG|TX2 chain splits it at the storage gate)
+
+
+def storage_nets(netlist) -> list[str]:
+    nets = set()
+    for line in Path(netlist).read_text().splitlines():
+        t = line.split()
+        if t and t[0][:1].upper() in "XM" and len(t) > 4:
+            nets |= {n.lower() for n in t[1:5] if STORAGE.match(n.lower())}
+    return sorted(nets)
+
+
 def sn_devices(netlist) -> dict:
-    """Devices of the simulated cell with drain or source on SN, read from its netlist:
-    instance (lower case, as ngspice names it) -> (which nominal terminal is SN: "d", "s" or
-    "ds"; the other node, "pd"/"vdd"/None)."""
+    """Devices of the simulated cell with drain or source on a storage net, read from its
+    netlist: instance (lower case, as ngspice names it) -> (which nominal terminals are on
+    the storage: "d", "s" or "ds"; the other node or None)."""
     out = {}
     for line in Path(netlist).read_text().splitlines():
         t = line.split()
         if len(t) < 6 or not t[0][:1].upper() == "X" or "sg13_hv_nmos" not in t:
             continue
         d, s_ = t[1].lower(), t[3].lower()
-        if "sn" not in (d, s_):
+        side = ("d" if STORAGE.match(d) else "") + ("s" if STORAGE.match(s_) else "")
+        if not side:
             continue
-        side = ("d" if d == "sn" else "") + ("s" if s_ == "sn" else "")
         other = None if side == "ds" else (s_ if side == "d" else d)
-        out[t[0].lower()] = (side, other)
+        out[t[0].lower()] = (side, other, d if side != "s" else s_, s_ if side == "ds" else None)
     return out
-OPP = ("ide", "ise", "ids", "ijdbot", "ijdgat", "ijdsti", "ijsbot", "ijsgat", "ijssti",
-       "igidl", "igisl", "idedge", "vds", "sdint")
 
 
 def _op_deck(p, vsn: float, mode: str = "itr") -> str:
@@ -91,6 +106,7 @@ def _op_deck(p, vsn: float, mode: str = "itr") -> str:
     lv = {k: drive.level(op, k, p.vdd) for k in op["levels"]}
     return render("pixel", "droop_op.cir.j2", label=p.label, corner=p.corner, temp=p.temp, vdd=p.vdd,
                   pixel=sim_netlist("pixel"), lv=lv, vsn=vsn, devs=list(sn_devices(sim_netlist("pixel"))), opp=OPP,
+                  nets=storage_nets(sim_netlist("pixel")),
                   vab=lv["vabl"] if mode == "iwr" else lv["vabh"])
 
 
@@ -99,26 +115,38 @@ def leak_split(r: Result) -> dict:
     and the physical part split by mechanism from the PSP103 OPP currents. The OPP labels d/s
     follow the device's actual orientation (sdint = -1: source and drain interchanged)."""
     v = lambda k: float(np.real(r[k])[0])
-    v_sn, v_pd, v_dd = r.job.meta["vsn"], v("v(xpix.pd)"), v("v(vdd)")
+    v_sn, v_pd, v_dd = r.job.meta["vsn"], v("v(xpix.pd)"), r.job.meta["point"].vdd
+    vnet = {n: v(f"v(xpix.{n})") for n in r.job.meta["nets"]}
     other = {"pd": v_pd, "vdd": v_dd}
     total = float(np.real(r["i(vsn)"])[0])          # current the circuit pushes into SN
     parts = {"junction bottom": 0.0, "junction STI edge": 0.0, "junction gate edge": 0.0,
              "channel (subthreshold)": 0.0, "GIDL/GISL + edge": 0.0}
     per_dev, gmin, term_sum = {}, 0.0, 0.0
-    for d, (side, oth) in r.job.meta["sn_devs"].items():
+    for d, (side, oth, n1, n2) in r.job.meta["sn_devs"].items():
         q = lambda k: v(f"{d}_{k}")
         inter = q("sdint") < 0
         sides = [("d" if (sd == "d") != inter else "s") for sd in side]
         into = 0.0
-        for s_ in sides:
+        if side == "ds":
+            # both terminals on the storage (the SG between SN and SN2): its channel current
+            # stays inside the storage; its junctions and the GMIN term between the two nets
+            # (zero volts when they are one node) count
+            for s_ in sides:
+                parts["junction bottom"] += q(f"ij{s_}bot")
+                parts["junction STI edge"] += q(f"ij{s_}sti")
+                parts["junction gate edge"] += q(f"ij{s_}gat")
+                into += q(f"ij{s_}bot") + q(f"ij{s_}sti") + q(f"ij{s_}gat")
+            g = 0.0
+        else:
+            s_ = sides[0]
             term = q("ide") if s_ == "d" else q("ise")
-            into -= term                              # terminal current flows out of SN
+            into -= term                              # terminal current flows out of the storage
             parts["junction bottom"] += q(f"ij{s_}bot")
             parts["junction STI edge"] += q(f"ij{s_}sti")
             parts["junction gate edge"] += q(f"ij{s_}gat")
             parts["channel (subthreshold)"] += -q("ids") if s_ == "d" else q("ids")
             parts["GIDL/GISL + edge"] += (-q("igidl") - q("idedge")) if s_ == "d" else (-q("igisl") + q("idedge"))
-        g = GMIN * (other[oth] - v_sn) if oth else 0.0
+            g = GMIN * (other.get(oth, vnet.get(oth, v_sn)) - vnet.get(n1, v_sn))
         gmin += g
         per_dev[d] = {"physical": into, "gmin": g}
         term_sum += into
@@ -147,6 +175,7 @@ def run(points, workdir, direct: bool = False, timeout: float = 600):
         j.deck = _op_deck(p, vsn)
         j.meta["vsn"] = vsn
         j.meta["sn_devs"] = sn_devices(sim_netlist("pixel"))
+        j.meta["nets"] = storage_nets(sim_netlist("pixel"))
         ops.append(j)
     return first + runner.run(ops, workdir, timeout=timeout, progress=False)
 

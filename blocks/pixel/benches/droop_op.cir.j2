@@ -31,6 +31,6 @@ op
 let {{ d }}_{{ q }} = @n.xpix.{{ d }}.nsg13_hv_nmos[{{ q }}]
 {%- endfor %}
 {%- endfor %}
-write @RAW@ i(vsn) v(xpix.pd) v(vdd) {% for d in devs %}{% for q in opp %}{{ d }}_{{ q }} {% endfor %}{% endfor %}
+write @RAW@ i(vsn) v(xpix.pd) {% for n in nets %}v(xpix.{{ n }}) {% endfor %}{% for d in devs %}{% for q in opp %}{{ d }}_{{ q }} {% endfor %}{% endfor %}
 .endc
 .end
