@@ -1,7 +1,8 @@
 """3x3 frame bench (issue 4): the array driven by the Verilog sequencer through d_cosim
 reads the photocurrent pattern back in pixel order, each pixel within 2 % of the
-single-pixel prediction (dark-subtracted), at tt/27C/3.3V, ss/-20C/2.97V and ff/85C/3.63V.
-Run time: 6 co-simulated frames + 30 single-pixel runs, about 4-5 min on 8 cores."""
+single-pixel prediction (dark-subtracted). CI (2-core budget): tt/27C/3.3V only, 2
+co-simulated frames + 10 single-pixel runs; the two extremes (ss/-20C/2.97V, ff/85C/3.63V)
+in the long tier (slow)."""
 import shutil
 import time
 
@@ -18,19 +19,21 @@ needs_cosim = pytest.mark.skipif(
     reason="ngspice/verilator/vlnggen not installed")
 
 
-@pytest.fixture(scope="module")
-def rows(ci_points):
+def _rows(points, name):
     t0 = time.time()
-    res = runner.run(frame.jobs(ci_points), workdir("pixel", "test_frame"), timeout=900,
-                     progress=False)
+    res = runner.run(frame.jobs(points), workdir("pixel", name), timeout=1800, progress=False)
     out = frame.evaluate(res)
     print(f"frame bench: {len(res)} runs, {time.time() - t0:.0f} s wall")
     return out
 
 
-@needs_cosim
-def test_frame_pattern_in_order_within_2pct(rows):
-    assert len(rows) == 3
+@pytest.fixture(scope="module")
+def rows(ci_points):
+    return _rows(ci_points[:1], "test_frame")
+
+
+def _check(rows, n):
+    assert len(rows) == n
     for r in rows:
         assert r["ok"], r.get("error")
         label = r["point"].label
@@ -43,6 +46,17 @@ def test_frame_pattern_in_order_within_2pct(rows):
         assert r["pass"]
     _, _, ok = frame.table(rows)
     assert ok
+
+
+@needs_cosim
+@pytest.mark.slow
+def test_frame_extremes(ci_points):
+    _check(_rows(ci_points[1:], "test_frame_extremes"), len(ci_points) - 1)
+
+
+@needs_cosim
+def test_frame_pattern_in_order_within_2pct(rows):
+    _check(rows, 1)
 
 
 @needs_cosim

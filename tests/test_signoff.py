@@ -68,13 +68,18 @@ def test_extracted_view_has_kit_devices_with_drawn_sizes(signed):
 
 
 def test_floating_node_cross_checked(signed):
+    """FG's coupling to each named net from both extractors, and the calibration behind the
+    report's verdict on which is right: the 2D field solve lies between kpex and Magic."""
     _, text, res = signed
     fg = res["fg"]
-    st = settings("pixel")
-    assert set(st["coupling"]) <= {n.upper() for n in fg["kpex"]} | set(st["coupling"])
-    tk, tm = sum(fg["kpex"].values()), sum(fg["magic"].values())
+    rows = {n: (k, m) for n, k, m in fg["rows"]}
+    for net in settings("pixel")["coupling"] + ["total"]:
+        assert net in rows, net
+    tk, tm = rows["total"]
     assert tk > 0 and tm > 0
     assert fg["diff_pct"] == pytest.approx((tk - tm) / tm * 100)
+    cal = fg["cal"]
+    assert min(cal["kpex"], cal["magic"]) < float(cal["field"]) < max(cal["kpex"], cal["magic"])
     assert "kpex 2.5D vs Magic" in text
 
 

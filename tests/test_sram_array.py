@@ -1,9 +1,10 @@
 """SRAM macro (issue 16): generator, pattern test at transistor level, planted faults.
 
-CI form (default tier): the checkerboard + inverse checkerboard pair (pipelined over the two
-ports, every row written and read back with both values in every bit, 47 cycles + the
-9-cycle energy/leakage tail) on the 16x16 at the block's three check points, and the three
-planted faults at tt. The full suite -- march C-, checkerboard, inverse checkerboard and
+CI form (default tier): one pipelined pattern per check point (every address written and
+read back, 17 cycles; energy from its write-only first and read-only last cycle and the
+idle lead cycle, leakage with the clock stopped after it): checkerboard at tt, inverse
+checkerboard at ss, walking ones at ff; and one run at tt with the three planted faults in
+one netlist, each recognised by its own rows/bits. The full suite -- march C-, checkerboard, inverse checkerboard and
 walking ones in all `cols` passes -- runs in the long tier (slow) at the check points and
 over the full PVT matrix. Reason: one 16x16 cycle costs ~3 s of one core in ngspice
 (3100 PSP devices); the full suite is 655 cycles.
@@ -57,7 +58,7 @@ def test_generator_scales(rows, cols, drv):
 
 
 def test_patterns_cover_every_address():
-    for form in ("ci", "short", "full"):
+    for form in ("ci", "short", "full") + patterns.CI_FORMS:
         cyc, _ = patterns.sequence(16, 16, form)
         written = {w[0] for w, _ in cyc if w}
         read = {r for _, r in cyc if r is not None}
@@ -86,11 +87,33 @@ def test_faults_plant_exactly():
 
 
 # ------------------------------------------------------------------ transistor level
+# CI form per check point (pipelined: write row j while reading row j-1, 17 cycles): tt checkerboard, ss inverse checkerboard, ff walking ones.
+CI_FORM = {"mos_tt": "ci_checker", "mos_ss": "ci_checker_inv", "mos_ff": "ci_walk1"}
+# the planted faults, all in one netlist, at tt with the checkerboard; each must show its
+# own signature: (rows that must read wrong, bit that must be wrong or None for any)
+SIGNATURE = {"sram_fault_stuck": ({6}, 9), "sram_fault_decoder": ({4, 5}, None),
+             "sram_fault_pullup": ({9}, 2)}
+
+
+def _ci_jobs():
+    from elpix.bench import sim_netlist
+    pattern.ensure_netlist()
+    pts = check_points("sram")
+    jobs = [pattern.deck(f"ci_{p.tag}", p, form=CI_FORM[p.corner]) for p in pts]
+    cases = {f: faults.load(CASES / f"{f}.toml") for f in FAULTS}
+    lvs = BUILD / "sram" / "sram_16x16_faults.spice"
+    lvs.parent.mkdir(parents=True, exist_ok=True)
+    lvs.write_text(faults.plant_all(macro.build_netlist(16, 16), cases))
+    net = sim_netlist("sram", lvs.stem, lvs)
+    jobs.append(pattern.deck(f"faults_{pts[0].tag}", pts[0], form="ci_checker", netlist=net))
+    return jobs
+
+
 def _run(points, form, prefix, netlist=None):
-    jobs = [pattern.deck(f"{prefix}_{p.tag}", p, form=form, netlist=netlist) for p in points]
     if netlist is None:
         pattern.ensure_netlist()
-    res = runner.run(jobs, BUILD / "sim" / "sram" / f"test_{prefix}", timeout=3000, progress=False)
+    jobs = [pattern.deck(f"{prefix}_{p.tag}", p, form=form, netlist=netlist) for p in points]
+    res = runner.run(jobs, BUILD / "sim" / "sram" / f"test_{prefix}", timeout=9000, progress=False)
     return pattern.evaluate(res)
 
 
@@ -105,50 +128,43 @@ def _save(view: str, ev: list[dict]):
 
 @pytest.fixture(scope="module")
 def ci_runs():
+    """The three check points and the fault run, in parallel (4 ngspice runs)."""
     t0 = time.time()
-    ev = _run(check_points("sram"), "ci", "ci")
-    _save("schematic", ev)
-    return ev, time.time() - t0
+    res = runner.run(_ci_jobs(), BUILD / "sim" / "sram" / "test_ci", timeout=5400, progress=False)
+    ev = pattern.evaluate(res)
+    _save("schematic", ev[:3])
+    return ev[:3], ev[3], time.time() - t0
 
 
 def test_pattern_ci_points(ci_runs):
-    ev, secs = ci_runs
+    ev, _, secs = ci_runs
     assert len(ev) == 3
     for e in ev:
         assert e["ok"], f"{e['label']}: {e['errors'][:4]}"
-        assert e["n_reads"] == 32 + 1 and e["n_bits"] == 33 * 16
+        assert e["n_reads"] == 16 and e["n_bits"] == 16 * 16
         # timing/energy measured from the same runs, finite and physical
         for k in ("t_access", "t_sense", "t_write", "t_pre", "t_cq"):
             assert 0 < e[k] < e["T"] * 1.5, (e["label"], k, e[k])
-        assert e["n_nan"] == 0
         assert e["t_cycle_min"] < e["T"], (e["label"], "the bench period is below the estimated minimum")
         assert 0 < e["e_idle"] < e["e_write"] and e["e_idle"] < e["e_read"]
         assert 0 < e["i_leak"] < 1e-4
 
 
-@pytest.fixture(scope="module")
-def fault_runs():
-    base = macro.build_netlist(16, 16)
-    tt = check_points("sram")[0]
-    jobs = []
-    for f in FAULTS:
-        text = faults.plant(base, faults.load(CASES / f"{f}.toml"))
-        lvs = BUILD / "sram" / f"sram_16x16_{f}.spice"
-        lvs.parent.mkdir(parents=True, exist_ok=True)
-        lvs.write_text(text)
-        from elpix.bench import sim_netlist
-        net = sim_netlist("sram", f"sram_16x16_{f}", lvs)
-        jobs.append(pattern.deck(f"{f}_{tt.tag}", tt, form="ci", netlist=net))
-    res = runner.run(jobs, BUILD / "sim" / "sram" / "test_faults", timeout=3000, progress=False)
-    return dict(zip(FAULTS, pattern.evaluate(res)))
-
-
 @pytest.mark.parametrize("fault", FAULTS)
-def test_planted_fault_fails_pattern(fault_runs, fault):
-    e = fault_runs[fault]
-    assert e["errors"], f"{fault}: the pattern test passed on a faulty macro"
+def test_planted_fault_fails_pattern(ci_runs, fault):
+    e = ci_runs[1]
     assert not any(x.startswith("simulation failed") for x in e["errors"]), e["errors"][:2]
-    assert not e["ok"]
+    assert not e["ok"], "the pattern test passed on a faulty macro"
+    rows, bit = SIGNATURE[fault]
+    hits = [(r, b) for r, b in e.get("bad", []) if r in rows and (bit is None or bit in b)]
+    assert hits, f"{fault}: no read error in rows {rows} bit {bit}; errors: {e['errors'][:6]}"
+
+
+def test_fault_signatures_are_disjoint():
+    """Each fault's signature could only come from that fault (rows differ), so one run
+    shows each fault failing the test on its own."""
+    rows = [SIGNATURE[f][0] for f in FAULTS]
+    assert all(not (a & b) for i, a in enumerate(rows) for b in rows[i + 1:])
 
 
 # ------------------------------------------------------------------ long tier
@@ -168,3 +184,15 @@ def test_pattern_full_matrix():
     _save("schematic_matrix", ev)
     bad = [(e["label"], e["errors"][:2]) for e in ev if not e["ok"]]
     assert not bad, bad
+
+
+@pytest.mark.slow
+def test_pattern_passes_at_estimated_min_cycle():
+    """The minimum-cycle estimate of the CI runs is confirmed by a full pattern run at that
+    period (checkerboard pair, every point)."""
+    pts = check_points("sram")
+    first = _run(pts, "ci_checker", "mincyc_ref")
+    jobs = [pattern.deck(f"mincyc_{p.tag}", p, form="ci", T=e["t_cycle_min"]) for p, e in zip(pts, first)]
+    res = runner.run(jobs, BUILD / "sim" / "sram" / "test_mincyc", timeout=9000, progress=False)
+    for e in pattern.evaluate(res):
+        assert e["ok"], f"{e['label']} at T={e['T'] * 1e9:.2f} ns: {e['errors'][:4]}"

@@ -74,7 +74,7 @@ def clear_worst_point() -> Point:
     return Point("mos_ss", -20.0, 2.97)
 
 
-def measure(matrix: bool = False) -> dict:
+def measure(matrix: bool = False, noise_frames: int | None = None, total_frames: int | None = None) -> dict:
     pts = check_points("pixel")
     sp = spec.load("pixel")
     out: dict = {"points": [p.label for p in pts], "secs": {}}
@@ -95,22 +95,39 @@ def measure(matrix: bool = False) -> dict:
     rows["chargesweep"] = go("chargesweep", lambda: plain(chargesweep, chargesweep.jobs(pts), "chargesweep"))
     rows["chargesweep_comp"] = go("chargesweep_comp", lambda: plain(
         chargesweep, chargesweep.jobs(pts, leak_comp=True, frames=2, prefix="sweepc"), "chargesweep_comp"))
-    rows["residual"] = go("residual", lambda: plain(residual, residual.jobs(pts), "residual"))
+    rows["residual"] = go("residual", lambda: plain(
+        residual, residual.jobs(pts, charges=residual.CHARGES + (residual.Q_OVER,)), "residual"))
     rows["residual_comp"] = go("residual_comp", lambda: plain(
         residual, residual.jobs(pts, leak_comp=True, prefix="residc"), "residual_comp"))
     rows["residual_iwr"] = go("residual_iwr", lambda: plain(
         residual, residual.jobs(pts, mode="iwr", prefix="residw"), "residual_iwr"))
     rows["settling"] = go("settling", lambda: plain(settling, settling.jobs(pts), "settling"))
     rows["droop"] = go("droop", lambda: droop.evaluate(droop.run(pts, workdir("pixel", "report_droop"))))
-    rows["noise"] = go("noise", lambda: noise.evaluate(noise.run(pts, workdir("pixel", "report_noise"), timeout=1800)))
+    nf = noise_frames or noise.FULL_FRAMES
+    ntf = total_frames or noise.TOTAL_FRAMES
+    out["noise_frames"], out["total_frames"] = nf, ntf
+    wdn = workdir("pixel", "report_noise")
+    rows["noise"] = go("noise", lambda: noise.evaluate(runner.run(
+        noise.jobs(pts, frames=nf, ac_dir=wdn / "ac", total=True, total_frames=ntf), wdn,
+        timeout=3600, progress=False)))
     # item 8: the TX2 minimum-width fault at the clear's worst point
     pw = clear_worst_point()
     use_netlist("pixel", tx2_min_netlist())
     try:
         rows["tx2min"] = go("tx2min", lambda: plain(residual, residual.jobs(
-            [pw], charges=(residual.Q_FS, residual.Q_OVER), frames=1, prefix="residmin"), "tx2min"))
+            [pw], charges=(residual.Q_FS,), frames=1, prefix="residmin"), "tx2min"))
     finally:
         use_netlist("pixel", None)
+    # item 8: the clear-time search at the clear's worst points, around the chosen t_clear
+    tc0 = drive.operating_point()["timing"]["t_clear"]
+    search = {}
+    for k in (0.5, 0.75, 1.0, 1.5):
+        tc = round(tc0 * k)
+        rr = go(f"clear {tc} ns", lambda: plain(residual, residual.jobs(
+            [clear_worst_point(), Point("mos_ss", 85.0, 2.97)], charges=(residual.Q_FS,), frames=1,
+            t_clear=tc * 1e-9, prefix=f"clr{tc}"), f"clear_{tc}"))
+        search[tc] = {r["point"].label: (r["clear_residual"] if r["ok"] else None) for r in rr}
+    out["clear_search"] = search
     if matrix:
         c = config("pixel")["pvt"]
         mx = [Point(a, float(t), float(v)) for a in c["corners"] for t in c["temps"] for v in c["vdds"]]
@@ -210,7 +227,10 @@ def render(d: dict) -> str:
         "(sequencer timing, row-off gap, charges 0..100 ke-) | the sink only pulls down during the gap; every "
         "level is approached from below by the SF |",
         f"| 4 read noise | 11.1 e- (max of 4 x 40 frames, same seeds) | {_f(F['noise'].get('read_noise'))} e- "
-        f"({noise.FULL_FRAMES} frames per point, independent seeds, 95 % interval in the table) | see §noise |",
+        f"({d.get('noise_frames', noise.FULL_FRAMES)} frames per point in this report, {noise.FULL_FRAMES} in the spec "
+        "check; independent seeds; 95 % interval in the table) | the largest of .noise held, .noise floating and the "
+        "transient; the transient reads above .noise because its gate floats through the whole read (bootstrap "
+        "through Cgs) and the clear moves the SF's operating point between the samples (two-state) |",
         f"| 5 total temporal dark noise | not measured | {_f(max(tot) if tot else None)} e- (transient with barrier "
         "shot noise) | soft resets of the PD and SN through barriers leave ≈ kT/2C each, not cancelled by the "
         "floating-gate CDS |",
@@ -242,6 +262,13 @@ def render(d: dict) -> str:
               "source, TX2 source). 'physical' = the simulated net current minus the model's GMIN term; "
               "closure = physical − sum of the OPP terminal currents.", "",
               table(split_head, split_rows, md=True), ""]
+    cs_ = d.get("clear_search", {})
+    if cs_:
+        pts_ = sorted({p for v in cs_.values() for p in v})
+        lines += ["### Clear-time search (item 8): clear residual % FS at 20 ke- against the TX2 pulse", "",
+                  table(["t_clear ns"] + pts_, [[tc] + [_f(v.get(p), "{:.4f}") for p in pts_]
+                                                for tc, v in sorted(cs_.items(), key=lambda x: float(x[0]))], md=True),
+                  ""]
     lines += _misses(d, sp)
     for k in ("m_gain", "m_settling", "m_droop"):
         if k in T:
@@ -291,8 +318,10 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--reuse", action="store_true")
     ap.add_argument("--matrix", action="store_true")
+    ap.add_argument("--noise-frames", type=int, help=f"readout-noise frames per point (default {noise.FULL_FRAMES})")
+    ap.add_argument("--total-frames", type=int, help=f"total-noise frames per point (default {noise.TOTAL_FRAMES})")
     a = ap.parse_args(argv)
-    d = json.loads(STORE.read_text()) if a.reuse else measure(a.matrix)
+    d = json.loads(STORE.read_text()) if a.reuse else measure(a.matrix, a.noise_frames, a.total_frames)
     path = HERE / "reports" / "benches.md"
     write_report(path, render(d), "pixel", COMMAND + (" --matrix" if a.matrix else ""))
     print(f"wrote {path}")

@@ -57,15 +57,16 @@ def _edit_cell(text: str, edits: list[dict], new_name: str) -> str:
     return "\n".join(out)
 
 
-def plant(netlist: str, case: dict) -> str:
-    """The macro netlist with the case's fault planted."""
+def plant(netlist: str, case: dict, tag: str = "fault") -> str:
+    """The macro netlist with the case's fault planted (a faulted cell is its own subckt
+    bitcell8t_<tag>, so several cases can be planted in one netlist)."""
     text = netlist
     if "cell" in case:
         c = case["cell"]
         bit = macro.cell_text(macro.BITCELL)
-        faulty = _edit_cell(bit, c["edit"], macro.BITCELL + "_fault")
+        faulty = _edit_cell(bit, c["edit"], f"{macro.BITCELL}_{tag}")
         pat = re.compile(rf"^(Xb{c['row']}_{c['col']} .*) {macro.BITCELL}$", re.M)
-        text, n = pat.subn(rf"\1 {macro.BITCELL}_fault", text)
+        text, n = pat.subn(rf"\1 {macro.BITCELL}_{tag}", text)
         if n != 1:
             raise PlantError(f"fault not planted: bitcell instance Xb{c['row']}_{c['col']} not found")
         text = text.replace(f".subckt {macro.name_of(text)}", faulty + "\n\n" + f".subckt {macro.name_of(text)}", 1)
@@ -86,3 +87,11 @@ def plant(netlist: str, case: dict) -> str:
     if text == netlist:
         raise PlantError("fault case changed nothing")
     return text
+
+
+def plant_all(netlist: str, cases: dict[str, dict]) -> str:
+    """All cases planted in one netlist (they must touch different rows/cells, so each
+    one's failure signature stays its own; see tests/test_sram_array.py)."""
+    for name, case in cases.items():
+        netlist = plant(netlist, case, tag=name)
+    return netlist

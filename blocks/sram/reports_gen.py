@@ -59,7 +59,7 @@ def matrix() -> str:
     return text
 
 
-def yield_report(n_mc: int = 200, n_bf: int = 1000, n_is: int = 400) -> str:
+def yield_report(n_mc: int = 100, n_bf: int = 1000, n_is: int = 300) -> str:
     from .benches import bruteforce as BF, mc
     sp = spec.load("sram")
     out = ["# SRAM bitcell: Monte Carlo yield, tail and Vmin", "",
@@ -88,7 +88,7 @@ def yield_report(n_mc: int = 200, n_bf: int = 1000, n_is: int = 400) -> str:
     worst_pt = {"hold": ("mos_ff", 125.0), "write": ("mos_sf", -40.0), "read": ("mos_ss", -40.0)}
     vdds = [1.0, 0.9, 0.8, 0.7, 0.6]
     vp = [Point(c, t, v) for (c, t) in set(worst_pt.values()) for v in vdds]
-    vdata, vfail = mc.run(vp, MASTER, n_mc // 2, tag="rep_vmin")
+    vdata, vfail = mc.run(vp, MASTER, n_mc, tag="rep_vmin")
     body, vmin = [], {}
     for k, (c, t) in worst_pt.items():
         z = [mc.sigma_level(vdata[(Point(c, t, v), k)]) if (Point(c, t, v), k) in vdata else float("nan")
@@ -134,9 +134,9 @@ def yield_report(n_mc: int = 200, n_bf: int = 1000, n_is: int = 400) -> str:
                   body, md=True), ""]
     # 4. brute force
     body = []
-    for p in (Point("mos_ss", 125, 1.0), Point("mos_sf", -40, 1.0)):
+    for p, n in ((Point("mos_ss", 125, 1.0), n_bf), (Point("mos_sf", -40, 1.0), n_bf // 4)):
         t0 = time.time()
-        r = BF.run(p, n_bf, MASTER)
+        r = BF.run(p, n, MASTER)
         body.append([p.label, r["n"], r["fails"], f"{r['rbl1_worst']:.3f} V", f"{r['rbl0_worst']:.3f} V",
                      f"{time.time() - t0:.0f} s", "; ".join(r["errors"])[:80]])
     out += ["## Brute-force transient write and read", "",

@@ -94,5 +94,5 @@ def coupling(run_dir: Path) -> dict:
     k = pex.coupling(pex.caps(ex.spice.read_text().replace("\\", "")), "A").get("B", 0.0)
     m = pex.coupling(pex.caps(pex.magic_extract(gds, cell, run_dir / "magic").read_text()), "A").get("B", 0.0)
     st = _stack()
-    f = field_solve(st["z"], st["t"], st["k"]) * LENGTH * 1e-6
+    f = float(field_solve(st["z"], st["t"], st["k"])) * LENGTH * 1e-6
     return {"kpex": k, "magic": m, "field": f, "space_um": SPACE, "length_um": LENGTH, **st}

@@ -30,6 +30,11 @@ def sim(a) -> int:
         return sim_all(a, points)
     mod = _bench(a.block, a.bench)
     sp = spec.load(a.block)
+    if a.report and hasattr(mod, "report"):    # a bench that writes its own stamped report
+        out = mod.report(sp, Path(a.report), f"elpix sim {a.bench} --block {a.block} --report {a.report}",
+                         timeout=a.timeout)        # at the points it documents (its docstring)
+        print(f"report: {out}")
+        return 0
     t0 = time.time()
     if hasattr(mod, "run"):          # benches that need more than one pass
         res = mod.run(points, workdir(a.block, a.bench), timeout=a.timeout)
@@ -45,11 +50,7 @@ def sim(a) -> int:
         png = BUILD / "plots" / f"{a.block}_{a.bench}.png"
         mod.plot(rows, png)
         print(f"plot: {png}")
-    if a.report and hasattr(mod, "report"):    # a bench that writes its own stamped report
-        mod.report(rows, sp, Path(a.report), f"elpix sim {a.bench} --block {a.block} --corner "
-                   f"{a.corner} --temp={a.temp} --vdd {a.vdd} --report {a.report}")
-        print(f"report: {a.report}")
-    elif a.report:
+    if a.report:
         Path(a.report).write_text(f"# {a.block} {a.bench}\n\n{table(head, body, md=True)}\n")
     print("PASS" if ok else "FAIL: at least one point misses its limit or did not run")
     return 0 if ok else 1

@@ -92,6 +92,13 @@ def extract(gds: Path, cell: str, schematic: Path, mode: str, out_dir: Path,
     exe = kpex_exe()
     kit = find_kit()
     out_dir = Path(out_dir).resolve()
+    out_dir.parent.mkdir(parents=True, exist_ok=True)
+    # kpex runs its own copy of the kit's LVS deck: give it the same LVS view of the layout
+    # as the kit LVS reads (elpix.lvs.lvs_view, e.g. a silicide-blocked photodiode), so both
+    # LVS readings agree; capacitance does not depend on the layers that view changes
+    from . import lvs as _lvs
+    if hasattr(_lvs, "lvs_view"):
+        gds, _ = _lvs.lvs_view(Path(gds), out_dir.parent / f"{out_dir.name}_{Path(gds).stem}_lvsview.gds")
     key = _hash(gds_digest(Path(gds)), Path(schematic), mode, cell, exe.resolve())
     stamp = out_dir / "extraction.json"
     if stamp.exists():

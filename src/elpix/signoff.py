@@ -324,7 +324,7 @@ def run(block: str = "pixel", runs: int = 20, seed: int = 11, report: Path | Non
     (BUILD / "results" / f"{block}_signoff.json").write_text(json.dumps(
         {"ok": ok_all, "steps": steps, "wall_s": wall, "timing": timing, "misses": misses,
          "unmet_problems": probs, "sim_netlist": str(sim) if sim else None,
-         "fg": {k: v for k, v in (fgt or {}).items() if k != "rows"},
+         "fg": fgt or {},
          "lines": lines}, indent=1, default=str))
     if report:
         write_report(report, text, block, f"elpix signoff --block {block} --runs {runs} --seed {seed} --report")

@@ -59,8 +59,10 @@ Analysis (EMVA 1288 release 4, linear sensor model), at the column
   DR            20 log10(saturation / dark noise) dB (paper: 71 dB)
   SNR           (mu - mu_dark) / s against the photo-charge q
 Confidence: s2_k with n frames: (n-1) s2 / sigma2 ~ chi2(n-1); 95 % interval of s2 printed
-per level (FRAMES_SHORT = 1000: -8.2 / +9.2 %; FRAMES_FULL = 4000: -4.3 / +4.5 %); K's 95 %
-interval from the weighted fit (1.96 standard errors).
+per level (FRAMES_SHORT = 20000: -1.9 / +2.0 %; FRAMES_FULL = 100000: +-0.9 %); K's 95 %
+interval from the weighted fit (1.96 standard errors). That many frames are needed because
+the charge-domain dark noise (~50-60 e-) sits under the shot noise of the fit range: with
+1000 frames per level K was known to only +-7.5 %, too loose for a 5 % cross-check.
 
 Forms: `run(points, workdir)` runs the short form unless ELPIX_PTC_FORM=full (the CLI
 report command sets it); the short form is the CI's (tests/test_ptc.py) and the spec
@@ -85,7 +87,7 @@ from . import gain, noise
 Q_E = 1.602176634e-19
 K_B = 1.380649e-23
 
-LEVELS_SHORT = (0, 1000, 5000, 10000, 15000, 20000, 25000, 30000, 35000, 40000, 50000, 60000)
+LEVELS_SHORT = (0, 1000, 5000, 10000, 15000, 20000, 25000, 30000, 40000, 60000)
 LEVELS_FULL = (0, 500, 1000, 2500, 5000, 7500, 10000, 12500, 15000, 17500, 20000, 22500,
                25000, 27500, 30000, 32500, 35000, 40000, 45000, 50000, 60000, 80000)
 FRAMES_SHORT, FRAMES_FULL = 20000, 100000
@@ -131,6 +133,15 @@ def windows(f: drive.Frame, op: dict) -> dict:
     return {"light": f.window("light"), "win1": w1, "win2": w2}
 
 
+def clear_node() -> str:
+    """The node TX2 clears: SN2 when the storage is a TX | SG | TX2 chain (revision B: the
+    SG channel joins SN on the TX side to SN2 on the TX2 side), else SN. The clear's kT/2C
+    charge is left on that node."""
+    import re
+    text = Path(sim_netlist("pixel")).read_text()
+    return "sn2" if re.search(r"\bSN2\b", text, re.I) else "sn"
+
+
 def deck_job(name: str, p, f: drive.Frame, q_pd=0.0, q_n1=0.0, q_n2=0.0, rec: str | None = None,
              seed: int | None = None, nt: float | None = None, meta: dict | None = None) -> Job:
     op = drive.operating_point()
@@ -144,7 +155,7 @@ def deck_job(name: str, p, f: drive.Frame, q_pd=0.0, q_n1=0.0, q_n2=0.0, rec: st
                   light=w["light"], i_pd=cur(q_pd, w["light"]),
                   win1=w["win1"], i_n1=cur(q_n1, w["win1"]),
                   win2=w["win2"], i_n2=cur(q_n2, w["win2"]),
-                  rec=rec, seed=seed, vrowh=drive.level(op, "vrowh", p.vdd),
+                  rec=rec, seed=seed, vrowh=drive.level(op, "vrowh", p.vdd), cnode=clear_node(),
                   step=step, maxstep=maxstep, tstop=f.t["tstop"])
     m = {"point": p, "t": f.t, "win": w}
     m.update(meta or {})
@@ -281,8 +292,9 @@ def calibrate(p, rs: list[Result]) -> dict:
     g2 = (gain.cds(cal["cal2"])[1] - cds[0][1]) / Q_CAL2
     t1 = w["win1"][1] + 5e-9
     t2 = w["win2"][1] + 20e-9
-    c_sn1 = Q_CAL1 * Q_E / abs(_at(dark, "v(xpix.sn)", t1) - _at(cal["cal1"], "v(xpix.sn)", t1))
-    c_sn2 = Q_CAL2 * Q_E / abs(_at(dark, "v(xpix.sn)", t2) - _at(cal["cal2"], "v(xpix.sn)", t2))
+    cn = "cn"                                              # v(xpix.<clear node>), ptc.cir.j2
+    c_sn1 = Q_CAL1 * Q_E / abs(_at(dark, cn, t1) - _at(cal["cal1"], cn, t1))
+    c_sn2 = Q_CAL2 * Q_E / abs(_at(dark, cn, t2) - _at(cal["cal2"], cn, t2))
     kt = K_B * (p.temp + 273.15)
     sig = {"pd": np.sqrt(kt * c_pd / 2) / Q_E, "n1": np.sqrt(kt * c_sn1 / 2) / Q_E,
            "n2": np.sqrt(kt * c_sn2 / 2) / Q_E}
@@ -598,14 +610,28 @@ def shutter_rows(points, timeout: float = 900.0) -> list[dict]:
     return shutter.evaluate(res)
 
 
-def report(rows, sp, path: Path, command: str) -> Path:
-    """blocks/pixel/reports/ptc.md: PTC figures, dark-noise budget, validation, lag against
-    signal (residual bench), shutter efficiency and PLS in both modes (shutter bench)."""
+def report(sp, path: Path, command: str = "elpix sim ptc --report blocks/pixel/reports/ptc.md",
+           timeout: float = 1800.0) -> Path:
+    """blocks/pixel/reports/ptc.md at the block's spec-check points (block.toml): PTC figures,
+    dark-noise budget, validation (full form), lag against signal (residual bench), shutter
+    efficiency and PLS in both modes (shutter bench). `elpix sim ptc --report PATH` calls
+    this instead of the CLI's own points."""
+    from elpix.bench import workdir
+    from elpix.blockcfg import check_points
     from elpix.report import write_report
     from . import shutter
-    fm = next((r["form"] for r in rows if r["ok"]), "short")
+    fm = form()
     if fm == "full" and not command.startswith("ELPIX_PTC_FORM"):
         command = f"ELPIX_PTC_FORM=full {command}"
+    points = check_points("pixel")
+    from concurrent.futures import ThreadPoolExecutor
+    from elpix.corners import Point
+    lag_pts = [Point(*q) for q in LAG_POINTS]
+    with ThreadPoolExecutor(3) as ex:       # the three benches' runs side by side
+        f_ptc = ex.submit(run, points, workdir("pixel", "ptc_report"), timeout, fm)
+        f_lag = ex.submit(lag_rows, timeout)
+        f_sh = ex.submit(shutter_rows, lag_pts, timeout)
+        rows = evaluate(f_ptc.result())
     png = plot(rows, BUILD / "plots" / "pixel_ptc.png")
     head, body, ok = table(rows, sp)
     out = [f"# Pixel photon-transfer characterisation (issue 18)\n",
@@ -668,16 +694,19 @@ def report(rows, sp, path: Path, command: str) -> Path:
                 "and PD-event charge as photocurrent, the SN kT/C charges as pulses, the readout "
                 "record as the noise bench's gated current source), compared frame by frame.\n",
                 _md(vh, vb), ""]
-    lr = lag_rows()
-    lh, lb = lag_table(lr)
+    try:
+        lh, lb = lag_table(f_lag.result())
+    except Exception as exc:                 # printed, never hidden: the report says so
+        lh, lb = ["lag"], [[f"FAIL: not measured ({type(exc).__name__}: {exc})"]]
     out += ["## Transfer residual (lag) against signal\n",
             "From the residual bench (`residual.py`: two back-to-back frames, the first lit, "
             "the sequencer's own clear and drain before the second transfer). e- through the "
             "full-scale calibration S(20 ke-)/20 ke-; the spec holds it in % of full scale.\n",
             _md(lh, lb), ""]
-    pts = [r["point"] for r in rows if r["ok"]]
-    srows = shutter_rows(pts)
-    sh, sb, _ = shutter.table(srows, sp)
+    try:
+        sh, sb, _ = shutter.table(f_sh.result(), sp)
+    except Exception as exc:
+        sh, sb = ["shutter"], [[f"FAIL: not measured ({type(exc).__name__}: {exc})"]]
     out += ["## Shutter efficiency and parasitic light sensitivity\n",
             "PLS = signal from photo-charge generated while the frame is stored / signal of the "
             "same charge during the exposure (per unit charge); efficiency = 1 - PLS; paper "
@@ -687,4 +716,5 @@ def report(rows, sp, path: Path, command: str) -> Path:
             "null run); a PLS inside it is printed as a bound (>=, <=). This is the electrical "
             "path only: light or carriers reaching SN directly (the paper's figure is mostly "
             "that) need an optical/device model.\n", _md(sh, sb), ""]
+    print(_md(head, body))
     return write_report(path, "\n".join(out), "pixel", command)

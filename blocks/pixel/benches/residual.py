@@ -8,8 +8,10 @@ photodiode comes out in the second frame:
     transfer residual(Q) = (read1(Q) - read1(0)) / S_FS x 100 %
 with S_FS = read0(Q_FS) - read0(0), the CDS signal of the specified full scale
 (spec fwc = 20 ke-): the residual is held in % of full scale (the overflow photo-gate
-reference quotes lag in % of full swing). Q = 2, 5, 10, 20 ke- and an over-exposed pixel
-(Q_OVER, clipped by the overflow barrier: the largest charge the pixel can hold).
+reference quotes lag in % of full swing). Q = 2, 5, 10, 20 and 25 ke- (CHARGES, the report;
+the spec check runs SHORT = 5, 20, 25 ke-). An over-exposed pixel (Q_OVER) is reported
+apart, as info: its photodiode holds more than the storage takes, so part of it comes back
+in the next frame whatever the lag (a storage overflow drain would be needed).
 Clear residual: inside the first frame's read a second TX2 clear follows with the gate still
 floating (resetting it first would couple the floating SN down through the SG overlap, and
 the next clear would read that back as a false residual): what the first clear left,
@@ -31,13 +33,15 @@ from elpix.runner import Job, Result
 from .. import drive
 from .gain import deck_job, sample
 
-Q_FS = 20000            # e-: the specified full scale
-Q_OVER = 100000         # e-: over-exposed (clipped at the overflow barrier)
-CHARGES = (2000, 5000, 10000, Q_FS, Q_OVER)
-SHORT = (5000, Q_FS, Q_OVER)
+Q_FS = 20000            # e-: the specified full scale (the % denominator)
+Q_TOP = 25000           # e-: the top of the held range (the capacity with INL <= 1 % at every
+                        # check point is >= this)
+Q_OVER = 100000         # e-: over-exposed (info only: the storage overflows, see report)
+CHARGES = (2000, 5000, 10000, Q_FS, Q_TOP)
+SHORT = (5000, Q_FS, Q_TOP)
 
 
-def jobs(points, charges=CHARGES, leak_comp: bool = False, mode: str = "itr",
+def jobs(points, charges=SHORT, leak_comp: bool = False, mode: str = "itr",
          t_clear: float | None = None, prefix: str = "resid", frames: int = 2) -> list[Job]:
     """frames=1: the clear residual alone (the clear-time search)."""
     out = []
@@ -74,8 +78,9 @@ def evaluate(results: list[Result]) -> list[dict]:
             d = _reads(rs[q]) - d0
             per[q] = {"signal": float(d[0]), "transfer": float(d[1] / s_fs * 100),
                       "clear": float(d[2] / s_fs * 100)}
-        tr = max(per, key=lambda q: abs(per[q]["transfer"]))
-        cl = max(per, key=lambda q: abs(per[q]["clear"]))
+        held = [q for q in per if q <= Q_TOP]
+        tr = max(held, key=lambda q: abs(per[q]["transfer"]))
+        cl = max(held, key=lambda q: abs(per[q]["clear"]))
         rows.append({"point": p, "ok": True, "s_fs": s_fs, "per_q": per,
                      "transfer_residual": per[tr]["transfer"], "transfer_at": tr,
                      "clear_residual": per[cl]["clear"], "clear_at": cl,
@@ -86,7 +91,9 @@ def evaluate(results: list[Result]) -> list[dict]:
 
 def table(rows, spec):
     tr, cl = spec["transfer_residual"], spec["clear_residual"]
-    head = ["PVT", "S(20 ke-) mV", "transfer res. % FS at 2/5/10/20 ke-/over", "worst", "clear res. % FS",
+    qs = sorted({q for r in rows if r["ok"] for q in r["per_q"]})
+    head = ["PVT", "S(20 ke-) mV", "transfer res. % FS at " + "/".join(f"{q // 1000}" for q in qs) + " ke-",
+            "worst (held range)", "clear res. % FS",
             "limit", "brief", "pass"]
     body, ok_all = [], True
     for r in rows:

@@ -42,7 +42,7 @@ FIT_CHARGES = (20000,)       # e- in the settling bench's row A during the fit (
 PAIRS = [("cfg", "cg_sg", "log", -0.8, (0.5e-15, 30e-15)),
          ("n_sf", "sf_ratio", "log", -1.0, (1.0, 2.0)),
          ("vt_sf", "col_shr", "lin", -0.85, (-0.5, 2.0)),
-         ("vt_sg", "dark_fg", "lin", -0.5, (-0.5, 2.5)),
+         ("vt_sg", "dark_fg", "lin", -0.5, (-2.0, 2.5)),
          ("c_rst", "step_release", "log", 0.7, (0.005e-15, 5e-15)),
          ("k_sf", "t_signal", "log", -0.5, (5e-6, 5e-3))]
 

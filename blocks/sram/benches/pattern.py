@@ -57,7 +57,13 @@ def tail(rows: int, cols: int) -> tuple[list, dict]:
 
 
 def schedule(rows: int, cols: int, form: str = "short", names=None):
+    """Cycles of a run and the cycles whose energy is measured. CI forms (pipelined, the
+    first cycle only writes and the last only reads) carry no tail: idle = the lead cycle
+    before the first operation, write = cycle 0, read = the last cycle."""
     cyc, marks = patterns.sequence(rows, cols, form, names)
+    if form in patterns.CI_FORMS:
+        assert cyc[0][1] is None and cyc[-1][0] is None
+        return cyc, marks, {"idle": -1, "write": 0, "read": len(cyc) - 1}
     t, idx = tail(rows, cols)
     n0 = len(cyc)
     return cyc + t, marks, {k: n0 + v for k, v in idx.items()}
@@ -91,7 +97,7 @@ def sources(cycles, rows, cols, T, vdd, n_stop: int, slew_clk: float = SLEW,
         t = rise(k)
         clk += [(t - slew_clk / 2, 0), (t + slew_clk / 2, vdd),
                 (t + T / 2 - slew_clk / 2, vdd), (t + T / 2 + slew_clk / 2, 0)]
-    tstop = rise(n_stop) + 3 * T
+    tstop = rise(n_stop) + 2 * T
     # per-cycle input values (held until the next cycle's change)
     vals: dict[str, list[int]] = {p: [] for p in ["WE", "RE"] + [f"WA{i}" for i in range(n)]
                                   + [f"RA{i}" for i in range(n)] + [f"DI{c}" for c in range(cols)]}
@@ -223,6 +229,7 @@ def evaluate_one(res: Result) -> dict:
         if word != expect[k]:
             bad = [c for c in range(cols) if ((word ^ expect[k]) >> c) & 1]
             errors.append(f"cycle {k} read row {r}: got {word:0{cols}b} want {expect[k]:0{cols}b} (bits {bad})")
+            out.setdefault("bad", []).append((r, bad))
     out["errors"] = errors
     out["ok"] = not errors and out["n_reads"] > 0
     out["words"] = words

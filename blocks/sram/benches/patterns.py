@@ -97,11 +97,39 @@ def checker_pair(rows: int, cols: int) -> list[Cycle]:
     return c
 
 
+def pipelined(words: dict[int, int]) -> list[Cycle]:
+    """Write row j while reading row j-1 (written in the cycle before): every address
+    written and read back in rows+1 cycles."""
+    order = list(words)
+    c: list[Cycle] = []
+    for j, a in enumerate(order + [None]):
+        w = (a, words[a]) if a is not None else None
+        c.append((w, order[j - 1] if j else None))
+    return c
+
+
+def checker_words(rows: int, cols: int, inverse: bool = False) -> dict[int, int]:
+    a = int("01" * cols, 2) & ((1 << cols) - 1)
+    b = a ^ ((1 << cols) - 1)
+    return {r: (a if (r % 2) ^ inverse else b) for r in range(rows)}
+
+
+# CI forms: one pattern per PVT point, pipelined (rows + 1 cycles); together the three
+# points put both values in every bit and a walking one in every row
+CI_FORMS = ("ci_checker", "ci_checker_inv", "ci_walk1")
+
+
 def suite(rows: int, cols: int, form: str = "full") -> dict[str, list[Cycle]]:
     """Named patterns. 'full': all four complete; 'short' (CI): the same four, walking ones
     in one pass (march C-, both checkerboards complete)."""
     if form == "ci":
         return {"checker_pair": checker_pair(rows, cols)}
+    if form == "ci_checker":
+        return {"checker": pipelined(checker_words(rows, cols))}
+    if form == "ci_checker_inv":
+        return {"checker_inv": pipelined(checker_words(rows, cols, True))}
+    if form == "ci_walk1":
+        return {"walk1": pipelined({r: 1 << (r % cols) for r in range(rows)})}
     return {"march_cm": march_cm(rows, cols), "checker": checker(rows, cols),
             "checker_inv": checker(rows, cols, True),
             "walk1": walking_ones(rows, cols, cols if form == "full" else 1)}

@@ -28,9 +28,9 @@ from elpix import layoutkit as K  # noqa: E402
 
 NETLIST = REPO / "blocks" / "sram" / "netlist" / "bitcell8t.spice"
 CELL = "bitcell8t"
-PITCH_X, PITCH_Y = 3080, 3285
-Y0 = -400                      # prBoundary bottom (row A Activ at y = 0)
-YA, YB, YC = 0, 1120, 2240     # Activ bottoms of rows A, B, C
+PITCH_X, PITCH_Y = 3080, 3335
+Y0 = -420                      # prBoundary bottom (row A Activ at y = 0)
+YA, YB, YC = 0, 1140, 2275     # Activ bottoms of rows A, B, C
 P = 570                        # contacted pitch of the dogbone PCells
 VIA, V_EN, V_END = 190, 10, 50  # Via1 size, metal enclosure, endcap
 CONT = 160
@@ -53,20 +53,23 @@ def _poly_contact(cell, ly, cx, cy):
     _box(cell, ly, "Cont", cx - h, cy - h, cx + h, cy + h)
 
 
-def _via1(cell, ly, cx, cy, m1_endcap_x=True):
+def _via1(cell, ly, cx, cy, m1=None):
+    """Via1 with a Metal1 landing: m1 = (x1, x2) of a patch as tall as the S/D pads
+    (y cy-145..cy+145) and >= 0.31 um wide (M1.d min area 0.09 um2), default centred."""
     h = VIA // 2
     _box(cell, ly, "Via1", cx - h, cy - h, cx + h, cy + h)
-    ex, ey = (V_END, V_EN) if m1_endcap_x else (V_EN, V_END)
-    _box(cell, ly, "Metal1", cx - h - ex, cy - h - ey, cx + h + ex, cy + h + ey)
+    x1, x2 = m1 or (cx - 160, cx + 160)
+    _box(cell, ly, "Metal1", x1, cy - 145, x2, cy + 145)
 
 
 def _tap(cell, ly, x, y, kind: str):
-    """300x300 Activ tap with one contact: 'p' (pSD, substrate) or 'n' (in the NWell)."""
-    _box(cell, ly, "Activ", x, y, x + 300, y + 300)
-    _box(cell, ly, "Cont", x + 70, y + 70, x + 230, y + 230)
-    _box(cell, ly, "Metal1", x + 70, y + 20, x + 230, y + 280)
+    """350x350 Activ tap (Act.d min area 0.122 um2) with one contact: 'p' (pSD 500x500,
+    pSD.k min area 0.25 um2: substrate) or 'n' (N+ in the NWell). Metal1 y+5..y+295."""
+    _box(cell, ly, "Activ", x, y, x + 350, y + 350)
+    _box(cell, ly, "Cont", x + 95, y + 70, x + 255, y + 230)
+    _box(cell, ly, "Metal1", x + 95, y + 5, x + 255, y + 295)
     if kind == "p":
-        _box(cell, ly, "pSD", x - 30, y - 30, x + 330, y + 330)
+        _box(cell, ly, "pSD", x - 75, y - 75, x + 425, y + 425)
 
 
 def bitcell(ly):
@@ -94,26 +97,25 @@ def bitcell(ly):
     _box(top, ly, "GatPoly", g(1), YA + 300, g(1) + 130, YB)
     _box(top, ly, "GatPoly", g(2), YA + 300, g(2) + 130, YC)
     # cross-couple: L1 (Q) and L2 (QB); strips join the row A and row B drains
-    l1, l2 = (460, 620), (800, 960)
-    q_strip, qb_strip = (585, 745), (1835, 1995)
+    l1, l2 = (475, 635), (820, 980)     # 180 from the S/D pads' Metal1 (y 5..295) and each other
+    q_strip, qb_strip = (585, 745), (1885, 2045)
     _box(top, ly, "Metal1", q_strip[0], YA + 5, q_strip[1], YB + 280)
     _box(top, ly, "Metal1", qb_strip[0], YA + 5, qb_strip[1], YB + 280)
-    _poly_contact(top, ly, 1505, 540)                      # Q contact, cont 1425..1585
-    _box(top, ly, "GatPoly", 1355, 470, g(2) + 130, 610)   # pad reaches the Q line
-    _box(top, ly, "Metal1", q_strip[0], l1[0], 1585 + 50, l1[1])
-    _poly_contact(top, ly, 1065, 880)                      # QB contact, cont 985..1145
+    _poly_contact(top, ly, g(2) + 65, (l1[0] + l1[1]) // 2)   # Q contact on the Q line
+    _box(top, ly, "Metal1", q_strip[0], l1[0], g(2) + 65 + 80 + 50, l1[1])
+    _poly_contact(top, ly, 1065, (l2[0] + l2[1]) // 2)    # QB contact, cont 985..1145
     _box(top, ly, "Metal1", 985 - 50, l2[0], qb_strip[1], l2[1])
     # WWL: poly contacts under row A on PG1 and PG2, Metal1 rail across the cell
-    wwl = (-320, -160)
+    wwl = (-335, -175)
     for k in (0, 3):
-        _poly_contact(top, ly, g(k) + 65, -240)
+        _poly_contact(top, ly, g(k) + 65, (wwl[0] + wwl[1]) // 2)
     _box(top, ly, "Metal1", 0, wwl[0], PITCH_X, wwl[1])
     # VDD rail above row B, fed from the VDD pad and the n-tap
     vdd = (YB + 460, YB + 620)
     _box(top, ly, "Metal1", 0, vdd[0], PITCH_X, vdd[1])
     _box(top, ly, "Metal1", 2 * P + 70, YB + 20, 2 * P + 230, vdd[0])
     _tap(top, ly, 2400, YB, "n")
-    _box(top, ly, "Metal1", 2470, YB + 20, 2630, vdd[0])
+    _box(top, ly, "Metal1", 2495, YB + 5, 2655, vdd[0])
     _box(top, ly, "NWell", 0, YB - 310, PITCH_X, YB + 610)
     # RWL: poly contact under row C on RA, Metal1 rail
     rwl = (YB + 800, YB + 960)
@@ -124,13 +126,15 @@ def bitcell(ly):
     _via1(top, ly, vss_x, YA + 150)
     _via1(top, ly, vss_x, YC + 150)
     _tap(top, ly, 300, YC, "p")
-    _box(top, ly, "Metal1", 370, YC + 55, vss_x, YC + 245)
+    _box(top, ly, "Metal1", 395, YC + 5, vss_x, YC + 295)
     # bit lines: Via1 on the WBL / WBLB pads; RBL pad jogs right in Metal1 to its own track
-    wbl_x, wblb_x, rbl_x = 150, 4 * P + 120, 2810
-    _via1(top, ly, wbl_x, YA + 150)
-    _via1(top, ly, wblb_x, YA + 150)
-    _box(top, ly, "Metal1", 4 * P + 70, YC + 55, rbl_x, YC + 245)
-    _via1(top, ly, rbl_x, YC + 150)
+    wbl_x, wblb_x, rbl_x = 150, 4 * P + 100, 2790
+    _via1(top, ly, wbl_x, YA + 150, (5, 320))
+    _via1(top, ly, wblb_x, YA + 150, (4 * P - 50, 4 * P + 270))
+    _box(top, ly, "Metal1", 4 * P + 70, YC + 5, rbl_x + 115, YC + 295)
+    _via1(top, ly, rbl_x, YC + 150, (rbl_x - 105, rbl_x + 115))
+    # the RD/RA shared node RX: its contact's Metal1 enlarged to the minimum area
+    _box(top, ly, "Metal1", 3 * P + 5, YC + 5, 3 * P + 315, YC + 295)
     m2 = {"WBL": wbl_x, "VSS": vss_x, "WBLB": wblb_x, "RBL": rbl_x}
     for name, x in m2.items():
         _box(top, ly, "Metal2", x - 100, Y0, x + 100, Y0 + PITCH_Y)
@@ -153,14 +157,14 @@ def tile(ly, cell, rows: int, cols: int):
     t.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, 0), db.Vector(PITCH_X, 0),
                               db.Vector(0, PITCH_Y), cols, rows))
     for c in range(cols):
-        for nm, x in (("WBL", 150), ("WBLB", 4 * P + 120), ("RBL", 2810), ("VSS", 2 * P + 150)):
+        for nm, x in (("WBL", 150), ("WBLB", 4 * P + 100), ("RBL", 2790), ("VSS", 2 * P + 150)):
             if nm == "VSS" and c:
                 continue
             xx = c * PITCH_X + x
             K.pin(t, ly, "Metal2", K.box(xx - 100, YA + 500, xx + 100, YA + 700), f"{nm}{c}" if nm != "VSS" else nm)
     for r in range(rows):
         y = r * PITCH_Y
-        K.pin(t, ly, "Metal1", K.box(100, y - 320, 300, y - 160), f"WWL{r}")
+        K.pin(t, ly, "Metal1", K.box(100, y - 335, 300, y - 175), f"WWL{r}")
         K.pin(t, ly, "Metal1", K.box(100, y + YB + 800, 300, y + YB + 960), f"RWL{r}")
         K.pin(t, ly, "Metal1", K.box(100, y + YB + 460, 300, y + YB + 620), f"VDD{r}")
     # each row's VDD rail is its own net here (the array's supply ring joins them, milestone

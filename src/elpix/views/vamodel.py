@@ -100,17 +100,35 @@ def wrapper(cell: str, pins: list[str], va: Path, params: dict[str, float], out:
 
 def fit_secant(evaluate, x0s: dict, pairs: list[tuple], iters: int = 8, tol: float = 0.005,
                log=print) -> dict:
-    """Parameter extraction by paired secant iteration: each free parameter is tied to the
-    one figure it dominates, pairs = [(param, figure, space, slope0, (lo, hi))] where the
-    target is the figure's reference value, space "log" (figure ~ param^slope) or "lin"
-    (d figure / d param = slope), slope0 the first guess (then secant from the last two runs).
-    All parameters of all cards move together; evaluate({card: params}) -> {card:
-    figures}, targets in evaluate.targets[card]. One batch per iteration.
-    Returns {card: (params, worst relative error)}."""
+    """Parameter extraction by Broyden iteration on paired parameters and figures:
+    pairs = [(param, figure, space, slope0, (lo, hi))], each parameter tied to the figure it
+    dominates; space "log" (figure ~ param^slope) or "lin" (d figure / d param = slope).
+    The Jacobian starts diagonal (slope0) and learns the couplings from every step (rank-one
+    Broyden update); steps are clipped (x0.5..x2 for log, 0.3 V for lin) and to the bounds.
+    All cards move together: evaluate({card: params}) -> {card: figures}, one batch per
+    step, targets in evaluate.targets[card]. Returns {card: (params, worst relative error)}."""
     import math
 
+    import numpy as np
+
+    n = len(pairs)
+    logp = [sp == "log" for _, _, sp, _, _ in pairs]
+
+    def xv(params):
+        return np.array([math.log(params[p]) if lg else params[p] for (p, *_), lg in zip(pairs, logp)])
+
+    def yv(f):
+        return np.array([math.log(max(f[fig], 1e-30)) if lg else f[fig] for (_, fig, *_), lg in zip(pairs, logp)])
+
+    def to_params(base, x):
+        out = dict(base)
+        for (p, _, _, _, (lo, hi)), lg, v in zip(pairs, logp, x):
+            out[p] = min(hi, max(lo, math.exp(v) if lg else v))
+        return out
+
     cur = {c: dict(x) for c, x in x0s.items()}
-    hist: dict = {c: [] for c in cur}
+    J = {c: np.diag([float(s0) for *_, s0, _ in pairs]) for c in cur}
+    last: dict = {}
     best: dict = {}
     for it in range(iters):
         got = evaluate(cur)
@@ -118,43 +136,34 @@ def fit_secant(evaluate, x0s: dict, pairs: list[tuple], iters: int = 8, tol: flo
         for c, f in got.items():
             tgt = evaluate.targets[c]
             if "error" in f:
-                log(f"  [{c}] iteration {it}: run failed ({f['error']}); stepping back")
-                if best.get(c):
+                log(f"  [{getattr(c, 'label', c)}] step {it}: run failed ({f['error']}); back to the best card")
+                if c in best:
                     cur[c] = dict(best[c][0])
+                last.pop(c, None)
                 done = False
                 continue
             errs = {fig: (f[fig] / tgt[fig] - 1) for _, fig, *_ in pairs}
             worst = max(abs(e) for e in errs.values())
             if c not in best or worst < best[c][1]:
-                best[c] = (dict(cur[c]), worst, dict(f))
-            log(f"  [{c}] iteration {it}: worst {100 * worst:.2f} % "
+                best[c] = (dict(cur[c]), worst)
+            log(f"  [{getattr(c, 'label', c)}] step {it}: worst {100 * worst:.2f} % "
                 + " ".join(f"{fig} {100 * e:+.1f}%" for fig, e in errs.items()))
-            hist[c].append((dict(cur[c]), dict(f)))
+            x, y = xv(cur[c]), yv(f)
+            if c in last:                       # Broyden rank-one update from the last step
+                dx, dy = x - last[c][0], y - last[c][1]
+                if float(dx @ dx) > 1e-12:
+                    J[c] = J[c] + np.outer(dy - J[c] @ dx, dx) / float(dx @ dx)
+            last[c] = (x, y)
             if worst <= tol:
                 continue
             done = False
-            new = dict(cur[c])
-            for par, fig, space, slope0, (lo, hi) in pairs:
-                slope = slope0
-                if len(hist[c]) >= 2:
-                    (pa, fa), (pb, fb) = hist[c][-2], hist[c][-1]
-                    if space == "log" and pa[par] != pb[par] and fa[fig] > 0 and fb[fig] > 0:
-                        s = math.log(fb[fig] / fa[fig]) / math.log(pb[par] / pa[par])
-                    elif space == "lin" and pa[par] != pb[par]:
-                        s = (fb[fig] - fa[fig]) / (pb[par] - pa[par])
-                    else:
-                        s = None
-                    # keep the sign of the physics; a secant through noise is not trusted
-                    if s is not None and s * slope0 > 0 and 0.2 < s / slope0 < 5:
-                        slope = s
-                if space == "log":
-                    step = math.log(tgt[fig] / f[fig]) / slope
-                    new[par] = cur[c][par] * math.exp(max(-0.7, min(0.7, step)))
-                else:
-                    step = (tgt[fig] - f[fig]) / slope
-                    new[par] = cur[c][par] + max(-0.3, min(0.3, step))
-                new[par] = min(hi, max(lo, new[par]))
-            cur[c] = new
+            try:
+                dx = np.linalg.solve(J[c], yv(tgt) - y)
+            except np.linalg.LinAlgError:
+                dx = (yv(tgt) - y) / np.diag(J[c])
+            cap = np.array([0.7 if lg else 0.3 for lg in logp])
+            dx = np.clip(dx, -cap, cap)
+            cur[c] = to_params(cur[c], x + dx)
         if done:
             break
-    return {c: (b[0], b[1]) for c, b in best.items()}
+    return best
