@@ -99,4 +99,5 @@ sram-reports: setup
 	$(BIN)/elpix size --block sram --report blocks/sram/reports/size.md
 	PYTHONPATH=blocks $(BIN)/python -m sram.reports_gen matrix
 	PYTHONPATH=blocks $(BIN)/python -m sram.reports_gen yield
+	PYTHONPATH=blocks $(BIN)/python -m sram.reports_gen layout
 	$(BIN)/elpix check --block sram --runs 20 --seed 11 --report blocks/sram/reports/speccheck.md

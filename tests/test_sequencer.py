@@ -32,7 +32,10 @@ def test_sequencer_passes():
     proc = cosim.run_tb(BUILD, "real")
     ok, out = _verdict(proc)
     assert ok, out
-    assert "timing ns: txr 500 txx 500 exposure 500 rst->SHR 800 clear 1000 tx2->SHS 800" in out
+    t = cosim.sequencer_params()
+    ns = {k: v * cosim.CLK_NS for k, v in t.items()}
+    assert (f"timing ns: txr {ns['T_TXPULSE']:.0f} txx {ns['T_TXPULSE']:.0f} exposure {ns['T_EXP']:.0f} "
+            f"rst->SHR {ns['T_RST_SETTLE']:.0f} clear {ns['T_CLEAR']:.0f} tx2->SHS {ns['T_SHS_SETTLE']:.0f}") in out
 
 
 def test_rtl_defaults_follow_operating_point():

@@ -164,11 +164,33 @@ def liberty_text(rows: int, cols: int, p, s: dict, min_period: float | None = No
     return "\n".join(L)
 
 
+def collect(jobs, wd: Path):
+    """Results of decks already run in `wd`: the deck on disk must be the one this code
+    generates (same text), its log free of ngspice errors and its raw file complete."""
+    out = []
+    for j in jobs:
+        cir, raw = wd / f"{j.name}.cir", wd / f"{j.name}.data.raw"
+        log = "".join(f.read_text(errors="replace") for f in (wd / f"{j.name}.log", wd / f"{j.name}.exe.log") if f.exists())
+        deck = j.deck.replace("@RAW@", raw.name)
+        if not cir.exists() or cir.read_text() != deck:
+            out.append(runner.Result(j, False, "deck on disk differs from this code's deck"))
+        elif not raw.exists() or runner.FATAL.search(log):
+            out.append(runner.Result(j, False, "no raw file or ngspice error"))
+        else:
+            data = runner.read_raw(raw)
+            ok = data["time"][-1] >= j.tstop * (1 - 1e-6)
+            out.append(runner.Result(j, ok, "" if ok else "transient stopped early", 0.0, data))
+    return out
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--rows", type=int, default=16)
     ap.add_argument("--cols", type=int, default=16)
     ap.add_argument("--timeout", type=float, default=7200)
+    ap.add_argument("--collect", action="store_true",
+                    help="evaluate the raw files the decks of the last run left in build/sim/sram/charz "
+                         "(runs finished outside this process) instead of simulating")
     ap.add_argument("--reuse", action="store_true",
                     help="rewrite the .lib files from the last runs' evaluations (build/results/sram_charz.json)")
     a = ap.parse_args(argv)
@@ -181,7 +203,9 @@ def main(argv=None) -> int:
         for e in ev:
             e["point"] = by_label[e["point"]]
     else:
-        res = runner.run(charz.jobs(pts, a.rows, a.cols), BUILD / "sim" / "sram" / "charz", timeout=a.timeout)
+        jobs = charz.jobs(pts, a.rows, a.cols)
+        wd = BUILD / "sim" / "sram" / "charz"
+        res = collect(jobs, wd) if a.collect else runner.run(jobs, wd, timeout=a.timeout)
         ev = charz.evaluate(res)
         cache.parent.mkdir(parents=True, exist_ok=True)
         cache.write_text(json.dumps([{**e, "point": e["point"].label} for e in ev], indent=1, default=str))

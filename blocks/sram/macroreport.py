@@ -53,8 +53,10 @@ def kit_access(corner: str) -> tuple[float, float] | None:
 def run_ci(rows: int, cols: int) -> dict:
     pattern.ensure_netlist(rows, cols)
     pts = check_points("sram")
-    res = runner.run(pattern.jobs(pts, rows, cols, form="ci", prefix="report"),
-                     BUILD / "sim" / "sram" / "report", timeout=5000)
+    from sram.benches.patterns import CI_FORMS
+    form = dict(zip(("mos_tt", "mos_ss", "mos_ff"), CI_FORMS))
+    jobs = [pattern.deck(f"report_{p.tag}", p, rows, cols, form[p.corner]) for p in pts]
+    res = runner.run(jobs, BUILD / "sim" / "sram" / "report", timeout=9000)
     out = {}
     for e in pattern.evaluate(res):
         out[e["label"]] = {k: v for k, v in e.items() if k not in ("point", "words")}
@@ -77,7 +79,8 @@ def body(res: dict, rows: int, cols: int) -> tuple[str, str]:
         return out
     rows_ = [
         ["pattern test (CI form)"] + [("pass" if res.get(p.label, {}).get("ok") else "FAIL") +
-                                      f" ({res.get(p.label, {}).get('n_reads', 0)} words)" for p in pts],
+                                      f" ({res.get(p.label, {}).get('n_reads', 0)} words, "
+                                      f"{res.get(p.label, {}).get('form', '-')})" for p in pts],
         row("clock period of the run (ns)", "T", 1e9),
         row("read access CLK rise -> DO (ns)", "t_access", 1e9),
         row("  of which CLK rise -> sense out (ns)", "t_sense", 1e9),
@@ -86,8 +89,8 @@ def body(res: dict, rows: int, cols: int) -> tuple[str, str]:
         row("RBL precharge after a read (ns)", "t_pre", 1e9),
         row("minimum cycle, estimate (ns)", "t_cycle_min", 1e9),
         row("energy per cycle, idle clock (pJ)", "e_idle", 1e12),
-        row("energy per write cycle, 16 bits flip (pJ)", "e_write", 1e12),
-        row("energy per read cycle, 16 RBL discharge (pJ)", "e_read", 1e12),
+        row("energy, write-only cycle (pJ)", "e_write", 1e12),
+        row("energy, read-only cycle (pJ)", "e_read", 1e12),
         row("standby leakage, clock stopped (nA)", "i_leak", 1e9),
         ["kit 2P 256x16 macro, CLK -> DOUT (ns, its Liberty)"] +
         [("-" if kit[p.label] is None else f"{kit[p.label][0]:.2f}-{kit[p.label][1]:.2f}") for p in pts],
@@ -104,11 +107,13 @@ the one-cell-per-file netlists in blocks/sram/netlist/. CLK low: precharge of th
 lines, input latches open; CLK high: word lines on (write and read on different rows),
 DO's master samples the sense output; DO changes after the falling edge.
 
-Pattern test (CI form, blocks/sram/benches/pattern.py): checkerboard + inverse checkerboard
-pipelined over the two ports, every address written and read back with both values in
-every bit, words compared bit for bit with the Python model; then idle/write/read cycles
-for the energy and the clock stopped for the leakage. The full suite (march C-, both
-checkerboards, walking ones in {cols} passes, 655 cycles) runs in the long tier.
+Pattern test (CI form, blocks/sram/benches/pattern.py): one pipelined pattern per point
+(write row j while reading row j-1: every address written and read back; checkerboard at
+tt, inverse checkerboard at ss, walking ones at ff), words compared bit for bit with the
+Python model. Energy: the lead cycle (clock only), the first cycle (write only, a
+checkerboard/walking word over the random start state) and the last (read only); leakage
+with the clock stopped. The full suite (march C-, both checkerboards, walking ones in
+{cols} passes, 655 cycles) runs in the long tier (tests/test_sram_array.py, slow).
 
 {tab}
 

@@ -8,6 +8,7 @@
                                          sweep at each failure's worst corner, the
                                          importance-sampled tail, and the brute-force
                                          transient write/read run (1,000 samples)
+  python -m sram.reports_gen layout   -> reports/layout.md: DRC/LVS of the cell and the 4x4 tile
 (run with PYTHONPATH=blocks, or through the Makefile target)
 """
 from __future__ import annotations
@@ -149,9 +150,48 @@ def yield_report(n_mc: int = 100, n_bf: int = 1000, n_is: int = 300) -> str:
     return text
 
 
+def layout() -> str:
+    """Bitcell and 4x4 tile: kit DRC (full deck, --no_density) and LVS, cell area, picture."""
+    import sys as _s
+    from pathlib import Path
+    from elpix import BUILD
+    from elpix.drc import run_drc
+    from elpix.layoutkit import picture
+    from elpix.lvs import run_lvs
+    _s.path.insert(0, str(Path(__file__).parent / "layout"))
+    import bitcell_layout as BL
+    out = BUILD / "sram_layout_report"
+    b = BL.build(out / "gds", 4, 4)
+    rows = []
+    for gds, top, net in ((b["cell_gds"], b["cell"], BL.NETLIST), (b["tile_gds"], b["tile"], b["tile_netlist"])):
+        t0 = time.time()
+        n, rules, nr = run_drc(gds, top, out / "drc" / top)
+        match, summ = run_lvs(gds, net, top, out / "lvs" / top)
+        rows.append([top, f"{n} errors ({nr} rule categories run)" + (f" {rules}" if n else ""),
+                     "match" if match else f"MISMATCH {summ}", f"{time.time() - t0:.0f} s"])
+    png = BUILD / "plots" / "sram_bitcell8t.png"
+    try:
+        picture(b["cell_gds"], b["cell"], png)
+    except Exception as exc:  # noqa: BLE001 - a picture is a convenience
+        png = f"(no picture: {exc})"
+    area = b["pitch_x_um"] * b["pitch_y_um"]
+    text = "\n".join([
+        "# SRAM bitcell layout", "",
+        "Written by `make sram-reports` (python -m sram.reports_gen layout). Generator: "
+        "blocks/sram/layout/bitcell_layout.py (klayout.db, the kit's SG13_dev nmos/pmos PCells).", "",
+        f"Cell pitch {b['pitch_x_um']:.3f} x {b['pitch_y_um']:.3f} µm = **{area:.2f} µm²** "
+        f"(goal < 5.4 µm², the kit's dual-port cell: missed, listed in unmet.toml). "
+        "Cells abut in X and Y without mirroring; bit lines and VSS run in Metal2 along the column, "
+        "WWL, RWL and VDD in Metal1 along the row; one n-tap and one p-tap per cell.", "",
+        table(["cell", "kit DRC (full deck, --no_density)", "kit LVS (sizes compared)", "wall"], rows, md=True), "",
+        f"Picture: {png}", ""])
+    write_report(_rep("layout.md"), text, "sram", "make sram-reports")
+    return text
+
+
 def main(argv: list[str]) -> int:
     what = argv[0] if argv else "matrix"
-    print(matrix() if what == "matrix" else yield_report())
+    print({"matrix": matrix, "yield": yield_report, "layout": layout}[what]())
     return 0
 
 

@@ -14,8 +14,10 @@ as/ad/ps/pd: that is the back-annotation of junction areas and perimeters; dante
 drawn w, l), so the kit's models and their _mismatch sections apply unchanged.
 
 extract(gds, cell, schematic, mode, out_dir) -> Extraction (cached by content hash)
-sim_view(ex, schematic, cell, ground) -> path of the simulation-ready subckt
-magic_caps(gds, cell, labels, run_dir) -> {net: {other: fF}} (flattened, cthresh 0)
+sim_view(ex, schematic, ground) -> path of the simulation-ready subckt
+caps(text) / coupling(caps, node) -> wiring capacitances of a netlist (kpex or Magic)
+label_nets + magic_extract -> Magic's netlist (flattened, ext2spice cthresh 0) with our names
+line_rc(text, lines) -> total C and worst pin-to-tap R of an array's row/column lines (RC mode)
 """
 from __future__ import annotations
 
@@ -283,8 +285,9 @@ def devices(sim_text: str) -> list[dict]:
 
 # ------------------------------------------------------------------ Magic, second opinion
 def label_nets(gds: Path, cell: str, lvsdb: Path, out_gds: Path, wanted: list[str]) -> Path:
-    """Copy of `gds` with a Metal1 text (8/25) on one Metal1 shape of each wanted internal net
-    (schematic name), found through the LVS database: Magic then names those nets."""
+    """Copy of `gds` with a text on one shape of each wanted internal net (schematic name),
+    found through the LVS database (Metal1 8/25, else poly 5/0 or diffusion 1/0, the layers
+    the kit's Magic reads labels from): Magic then names those nets."""
     import klayout.db as db
     lvs = db.LayoutVsSchematic()
     lvs.read(str(lvsdb))
@@ -294,18 +297,22 @@ def label_nets(gds: Path, cell: str, lvsdb: Path, out_gds: Path, wanted: list[st
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(cell)
-    tl = ly.layer(8, 25)
+    # (LVS db layer, GDS layer Magic reads labels from): Metal1 text, else poly, else diffusion
+    where = [("metal1_con", (8, 25)), ("poly_con", (5, 0)), ("nsd_fet", (1, 0)), ("psd_fet", (1, 0))]
     for w in wanted:
         lname = inv.get(w.upper())
         n = circ.net_by_name(lname) if lname else None
         if n is None:
             raise KitError(f"net {w} not in the LVS database of {cell}")
-        r = lvs.shapes_of_net(n, lvs.layer_by_name("metal1_con"), True)
-        if r.is_empty():
-            raise KitError(f"net {w} has no Metal1 to label for Magic")
-        poly = next(iter(r.each()))
-        pt = next(iter(poly.decompose_trapezoids())).bbox().center()
-        top.shapes(tl).insert(db.Text(w, db.Trans(pt)))
+        for lvs_layer, gl in where:
+            r = lvs.shapes_of_net(n, lvs.layer_by_name(lvs_layer), True)
+            if not r.is_empty():
+                break
+        else:
+            raise KitError(f"net {w} has no Metal1, poly or diffusion to label for Magic")
+        poly = max(r.each(), key=lambda p: p.area())
+        pt = max(poly.decompose_trapezoids(), key=lambda t: t.area()).bbox().center()
+        top.shapes(ly.layer(*gl)).insert(db.Text(w, db.Trans(pt)))
     ly.write(str(out_gds))
     return out_gds
 
@@ -335,20 +342,6 @@ def magic_extract(gds: Path, cell: str, run_dir: Path, timeout: float = 600) -> 
 
 
 # ------------------------------------------------------------------ RC of an array's lines
-def ngspice_safe(pex_text: str) -> str:
-    """kpex RC netlist with node names ngspice reads: '$' (an ngspice comment mark) and the
-    escaping backslash replaced, hierarchy dots kept as '_'. Devices X$n -> Xdn."""
-    out = []
-    for ln in _logical_lines(pex_text):
-        if ln.startswith("*") or not ln.strip():
-            continue
-        t = ln.split()
-        t = [re.sub(r"[.$]", "_", x.replace("\\$", "$").replace("$", "x"))
-             if "=" not in x else x for x in t]
-        out.append(" ".join(t))
-    return "\n".join(out) + "\n"
-
-
 def line_rc(pex_text: str, lines: list[str]) -> dict[str, dict]:
     """For each named line net (e.g. COL_0): its resistor network (every node that kpex
     names <line>.<...> or that resistors tie to it), the total capacitance on it (to

@@ -111,7 +111,8 @@ NT_RANGE = (7.8e-9, 8.0e-9)                # TRNOISE sample time is picked in he
                                            # density is flat within 2 % (sinc^4(f NT) >= 0.98)
                                            # up to the column pole, and the column filters the
                                            # rest (4x fewer time steps than 2 ns: CI budget)
-TOTAL_FRAMES = 60                          # frames of the total temporal dark noise (info row)
+TOTAL_FRAMES = 40                          # frames of the total temporal dark noise (info row, not
+                                           # held against a limit: 95 % interval -18 / +28 %)
 DT_SHOT = 2e-9                             # s, sample step of the barrier shot-noise records
 I_SHOT_MIN = 1e-13                         # A: below this channel current no shot record
 SHORT_FRAMES, FULL_FRAMES = 40, 200
@@ -152,17 +153,23 @@ def ac_jobs(points) -> list[Job]:
     return out
 
 
-def barrier_devices(netlist) -> dict[str, str]:
-    """The barrier devices of the simulated cell by their channel's nodes (ngspice instance
-    names): itx = PD-SN (TX), itx2 = VDD-SN (TX2), iab = VDD-PD (AB)."""
-    want = {frozenset(("pd", "sn")): "itx", frozenset(("vdd", "sn")): "itx2", frozenset(("vdd", "pd")): "iab"}
+def barrier_devices(netlist) -> dict[str, tuple[str, str, str]]:
+    """The barrier devices of the simulated cell by their channel's nodes: key -> (ngspice
+    instance, drain node, source node): itx = PD-storage (TX), itx2 = VDD-storage (TX2),
+    iab = VDD-PD (AB). The storage is SN, or SN/SN2 when the layout's TX|SG|TX2 chain
+    splits it at the storage gate."""
+    import re
+    st = re.compile(r"^sn\d*$")
     out = {}
     for line in Path(netlist).read_text().splitlines():
         t = line.split()
         if len(t) > 5 and t[0][:1].upper() == "X" and "sg13_hv_nmos" in t:
-            k = want.get(frozenset((t[1].lower(), t[3].lower())))
-            if k:
-                out[k] = t[0].lower()
+            a, b = t[1].lower(), t[3].lower()
+            kinds = {"pd" if n == "pd" else "vdd" if n == "vdd" else "st" if st.match(n) else n for n in (a, b)}
+            key = {frozenset(("pd", "st")): "itx", frozenset(("vdd", "st")): "itx2",
+                   frozenset(("vdd", "pd")): "iab"}.get(frozenset(kinds))
+            if key:
+                out[key] = (t[0].lower(), a, b)
     return out
 
 
@@ -177,7 +184,8 @@ def det_jobs(points) -> list[Job]:
                       seeds=[], recs={}, na=0.0, nt=1e-9, alpha=1.0, namp=0.0,
                       vrowh=drive.level(op, "vrowh", p.vdd), tstop=f.t["tstop"],
                       det=barrier_devices(sim_netlist("pixel")))
-        out.append(Job(f"noisedet_{p.tag}", deck, tstop=f.t["tstop"], meta={"point": p, "t": f.t}))
+        out.append(Job(f"noisedet_{p.tag}", deck, tstop=f.t["tstop"],
+                       meta={"point": p, "t": f.t, "barriers": barrier_devices(sim_netlist("pixel"))}))
     return out
 
 
@@ -363,7 +371,7 @@ def shot_records(r: Result, seed: int, tstop: float) -> dict[str, str]:
     rng = np.random.default_rng(seed + 7_000_000)
     t = np.real(r["time"])
     out = {}
-    for dev in ("itx", "itx2", "iab"):
+    for dev in r.job.meta.get("barriers", {}) or ("itx", "itx2", "iab"):
         i = np.abs(np.real(r[dev]))
         grid = np.arange(0.0, tstop, DT_SHOT)
         ig = np.interp(grid, t, i)
@@ -432,7 +440,8 @@ def jobs(points, form: str | None = None, frames: int | None = None,
                 deck = render("pixel", "noise_tr.cir.j2", pixel=pix, **_common(p, op, f),
                               seeds=[s], recs={s: rec}, na=na, nt=nt, alpha=ac["alphai"], namp=namp,
                               vrowh=drive.level(op, "vrowh", p.vdd), tstop=f.t["tstop"],
-                              shot=shot_records(rd, s, f.t["tstop"]))
+                              shot=shot_records(rd, s, f.t["tstop"]),
+                              barriers=rd.job.meta["barriers"])
                 out.append(Job(f"noisetot_{p.tag}_s{s}", deck, tstop=f.t["tstop"],
                                meta={"point": p, "kind": "tot", "t": f.t, "seeds": [s]}))
         for g in gain.jobs([p], packets=CG_PACKETS, prefix="noisegain"):

@@ -18,12 +18,12 @@
 {%- if det is defined %}
 * pass 1 of the total temporal noise: no noise source; channel currents saved
 .control
-save v(col) v(xpix.pd) v(xpix.sn){% for k, d in det.items() %} @n.xpix.{{ d }}.nsg13_hv_nmos[ids]{% endfor %}
+save v(col) v(xpix.pd) v(xpix.sn){% for k, d in det.items() %} @n.xpix.{{ d[0] }}.nsg13_hv_nmos[ids]{% endfor %}
 tran 2n {{ tstop }} 0 5n
 {%- for k, d in det.items() %}
-let {{ k }} = @n.xpix.{{ d }}.nsg13_hv_nmos[ids]
+let {{ k }} = @n.xpix.{{ d[0] }}.nsg13_hv_nmos[ids]
 {%- endfor %}
-write @RAW@ v(col) v(xpix.pd) v(xpix.sn) itx itx2 iab
+write @RAW@ v(col) v(xpix.pd) v(xpix.sn){% for k in det %} {{ k }}{% endfor %}
 .endc
 .end
 {%- else %}
@@ -34,9 +34,9 @@ RNZ nz 0 1k
 BNSF vdd xpix.sfo I = v(nz) * v(row) / {{ vrowh }}
 {%- if shot is defined %}
 * charge-domain noise: shot noise 2q|I(t)| across the barrier channels (noise.shot_records)
-ISHTX xpix.sn xpix.pd {{ shot.itx }}
-ISHTX2 vdd xpix.sn {{ shot.itx2 }}
-ISHAB vdd xpix.pd {{ shot.iab }}
+{%- for k, d in barriers.items() %}
+ISH{{ k|upper }} {{ "vdd" if d[1] == "vdd" else "xpix." ~ d[1] }} {{ "vdd" if d[2] == "vdd" else "xpix." ~ d[2] }} {{ shot[k] }}
+{%- endfor %}
 {%- endif %}
 .control
 {%- for s in seeds %}

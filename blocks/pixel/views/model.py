@@ -7,9 +7,10 @@ benches' own and no bench was changed.
 Cards (pixel_model_params.toml): one per PVT point of the comparison (tt and the two
 extremes), extracted from the schematic's bench figures at that point (`elpix views --fit`):
 each free parameter is tied to the figure it dominates (PAIRS: FG capacitance <- CG at SG,
-SF slope <- column/SG gain ratio, SF threshold <- column reset level, SG threshold <- dark
-CDS level, RST overlap <- reset-release step, SF strength <- SHR-to-SHS settling) and all
-move together by secant steps. The comparison then checks the figures that were not fitted
+SF slope <- column/SG gain ratio, SF threshold <- column reset level, photodiode capacitance
+(it sets the fat zero C_PD·(vtxx - vtxr) moved into the storage every frame) <- dark CDS
+level, RST overlap <- reset-release step, SF strength <- SHR-to-SHS settling) and all
+move together by Broyden steps (vamodel.fit_secant). The comparison then checks the figures that were not fitted
 directly (CG at the column, the bench's worst settling time over all charges, the dark
 column level, partial readout) and re-checks the fitted ones against today's netlist: a
 schematic change shows up as a deviation until the cards are refitted.
@@ -42,7 +43,7 @@ FIT_CHARGES = (20000,)       # e- in the settling bench's row A during the fit (
 PAIRS = [("cfg", "cg_sg", "log", -0.8, (0.5e-15, 30e-15)),
          ("n_sf", "sf_ratio", "log", -1.0, (1.0, 2.0)),
          ("vt_sf", "col_shr", "lin", -0.85, (-0.5, 2.0)),
-         ("vt_sg", "dark_fg", "lin", -0.5, (-2.0, 2.5)),
+         ("c_pd", "dark_fg", "log", 0.8, (2e-15, 200e-15)),   # the fat zero C_PD·(vtxx - vtxr)
          ("c_rst", "step_release", "log", 0.7, (0.005e-15, 5e-15)),
          ("k_sf", "t_signal", "log", -0.5, (5e-6, 5e-3))]
 
@@ -182,6 +183,29 @@ def _figs(rs) -> dict:
     return d
 
 
+def _ref_cached(points) -> dict:
+    """The schematic's fit figures, reused while the netlist, operating point, benches and
+    drive are unchanged (key: their hash)."""
+    import hashlib
+    import json
+    from elpix.report import inputs_hash
+    h = hashlib.sha256(inputs_hash("pixel").encode())
+    for f in (HERE.parent / "drive.py", HERE.parent / "benches" / "gain.py",
+              HERE.parent / "benches" / "settling.py", HERE.parent / "benches" / "settling.cir.j2",
+              HERE.parent / "benches" / "single.cir.j2", HERE.parent / "benches" / "harness.j2"):
+        h.update(f.read_bytes())
+    key = h.hexdigest()[:16]
+    cache = BUILD / "views" / "fit" / "schematic_ref.json"
+    if cache.exists():
+        d = json.loads(cache.read_text())
+        if d.get("key") == key and all(p.label in d["ref"] for p in points):
+            return {p: d["ref"][p.label] for p in points}
+    ref = {p: _figs(r) for p, r in _ref_runs(points).items()}
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps({"key": key, "ref": {p.label: ref[p] for p in points}}))
+    return ref
+
+
 def _ref_runs(points) -> dict:
     jobs = gain.jobs(points, packets=FIT_PACKETS) + settling.jobs(points, charges=FIT_CHARGES)
     res = runner.run(jobs, BUILD / "views" / "fit" / "schematic", timeout=3600, progress=False,
@@ -193,7 +217,7 @@ def fit(points=POINTS, iters: int = 8, log=print) -> dict:
     """Extract one card per point from the schematic's figures there (paired secant
     iteration, all points in one batch per step); writes PARAMS."""
     _, _, defaults = vamodel.module_ports(VA)
-    ref = {p: _figs(r) for p, r in _ref_runs(points).items()}
+    ref = _ref_cached(points)
     for p in points:
         if "error" in ref[p]:
             raise RuntimeError(f"schematic bench failed at {p.label}: {ref[p]['error']}")

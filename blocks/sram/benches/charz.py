@@ -61,7 +61,7 @@ def deck(p, slew: float, rows: int = 16, cols: int = 16, netlist=None, prefix="c
     name = f"{prefix}_{p.tag}_s{slew * 1e12:.0f}"
     return pattern.deck(name, p, rows, cols, netlist=netlist, T=T, slew_clk=slew, slew_in=slew,
                         cload=loads, cycles=cycles(cols), moves=moves, extra_saves=tuple(saves),
-                        meta={"s": s, "h": h, "loads": loads, "slew": slew})
+                        meta={"s": s, "h": h, "loads": loads, "slew": slew}, n_after=3)
 
 
 def jobs(points, rows=16, cols=16, netlist=None, prefix="charz") -> list[Job]:

@@ -85,11 +85,11 @@ def _edge_wave(levels: list[int], times: list[float], vdd: float, slew: float = 
 
 
 def sources(cycles, rows, cols, T, vdd, n_stop: int, slew_clk: float = SLEW,
-            slew_in: float = SLEW, moves: dict | None = None) -> tuple[dict, float]:
+            slew_in: float = SLEW, moves: dict | None = None, n_after: int = 2) -> tuple[dict, float]:
     """PWL of CLK and every input pin; returns (sources, tstop). Cycle k rises at
     (LEAD + k) * T; an input takes cycle k's value at rise(k) - T/4 unless `moves` gives
     {(pin, k): time relative to rise(k)} (setup/hold probes); the clock stops (low) after
-    n_stop cycles, then 3 idle periods."""
+    n_stop cycles, then n_after idle periods (the last one gives the leakage)."""
     n = macro.abits(rows)
     rise = lambda k: (LEAD + k) * T  # noqa: E731
     clk = [(0.0, 0.0)]
@@ -97,7 +97,7 @@ def sources(cycles, rows, cols, T, vdd, n_stop: int, slew_clk: float = SLEW,
         t = rise(k)
         clk += [(t - slew_clk / 2, 0), (t + slew_clk / 2, vdd),
                 (t + T / 2 - slew_clk / 2, vdd), (t + T / 2 + slew_clk / 2, 0)]
-    tstop = rise(n_stop) + 2 * T
+    tstop = rise(n_stop) + n_after * T
     # per-cycle input values (held until the next cycle's change)
     vals: dict[str, list[int]] = {p: [] for p in ["WE", "RE"] + [f"WA{i}" for i in range(n)]
                                   + [f"RA{i}" for i in range(n)] + [f"DI{c}" for c in range(cols)]}
@@ -137,7 +137,8 @@ def init_state(rows: int, cols: int, seed: int = 5) -> dict[tuple[int, int], int
 def deck(name: str, p, rows: int = 16, cols: int = 16, form: str = "short", names=None,
          netlist: Path | None = None, T: float | None = None, slew_clk: float = SLEW,
          cload=CLOAD, extra_saves: tuple = (), cycles: list | None = None,
-         slew_in: float = SLEW, moves: dict | None = None, meta: dict | None = None) -> Job:
+         slew_in: float = SLEW, moves: dict | None = None, meta: dict | None = None,
+         n_after: int = 2) -> Job:
     """One pattern run. `cycles` replaces the pattern schedule (characterisation decks);
     `cload` is one load for every DO pin or a list (one per pin)."""
     T = T or period_for(p)
@@ -145,7 +146,7 @@ def deck(name: str, p, rows: int = 16, cols: int = 16, form: str = "short", name
         cyc, marks, tail_idx = schedule(rows, cols, form, names)
     else:
         cyc, marks, tail_idx = cycles, [], {}
-    src, tstop = sources(cyc, rows, cols, T, p.vdd, len(cyc), slew_clk, slew_in, moves)
+    src, tstop = sources(cyc, rows, cols, T, p.vdd, len(cyc), slew_clk, slew_in, moves, n_after)
     netlist = netlist or sim_netlist(BLOCK, macro.name(rows, cols), BUILD / "sram" / f"{macro.name(rows, cols)}.spice")
     init = init_state(rows, cols)
     ic = []
@@ -163,7 +164,7 @@ def deck(name: str, p, rows: int = 16, cols: int = 16, form: str = "short", name
                   top=macro.name(rows, cols), ic=ic, saves=saves, step=f"{T / 100:g}",
                   tstop=f"{tstop:g}", maxstep=f"{T / 20:g}", reltol="1e-3")
     meta = {"point": p, "T": T, "cycles": cyc, "marks": marks, "tail": tail_idx, "rows": rows,
-            "cols": cols, "n_stop": len(cyc), "init": init, "slew_clk": slew_clk, "slew_in": slew_in,
+            "cols": cols, "n_stop": len(cyc), "init": init, "form": form if cycles is None else "custom", "slew_clk": slew_clk, "slew_in": slew_in,
             **(meta or {})}
     return Job(name, text, tstop=tstop, meta=meta)
 
@@ -204,7 +205,8 @@ def evaluate_one(res: Result) -> dict:
     m = res.job.meta
     p, T, cyc, rows, cols = m["point"], m["T"], m["cycles"], m["rows"], m["cols"]
     out = {"point": p, "label": p.label, "ok": False, "errors": [], "n_reads": 0, "n_bits": 0,
-           "name": res.name, "seconds": res.seconds, "T": T, "cycles": len(cyc)}
+           "name": res.name, "seconds": res.seconds, "T": T, "cycles": len(cyc),
+           "form": m.get("form")}
     if not res.ok:
         out["errors"] = [f"simulation failed: {res.error}"]
         return out

@@ -134,7 +134,7 @@ def bitcell(ly):
     _box(top, ly, "Metal1", 4 * P + 70, YC + 5, rbl_x + 115, YC + 295)
     _via1(top, ly, rbl_x, YC + 150, (rbl_x - 105, rbl_x + 115))
     # the RD/RA shared node RX: its contact's Metal1 enlarged to the minimum area
-    _box(top, ly, "Metal1", 3 * P + 5, YC + 5, 3 * P + 315, YC + 295)
+    _box(top, ly, "Metal1", 3 * P, YC + 5, 3 * P + 320, YC + 295)
     m2 = {"WBL": wbl_x, "VSS": vss_x, "WBLB": wblb_x, "RBL": rbl_x}
     for name, x in m2.items():
         _box(top, ly, "Metal2", x - 100, Y0, x + 100, Y0 + PITCH_Y)
