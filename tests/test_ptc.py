@@ -53,6 +53,11 @@ def test_ptc_curve_shape(ptc_rows):
         # the dark noise holds the charge-domain terms: above the readout path's alone
         assert r["dark_e"] > 1.5 * r["parts_e"]["readout (SF, row, sink; noise record)"], lab
         assert abs(r["icpt_e"] / r["dark_e"] - 1) < 0.2, (lab, r["icpt_e"], r["dark_e"])
+        # the composed readout term (the noise bench's record through the column
+        # transimpedances) reproduces the noise bench's own floating-gate .noise figure;
+        # 2000 records: +-3.2 % (1 sigma) on the std
+        rd = r["parts_e"]["readout (SF, row, sink; noise record)"]
+        assert abs(rd / r["read_float_e_col"] - 1) < 0.10, (lab, rd, r["read_float_e_col"])
         assert 10e3 < r["sat_e"] < 80e3 and 30 < r["dr_db"] < 80, lab
         f = ptc.figures([r])
         assert all(np.isfinite(v) for v in f.values()), f

@@ -83,8 +83,11 @@ def test_sequencer_integrate_while_read(n_rows, free_run):
                                     params={"IWR": 1, "N_ROWS": n_rows, "FREE_RUN": free_run, "N_FRAMES": 3}))
     assert ok, out
     assert f"PASS: 3 frames of {n_rows} rows" in out
+    t = cosim.sequencer_params()
+    row_ns = cosim.CLK_NS * (t["T_ROW_SETUP"] + t["T_RST_SETTLE"] + t["T_CLEAR"] + t["T_SHS_SETTLE"]
+                             + t["T_ROW_HOLD"] + t["T_ROW_GAP"])
     m = re.search(r"exposure (\d+)", out)
-    assert m and int(m.group(1)) > n_rows * 3000, out     # longer than the readout it overlaps
+    assert m and int(m.group(1)) > n_rows * row_ns, out   # longer than the readout it overlaps
 
 
 @needs_iverilog

@@ -43,8 +43,9 @@ def test_liberty_pins_and_arcs(lib):
             assert "falling_edge" in block and "cell_rise" in block and "fall_transition" in block
         else:
             assert "setup_rising" in block and "hold_rising" in block
-    nums = [float(x) for x in re.findall(r"-?\d+\.\d+", text.split("cell (")[1])]
-    assert all(abs(x) < 100 for x in nums)
+    # every table value is a time in ns, finite and below 100 ns
+    vals = [float(x) for v in re.findall(r'values \(([^;]*)\);', text) for x in re.findall(r"-?\d+\.\d+", v)]
+    assert vals and all(abs(x) < 100 for x in vals)
     assert "nan" not in text.lower()
     leak = float(re.search(r"cell_leakage_power : ([\d.]+)", text).group(1))
     assert leak > 0

@@ -43,7 +43,8 @@ class Frame:
 def frame(vdd: float = 3.3, op: dict | None = None, reads: int = 1, transfers: int = 1,
           vtx2h: float | None = None, hold: float | None = None, exp: float | None = None,
           clears: int = 1, mode: str = "itr", frames: int = 1,
-          t_clear: float | None = None, light_frame: int = -1) -> Frame:
+          t_clear: float | None = None, light_frame: int = -1,
+          t_clear2: float | None = None) -> Frame:
     """Build the frame.
 
     reads      read cycles after each transfer; each is one row time as the sequencer
@@ -65,7 +66,8 @@ def frame(vdd: float = 3.3, op: dict | None = None, reads: int = 1, transfers: i
                frame; the light window to frame `light_frame` (default the last)
     (No fill-and-spill: every drain in this pixel (AB, TX2) sits at VDD, so nothing can
     supply electrons to the PD; a fill needs a pulsed drain rail, benches issue item 7.)
-    vtx2h      override of the clear level (partial readout); t_clear: clear width (s)
+    vtx2h      override of the clear level (partial readout); t_clear: clear width (s);
+               t_clear2: width of the further clears (default t_clear)
     hold       override of the hold time, s (droop); exp: override of the exposure, s
     Instants: t['shr<j>'], t['shs<j>'] for read j (counted over all transfers), windows
     'light' (inside the exposure), 'hold_light' (same length, inside the hold),
@@ -130,7 +132,7 @@ def frame(vdd: float = 3.3, op: dict | None = None, reads: int = 1, transfers: i
             for c in range(1, clears):     # further clears with the gate still floating
                 t += 50e-9
                 step("TX2", t, L["vtx2h"])
-                t += T["t_clear"]
+                t += t_clear2 if t_clear2 is not None else T["t_clear"]
                 step("TX2", t, 0.0)
                 t += T["t_shs_settle"]
                 f.t[f"shs{j}_{c}"] = t

@@ -335,27 +335,29 @@ def analyse(kit: K.Kit, vdd: float = 3.3, temp_c: float = 27.0) -> tuple[list[Li
     # barrier's subthreshold emission I = I0 exp(-(V_PD - V_b)/(n Vt)), so the PD voltage after
     # a pulse t_x approaches V_b + n Vt ln(t_x/tau0 + e^{-dV0/nVt}) whatever it started from,
     # with tau0 = C_PD n Vt / I0 (I0 = the weak-inversion onset current of TX, beta (n-1) Vt^2).
-    # The start excess dV0 differs between a dark pixel (fat zero, (vtxx - vtxr)/n) and one
-    # with charge; the difference of the two end levels, times C_PD, is the residual.
+    # The difference of the end levels of a dark pixel and one with charge, times C_PD, comes
+    # out in the next frame. In back-to-back frames the dark pixel has NO fat zero (dV0 = 0):
+    # the TX reset at vtxr < vtxx cannot refill a PD the last transfer emptied and every
+    # drain is at VDD (benches issue item 7); only the first frame after power-up has
+    # dV0 = (vtxx - vtxr)/n.
     c_pd_r = dio["cj0"] * pd["w"] * pd["l"] * 1e12 / (1 + 1.2 / dio["vj"]) ** dio["m"]
     t_x = op["timing"]["t_txpulse"] * 1e-9
     lag = {}
-    for tc, Tk in (("27", T), ("85", T85)):
+    for tc, Tk, dv_fz in (("27", T, 0.0), ("85", T85, 0.0), ("27 fat zero", T, (lv["vtxx"] - lv["vtxr"]) / n_sub)):
         vtk = KB * Tk / Q
         n_tx = n_sub
         beta_tx = p["uo"] * cox * tx["w"] / tx["l"] * (Tk / T0) ** -1.5
         i0 = beta_tx * (n_tx - 1) * vtk ** 2
         tau0 = c_pd_r * n_tx * vtk / i0
-        dv_fz = (lv["vtxx"] - lv["vtxr"]) / n_tx
         dv_q = dv_fz + fs_spec / c_pd_r
         d_end = n_tx * vtk * math.log((t_x / tau0 + math.exp(-dv_fz / (n_tx * vtk))) /
                                       (t_x / tau0 + math.exp(-dv_q / (n_tx * vtk))))
         lag[tc] = d_end * c_pd_r / fs_spec * 100
-    L.append(Line("Transfer residual (PD lag), 85 °C", lag["85"], "% FS",
+    L.append(Line("Transfer residual (PD lag), back-to-back, 85 °C", lag["85"], "% FS",
                   f"C_PD·[V_end(dark) − V_end(20 ke-)]/20 ke-, V_end = V_b + nVt·ln(t_x/τ0 + e^(−ΔV0/nVt)); "
-                  f"C_PD = {c_pd_r*1e15:.1f} fF (dantenna cj0 at 1.2 V), t_x = {t_x*1e9:.0f} ns, "
-                  f"ΔV0 dark = (vtxx−vtxr)/n = {(lv['vtxx']-lv['vtxr'])/n_sub*1e3:.0f} mV; 27 °C: {lag['27']:.3g} %",
-                  key="transfer_residual"))
+                  f"C_PD = {c_pd_r*1e15:.1f} fF (dantenna cj0 at 1.2 V), t_x = {t_x*1e9:.0f} ns, ΔV0 dark = 0 "
+                  f"(no fat zero in steady state); 27 °C: {lag['27']:.3g} %; first frame with the fat zero "
+                  f"(vtxx−vtxr)/n: {lag['27 fat zero']:.3g} %", key="transfer_residual"))
 
     # --- pitch: floorplan area budget -----------------------------------------------------------
     # every device drawn as (L + 2 contacted diffusions z1 + 2 x 0.30 um spacing halves) x

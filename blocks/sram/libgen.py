@@ -215,7 +215,10 @@ def main(argv=None) -> int:
     periods = json.loads(rfile.read_text()) if rfile.exists() else {}
     OUT.mkdir(exist_ok=True)
     for p in pts:
-        mine = [e for e in ev if e["point"] == p]
+        mine = [e for e in ev if e["point"] == p and e["ok"]]
+        if not mine:
+            print(f"{p.label}: no characterisation run finished; no Liberty written", file=sys.stderr)
+            continue
         s = summarise(mine)
         mp = periods.get(p.label, {}).get("t_cycle_min")
         path = OUT / f"{macro.name(a.rows, a.cols)}_{corner_name(p)}.lib"

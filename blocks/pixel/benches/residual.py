@@ -12,10 +12,12 @@ reference quotes lag in % of full swing). Q = 2, 5, 10, 20 and 25 ke- (CHARGES, 
 the spec check runs SHORT = 5, 20, 25 ke-). An over-exposed pixel (Q_OVER) is reported
 apart, as info: its photodiode holds more than the storage takes, so part of it comes back
 in the next frame whatever the lag (a storage overflow drain would be needed).
-Clear residual: inside the first frame's read a second TX2 clear follows with the gate still
-floating (resetting it first would couple the floating SN down through the SG overlap, and
-the next clear would read that back as a false residual): what the first clear left,
-    clear residual(Q) = ((SHS'0 - SHS0)(Q) - (same)(0)) / S_FS x 100 %.
+Clear residual: inside the first frame's read a second, long TX2 clear (T_CLEAR2 = 2 us, it
+empties whatever is left) follows with the gate still floating (resetting it first would
+couple the floating SN down through the SG overlap, and the next clear would read that back
+as a false residual): what the first clear (t_clear, the row's) left, of all there was,
+    clear residual(Q) = D2 / (D1 + D2) x 100 %,  D1 = (SHS0 - SHR0)(Q) - (same)(0),
+                                                 D2 = (SHS'0 - SHS0)(Q) - (same)(0).
 Both twins run with the same frames, dark subtracted read by read, at the column.
 `leak_comp=True` cancels the kit dantenna's DC leakage in the PD (gain.pd_leak_table: a real
 photodiode leaks orders of magnitude less, item 7).
@@ -37,6 +39,7 @@ Q_FS = 20000            # e-: the specified full scale (the % denominator)
 Q_TOP = 25000           # e-: the top of the held range (the capacity with INL <= 1 % at every
                         # check point is >= this)
 Q_OVER = 100000         # e-: over-exposed (info only: the storage overflows, see report)
+T_CLEAR2 = 2e-6         # s: the second (collecting) clear of the clear-residual read
 CHARGES = (2000, 5000, 10000, Q_FS, Q_TOP)
 SHORT = (5000, Q_FS, Q_TOP)
 
@@ -47,7 +50,8 @@ def jobs(points, charges=SHORT, leak_comp: bool = False, mode: str = "itr",
     out = []
     qs = sorted(set(charges) | {0, Q_FS})
     for p in points:
-        f = drive.frame(p.vdd, frames=frames, light_frame=0, clears=2, mode=mode, t_clear=t_clear)
+        f = drive.frame(p.vdd, frames=frames, light_frame=0, clears=2, mode=mode, t_clear=t_clear,
+                        t_clear2=T_CLEAR2)
         for q in qs:
             out.append(deck_job(f"{prefix}_{p.tag}_q{q}", p, f, q_light=q, leak_comp=leak_comp,
                                 meta={"mode": mode, "t_clear": t_clear}))
@@ -77,7 +81,7 @@ def evaluate(results: list[Result]) -> list[dict]:
         for q in sorted(k for k in rs if k):
             d = _reads(rs[q]) - d0
             per[q] = {"signal": float(d[0]), "transfer": float(d[1] / s_fs * 100),
-                      "clear": float(d[2] / s_fs * 100)}
+                      "clear": float(d[2] / (d[0] + d[2]) * 100)}
         held = [q for q in per if q <= Q_TOP]
         tr = max(held, key=lambda q: abs(per[q]["transfer"]))
         cl = max(held, key=lambda q: abs(per[q]["clear"]))

@@ -45,9 +45,9 @@
 //   ramp starts 110 ns after txr falls, as in drive.py)  T_VRST_LAG 10 (100, drive.py)
 //   T_HOLD 93 ((t_vrst + t_hold + 150)/10 - T_VRST_LAG - T_GUARD: row select 1050 ns
 //   after txx falls; drive.py: 1050-1060 ns)  T_ROW_SETUP 20 (200, drive.py)
-//   T_RST_SETTLE 80 (t_rst_settle 800)  T_STROBE 5 (50)  T_CLEAR 100 (t_clear 1000)
+//   T_RST_SETTLE 80 (t_rst_settle 800)  T_STROBE 5 (50)  T_CLEAR 9 (t_clear 90)
 //   T_SHS_SETTLE 80 (t_shs_settle 800)  T_ROW_HOLD 2 (t_row_hold 20: rst on -> row off)
-//   T_ROW_GAP 50 (t_row_gap 500: row off -> next row on; the column falls below the next
+//   T_ROW_GAP 70 (t_row_gap 700: row off -> next row on; the column falls below the next
 //   row's level through the sink, so every row is approached from below by its own SF)
 //   T_GUARD 2 (20 ns, > t_edge 10 ns: no analog edge overlap)
 // Settle times are counted to the strobe's rising edge; a sample-and-hold takes its
@@ -79,10 +79,10 @@ module sequencer #(
     parameter integer T_ROW_SETUP  = 20,
     parameter integer T_RST_SETTLE = 80,
     parameter integer T_STROBE     = 5,
-    parameter integer T_CLEAR      = 100,
+    parameter integer T_CLEAR      = 9,
     parameter integer T_SHS_SETTLE = 80,
     parameter integer T_ROW_HOLD   = 2,
-    parameter integer T_ROW_GAP    = 50
+    parameter integer T_ROW_GAP    = 70
 ) (
     input  wire              clk,
     input  wire              rst_n,

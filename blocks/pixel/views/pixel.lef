@@ -33,7 +33,7 @@ MACRO pixel
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.000 8.780 10.000 9.020 ;
+        RECT 0.000 8.290 10.000 8.530 ;
     END
   END VRST
   PIN AB
@@ -41,7 +41,7 @@ MACRO pixel
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.000 7.700 10.000 7.940 ;
+        RECT 0.000 8.740 10.000 8.980 ;
     END
   END AB
   PIN TX
@@ -57,7 +57,7 @@ MACRO pixel
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.000 6.750 10.000 6.990 ;
+        RECT 0.000 6.720 10.000 6.960 ;
     END
   END TX2
   PIN RST
@@ -65,7 +65,7 @@ MACRO pixel
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.000 8.170 10.000 8.410 ;
+        RECT 0.000 7.630 10.000 7.870 ;
     END
   END RST
   PIN ROW
@@ -81,7 +81,7 @@ MACRO pixel
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 8.010 0.000 8.250 10.000 ;
+        RECT 7.475 0.000 7.715 10.000 ;
     END
   END COL
   OBS
@@ -92,30 +92,29 @@ MACRO pixel
     LAYER Metal3 ;
       RECT 7.980 1.450 8.280 1.950 ;
       RECT 6.965 1.750 7.265 2.250 ;
-      RECT 8.460 3.090 8.760 3.590 ;
-      RECT 5.820 4.860 6.320 5.160 ;
-      RECT 9.470 5.490 9.850 5.870 ;
-      RECT 9.470 6.580 9.850 6.960 ;
-      RECT 6.310 6.720 6.810 7.020 ;
-      RECT 4.590 7.670 5.090 7.970 ;
-      RECT 9.020 8.040 9.320 8.540 ;
-      RECT 8.460 8.750 8.960 9.050 ;
+      RECT 8.270 2.550 8.570 3.050 ;
+      RECT 5.670 4.860 6.170 5.160 ;
+      RECT 9.470 4.950 9.850 5.330 ;
+      RECT 9.470 6.040 9.850 6.420 ;
+      RECT 6.140 6.690 6.640 6.990 ;
+      RECT 9.040 7.500 9.340 8.000 ;
+      RECT 8.480 8.260 8.980 8.560 ;
+      RECT 4.590 8.710 5.090 9.010 ;
       RECT 0.000 9.550 10.000 9.850 ;
     LAYER Metal4 ;
-      RECT 7.980 1.450 8.010 1.950 ;
-      RECT 8.250 1.450 8.280 1.950 ;
-      RECT 8.460 3.090 8.760 3.590 ;
-      RECT 8.510 3.590 8.710 5.970 ;
-      RECT 5.920 4.760 6.220 5.260 ;
-      RECT 5.970 5.260 6.170 6.420 ;
-      RECT 9.470 5.490 9.540 5.870 ;
-      RECT 9.780 5.490 9.850 5.870 ;
-      RECT 9.470 6.580 9.540 6.960 ;
-      RECT 9.780 6.580 9.850 6.960 ;
-      RECT 6.410 6.620 6.710 7.120 ;
-      RECT 4.590 7.670 5.090 7.970 ;
-      RECT 9.020 8.040 9.320 8.540 ;
-      RECT 8.460 8.750 8.960 9.050 ;
+      RECT 7.715 1.550 8.380 1.850 ;
+      RECT 8.270 2.550 8.570 3.050 ;
+      RECT 8.320 3.050 8.520 5.970 ;
+      RECT 5.770 4.760 6.070 5.260 ;
+      RECT 9.470 4.950 9.540 5.330 ;
+      RECT 9.780 4.950 9.850 5.330 ;
+      RECT 5.820 5.260 6.020 6.420 ;
+      RECT 9.470 6.040 9.540 6.420 ;
+      RECT 9.780 6.040 9.850 6.420 ;
+      RECT 6.240 6.590 6.540 7.090 ;
+      RECT 9.070 7.450 9.310 8.050 ;
+      RECT 8.480 8.260 8.980 8.560 ;
+      RECT 4.590 8.710 5.090 9.010 ;
     LAYER Metal5 ;
   END
 END pixel

@@ -33,7 +33,7 @@ MACRO pixel_array_3x3
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.000 9.500 1.800 9.740 ;
+        RECT 0.000 10.540 1.800 10.780 ;
     END
   END AB_0
   PIN TX_0
@@ -49,7 +49,7 @@ MACRO pixel_array_3x3
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.000 8.550 1.800 8.790 ;
+        RECT 0.000 8.520 1.800 8.760 ;
     END
   END TX2_0
   PIN RST_0
@@ -57,7 +57,7 @@ MACRO pixel_array_3x3
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.000 9.970 1.800 10.210 ;
+        RECT 0.000 9.430 1.800 9.670 ;
     END
   END RST_0
   PIN ROW_0
@@ -73,7 +73,7 @@ MACRO pixel_array_3x3
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.000 10.580 1.800 10.820 ;
+        RECT 0.000 10.090 1.800 10.330 ;
     END
   END VRST_0
   PIN AB_1
@@ -81,7 +81,7 @@ MACRO pixel_array_3x3
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.000 19.500 1.800 19.740 ;
+        RECT 0.000 20.540 1.800 20.780 ;
     END
   END AB_1
   PIN TX_1
@@ -97,7 +97,7 @@ MACRO pixel_array_3x3
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.000 18.550 1.800 18.790 ;
+        RECT 0.000 18.520 1.800 18.760 ;
     END
   END TX2_1
   PIN RST_1
@@ -105,7 +105,7 @@ MACRO pixel_array_3x3
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.000 19.970 1.800 20.210 ;
+        RECT 0.000 19.430 1.800 19.670 ;
     END
   END RST_1
   PIN ROW_1
@@ -121,7 +121,7 @@ MACRO pixel_array_3x3
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.000 20.580 1.800 20.820 ;
+        RECT 0.000 20.090 1.800 20.330 ;
     END
   END VRST_1
   PIN AB_2
@@ -129,7 +129,7 @@ MACRO pixel_array_3x3
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.000 29.500 1.800 29.740 ;
+        RECT 0.000 30.540 1.800 30.780 ;
     END
   END AB_2
   PIN TX_2
@@ -145,7 +145,7 @@ MACRO pixel_array_3x3
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.000 28.550 1.800 28.790 ;
+        RECT 0.000 28.520 1.800 28.760 ;
     END
   END TX2_2
   PIN RST_2
@@ -153,7 +153,7 @@ MACRO pixel_array_3x3
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.000 29.970 1.800 30.210 ;
+        RECT 0.000 29.430 1.800 29.670 ;
     END
   END RST_2
   PIN ROW_2
@@ -169,7 +169,7 @@ MACRO pixel_array_3x3
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.000 30.580 1.800 30.820 ;
+        RECT 0.000 30.090 1.800 30.330 ;
     END
   END VRST_2
   PIN COL_0
@@ -177,7 +177,7 @@ MACRO pixel_array_3x3
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 9.810 0.000 10.050 1.800 ;
+        RECT 9.275 0.000 9.515 1.800 ;
     END
   END COL_0
   PIN COL_1
@@ -185,7 +185,7 @@ MACRO pixel_array_3x3
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 19.810 0.000 20.050 1.800 ;
+        RECT 19.275 0.000 19.515 1.800 ;
     END
   END COL_1
   PIN COL_2
@@ -193,7 +193,7 @@ MACRO pixel_array_3x3
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 29.810 0.000 30.050 1.800 ;
+        RECT 29.275 0.000 29.515 1.800 ;
     END
   END COL_2
   OBS
@@ -211,30 +211,30 @@ MACRO pixel_array_3x3
       RECT 8.765 3.550 9.065 4.050 ;
       RECT 18.765 3.550 19.065 4.050 ;
       RECT 28.765 3.550 29.065 4.050 ;
-      RECT 10.260 4.890 10.560 5.390 ;
-      RECT 20.260 4.890 20.560 5.390 ;
-      RECT 30.260 4.890 30.560 5.390 ;
-      RECT 7.620 6.660 8.120 6.960 ;
-      RECT 17.620 6.660 18.120 6.960 ;
-      RECT 27.620 6.660 28.120 6.960 ;
-      RECT 11.270 7.290 11.650 7.670 ;
-      RECT 21.270 7.290 21.650 7.670 ;
-      RECT 31.270 7.290 31.650 7.670 ;
-      RECT 11.270 8.380 11.650 8.760 ;
-      RECT 21.270 8.380 21.650 8.760 ;
-      RECT 31.270 8.380 31.650 8.760 ;
-      RECT 8.110 8.520 8.610 8.820 ;
-      RECT 18.110 8.520 18.610 8.820 ;
-      RECT 28.110 8.520 28.610 8.820 ;
-      RECT 6.390 9.470 6.890 9.770 ;
-      RECT 16.390 9.470 16.890 9.770 ;
-      RECT 26.390 9.470 26.890 9.770 ;
-      RECT 10.820 9.840 11.120 10.340 ;
-      RECT 20.820 9.840 21.120 10.340 ;
-      RECT 30.820 9.840 31.120 10.340 ;
-      RECT 10.260 10.550 10.760 10.850 ;
-      RECT 20.260 10.550 20.760 10.850 ;
-      RECT 30.260 10.550 30.760 10.850 ;
+      RECT 10.070 4.350 10.370 4.850 ;
+      RECT 20.070 4.350 20.370 4.850 ;
+      RECT 30.070 4.350 30.370 4.850 ;
+      RECT 7.470 6.660 7.970 6.960 ;
+      RECT 17.470 6.660 17.970 6.960 ;
+      RECT 27.470 6.660 27.970 6.960 ;
+      RECT 11.270 6.750 11.650 7.130 ;
+      RECT 21.270 6.750 21.650 7.130 ;
+      RECT 31.270 6.750 31.650 7.130 ;
+      RECT 11.270 7.840 11.650 8.220 ;
+      RECT 21.270 7.840 21.650 8.220 ;
+      RECT 31.270 7.840 31.650 8.220 ;
+      RECT 7.940 8.490 8.440 8.790 ;
+      RECT 17.940 8.490 18.440 8.790 ;
+      RECT 27.940 8.490 28.440 8.790 ;
+      RECT 10.840 9.300 11.140 9.800 ;
+      RECT 20.840 9.300 21.140 9.800 ;
+      RECT 30.840 9.300 31.140 9.800 ;
+      RECT 10.280 10.060 10.780 10.360 ;
+      RECT 20.280 10.060 20.780 10.360 ;
+      RECT 30.280 10.060 30.780 10.360 ;
+      RECT 6.390 10.510 6.890 10.810 ;
+      RECT 16.390 10.510 16.890 10.810 ;
+      RECT 26.390 10.510 26.890 10.810 ;
       RECT 1.800 11.350 31.800 11.650 ;
       RECT 9.780 13.250 10.080 13.750 ;
       RECT 19.780 13.250 20.080 13.750 ;
@@ -242,30 +242,30 @@ MACRO pixel_array_3x3
       RECT 8.765 13.550 9.065 14.050 ;
       RECT 18.765 13.550 19.065 14.050 ;
       RECT 28.765 13.550 29.065 14.050 ;
-      RECT 10.260 14.890 10.560 15.390 ;
-      RECT 20.260 14.890 20.560 15.390 ;
-      RECT 30.260 14.890 30.560 15.390 ;
-      RECT 7.620 16.660 8.120 16.960 ;
-      RECT 17.620 16.660 18.120 16.960 ;
-      RECT 27.620 16.660 28.120 16.960 ;
-      RECT 11.270 17.290 11.650 17.670 ;
-      RECT 21.270 17.290 21.650 17.670 ;
-      RECT 31.270 17.290 31.650 17.670 ;
-      RECT 11.270 18.380 11.650 18.760 ;
-      RECT 21.270 18.380 21.650 18.760 ;
-      RECT 31.270 18.380 31.650 18.760 ;
-      RECT 8.110 18.520 8.610 18.820 ;
-      RECT 18.110 18.520 18.610 18.820 ;
-      RECT 28.110 18.520 28.610 18.820 ;
-      RECT 6.390 19.470 6.890 19.770 ;
-      RECT 16.390 19.470 16.890 19.770 ;
-      RECT 26.390 19.470 26.890 19.770 ;
-      RECT 10.820 19.840 11.120 20.340 ;
-      RECT 20.820 19.840 21.120 20.340 ;
-      RECT 30.820 19.840 31.120 20.340 ;
-      RECT 10.260 20.550 10.760 20.850 ;
-      RECT 20.260 20.550 20.760 20.850 ;
-      RECT 30.260 20.550 30.760 20.850 ;
+      RECT 10.070 14.350 10.370 14.850 ;
+      RECT 20.070 14.350 20.370 14.850 ;
+      RECT 30.070 14.350 30.370 14.850 ;
+      RECT 7.470 16.660 7.970 16.960 ;
+      RECT 17.470 16.660 17.970 16.960 ;
+      RECT 27.470 16.660 27.970 16.960 ;
+      RECT 11.270 16.750 11.650 17.130 ;
+      RECT 21.270 16.750 21.650 17.130 ;
+      RECT 31.270 16.750 31.650 17.130 ;
+      RECT 11.270 17.840 11.650 18.220 ;
+      RECT 21.270 17.840 21.650 18.220 ;
+      RECT 31.270 17.840 31.650 18.220 ;
+      RECT 7.940 18.490 8.440 18.790 ;
+      RECT 17.940 18.490 18.440 18.790 ;
+      RECT 27.940 18.490 28.440 18.790 ;
+      RECT 10.840 19.300 11.140 19.800 ;
+      RECT 20.840 19.300 21.140 19.800 ;
+      RECT 30.840 19.300 31.140 19.800 ;
+      RECT 10.280 20.060 10.780 20.360 ;
+      RECT 20.280 20.060 20.780 20.360 ;
+      RECT 30.280 20.060 30.780 20.360 ;
+      RECT 6.390 20.510 6.890 20.810 ;
+      RECT 16.390 20.510 16.890 20.810 ;
+      RECT 26.390 20.510 26.890 20.810 ;
       RECT 1.800 21.350 31.800 21.650 ;
       RECT 9.780 23.250 10.080 23.750 ;
       RECT 19.780 23.250 20.080 23.750 ;
@@ -273,30 +273,30 @@ MACRO pixel_array_3x3
       RECT 8.765 23.550 9.065 24.050 ;
       RECT 18.765 23.550 19.065 24.050 ;
       RECT 28.765 23.550 29.065 24.050 ;
-      RECT 10.260 24.890 10.560 25.390 ;
-      RECT 20.260 24.890 20.560 25.390 ;
-      RECT 30.260 24.890 30.560 25.390 ;
-      RECT 7.620 26.660 8.120 26.960 ;
-      RECT 17.620 26.660 18.120 26.960 ;
-      RECT 27.620 26.660 28.120 26.960 ;
-      RECT 11.270 27.290 11.650 27.670 ;
-      RECT 21.270 27.290 21.650 27.670 ;
-      RECT 31.270 27.290 31.650 27.670 ;
-      RECT 11.270 28.380 11.650 28.760 ;
-      RECT 21.270 28.380 21.650 28.760 ;
-      RECT 31.270 28.380 31.650 28.760 ;
-      RECT 8.110 28.520 8.610 28.820 ;
-      RECT 18.110 28.520 18.610 28.820 ;
-      RECT 28.110 28.520 28.610 28.820 ;
-      RECT 6.390 29.470 6.890 29.770 ;
-      RECT 16.390 29.470 16.890 29.770 ;
-      RECT 26.390 29.470 26.890 29.770 ;
-      RECT 10.820 29.840 11.120 30.340 ;
-      RECT 20.820 29.840 21.120 30.340 ;
-      RECT 30.820 29.840 31.120 30.340 ;
-      RECT 10.260 30.550 10.760 30.850 ;
-      RECT 20.260 30.550 20.760 30.850 ;
-      RECT 30.260 30.550 30.760 30.850 ;
+      RECT 10.070 24.350 10.370 24.850 ;
+      RECT 20.070 24.350 20.370 24.850 ;
+      RECT 30.070 24.350 30.370 24.850 ;
+      RECT 7.470 26.660 7.970 26.960 ;
+      RECT 17.470 26.660 17.970 26.960 ;
+      RECT 27.470 26.660 27.970 26.960 ;
+      RECT 11.270 26.750 11.650 27.130 ;
+      RECT 21.270 26.750 21.650 27.130 ;
+      RECT 31.270 26.750 31.650 27.130 ;
+      RECT 11.270 27.840 11.650 28.220 ;
+      RECT 21.270 27.840 21.650 28.220 ;
+      RECT 31.270 27.840 31.650 28.220 ;
+      RECT 7.940 28.490 8.440 28.790 ;
+      RECT 17.940 28.490 18.440 28.790 ;
+      RECT 27.940 28.490 28.440 28.790 ;
+      RECT 10.840 29.300 11.140 29.800 ;
+      RECT 20.840 29.300 21.140 29.800 ;
+      RECT 30.840 29.300 31.140 29.800 ;
+      RECT 10.280 30.060 10.780 30.360 ;
+      RECT 20.280 30.060 20.780 30.360 ;
+      RECT 30.280 30.060 30.780 30.360 ;
+      RECT 6.390 30.510 6.890 30.810 ;
+      RECT 16.390 30.510 16.890 30.810 ;
+      RECT 26.390 30.510 26.890 30.810 ;
       RECT 1.800 31.350 31.800 31.650 ;
       RECT 8.665 32.750 9.165 33.050 ;
       RECT 18.665 32.750 19.165 33.050 ;
@@ -311,138 +311,129 @@ MACRO pixel_array_3x3
       RECT 8.795 0.800 9.035 31.800 ;
       RECT 18.795 0.800 19.035 32.800 ;
       RECT 28.795 0.800 29.035 32.800 ;
-      RECT 9.810 1.800 10.050 3.250 ;
-      RECT 11.340 1.800 11.580 7.290 ;
-      RECT 19.810 1.800 20.050 3.250 ;
-      RECT 21.340 1.800 21.580 7.290 ;
-      RECT 29.810 1.800 30.050 3.250 ;
-      RECT 31.340 1.800 31.580 7.290 ;
-      RECT 9.780 3.250 10.080 3.750 ;
-      RECT 19.780 3.250 20.080 3.750 ;
-      RECT 29.780 3.250 30.080 3.750 ;
-      RECT 9.810 3.750 10.050 13.250 ;
-      RECT 19.810 3.750 20.050 13.250 ;
-      RECT 29.810 3.750 30.050 13.250 ;
-      RECT 10.260 4.890 10.560 5.390 ;
-      RECT 20.260 4.890 20.560 5.390 ;
-      RECT 30.260 4.890 30.560 5.390 ;
-      RECT 10.310 5.390 10.510 7.770 ;
-      RECT 20.310 5.390 20.510 7.770 ;
-      RECT 30.310 5.390 30.510 7.770 ;
-      RECT 7.720 6.560 8.020 7.060 ;
-      RECT 17.720 6.560 18.020 7.060 ;
-      RECT 27.720 6.560 28.020 7.060 ;
-      RECT 7.770 7.060 7.970 8.220 ;
-      RECT 17.770 7.060 17.970 8.220 ;
-      RECT 27.770 7.060 27.970 8.220 ;
-      RECT 11.270 7.290 11.650 7.670 ;
-      RECT 21.270 7.290 21.650 7.670 ;
-      RECT 31.270 7.290 31.650 7.670 ;
-      RECT 11.340 7.670 11.580 8.380 ;
-      RECT 21.340 7.670 21.580 8.380 ;
-      RECT 31.340 7.670 31.580 8.380 ;
-      RECT 11.270 8.380 11.650 8.760 ;
-      RECT 21.270 8.380 21.650 8.760 ;
-      RECT 31.270 8.380 31.650 8.760 ;
-      RECT 8.210 8.420 8.510 8.920 ;
-      RECT 18.210 8.420 18.510 8.920 ;
-      RECT 28.210 8.420 28.510 8.920 ;
-      RECT 11.340 8.760 11.580 17.290 ;
-      RECT 21.340 8.760 21.580 17.290 ;
-      RECT 31.340 8.760 31.580 17.290 ;
-      RECT 6.390 9.470 6.890 9.770 ;
-      RECT 16.390 9.470 16.890 9.770 ;
-      RECT 26.390 9.470 26.890 9.770 ;
-      RECT 10.820 9.840 11.120 10.340 ;
-      RECT 20.820 9.840 21.120 10.340 ;
-      RECT 30.820 9.840 31.120 10.340 ;
-      RECT 10.260 10.550 10.760 10.850 ;
-      RECT 20.260 10.550 20.760 10.850 ;
-      RECT 30.260 10.550 30.760 10.850 ;
-      RECT 9.780 13.250 10.080 13.750 ;
-      RECT 19.780 13.250 20.080 13.750 ;
-      RECT 29.780 13.250 30.080 13.750 ;
-      RECT 9.810 13.750 10.050 23.250 ;
-      RECT 19.810 13.750 20.050 23.250 ;
-      RECT 29.810 13.750 30.050 23.250 ;
-      RECT 10.260 14.890 10.560 15.390 ;
-      RECT 20.260 14.890 20.560 15.390 ;
-      RECT 30.260 14.890 30.560 15.390 ;
-      RECT 10.310 15.390 10.510 17.770 ;
-      RECT 20.310 15.390 20.510 17.770 ;
-      RECT 30.310 15.390 30.510 17.770 ;
-      RECT 7.720 16.560 8.020 17.060 ;
-      RECT 17.720 16.560 18.020 17.060 ;
-      RECT 27.720 16.560 28.020 17.060 ;
-      RECT 7.770 17.060 7.970 18.220 ;
-      RECT 17.770 17.060 17.970 18.220 ;
-      RECT 27.770 17.060 27.970 18.220 ;
-      RECT 11.270 17.290 11.650 17.670 ;
-      RECT 21.270 17.290 21.650 17.670 ;
-      RECT 31.270 17.290 31.650 17.670 ;
-      RECT 11.340 17.670 11.580 18.380 ;
-      RECT 21.340 17.670 21.580 18.380 ;
-      RECT 31.340 17.670 31.580 18.380 ;
-      RECT 11.270 18.380 11.650 18.760 ;
-      RECT 21.270 18.380 21.650 18.760 ;
-      RECT 31.270 18.380 31.650 18.760 ;
-      RECT 8.210 18.420 8.510 18.920 ;
-      RECT 18.210 18.420 18.510 18.920 ;
-      RECT 28.210 18.420 28.510 18.920 ;
-      RECT 11.340 18.760 11.580 27.290 ;
-      RECT 21.340 18.760 21.580 27.290 ;
-      RECT 31.340 18.760 31.580 27.290 ;
-      RECT 6.390 19.470 6.890 19.770 ;
-      RECT 16.390 19.470 16.890 19.770 ;
-      RECT 26.390 19.470 26.890 19.770 ;
-      RECT 10.820 19.840 11.120 20.340 ;
-      RECT 20.820 19.840 21.120 20.340 ;
-      RECT 30.820 19.840 31.120 20.340 ;
-      RECT 10.260 20.550 10.760 20.850 ;
-      RECT 20.260 20.550 20.760 20.850 ;
-      RECT 30.260 20.550 30.760 20.850 ;
-      RECT 9.780 23.250 10.080 23.750 ;
-      RECT 19.780 23.250 20.080 23.750 ;
-      RECT 29.780 23.250 30.080 23.750 ;
-      RECT 9.810 23.750 10.050 31.800 ;
-      RECT 19.810 23.750 20.050 31.800 ;
-      RECT 29.810 23.750 30.050 31.800 ;
-      RECT 10.260 24.890 10.560 25.390 ;
-      RECT 20.260 24.890 20.560 25.390 ;
-      RECT 30.260 24.890 30.560 25.390 ;
-      RECT 10.310 25.390 10.510 27.770 ;
-      RECT 20.310 25.390 20.510 27.770 ;
-      RECT 30.310 25.390 30.510 27.770 ;
-      RECT 7.720 26.560 8.020 27.060 ;
-      RECT 17.720 26.560 18.020 27.060 ;
-      RECT 27.720 26.560 28.020 27.060 ;
-      RECT 7.770 27.060 7.970 28.220 ;
-      RECT 17.770 27.060 17.970 28.220 ;
-      RECT 27.770 27.060 27.970 28.220 ;
-      RECT 11.270 27.290 11.650 27.670 ;
-      RECT 21.270 27.290 21.650 27.670 ;
-      RECT 31.270 27.290 31.650 27.670 ;
-      RECT 11.340 27.670 11.580 28.380 ;
-      RECT 21.340 27.670 21.580 28.380 ;
-      RECT 31.340 27.670 31.580 28.380 ;
-      RECT 11.270 28.380 11.650 28.760 ;
-      RECT 21.270 28.380 21.650 28.760 ;
-      RECT 31.270 28.380 31.650 28.760 ;
-      RECT 8.210 28.420 8.510 28.920 ;
-      RECT 18.210 28.420 18.510 28.920 ;
-      RECT 28.210 28.420 28.510 28.920 ;
-      RECT 11.340 28.760 11.580 31.800 ;
-      RECT 21.340 28.760 21.580 33.600 ;
-      RECT 31.340 28.760 31.580 33.600 ;
-      RECT 6.390 29.470 6.890 29.770 ;
-      RECT 16.390 29.470 16.890 29.770 ;
-      RECT 26.390 29.470 26.890 29.770 ;
-      RECT 10.820 29.840 11.120 30.340 ;
-      RECT 20.820 29.840 21.120 30.340 ;
-      RECT 30.820 29.840 31.120 30.340 ;
-      RECT 10.260 30.550 10.760 30.850 ;
-      RECT 20.260 30.550 20.760 30.850 ;
-      RECT 30.260 30.550 30.760 30.850 ;
+      RECT 9.275 1.800 9.515 31.800 ;
+      RECT 11.340 1.800 11.580 6.750 ;
+      RECT 19.275 1.800 19.515 31.800 ;
+      RECT 21.340 1.800 21.580 6.750 ;
+      RECT 29.275 1.800 29.515 31.800 ;
+      RECT 31.340 1.800 31.580 6.750 ;
+      RECT 9.515 3.350 10.180 3.650 ;
+      RECT 19.515 3.350 20.180 3.650 ;
+      RECT 29.515 3.350 30.180 3.650 ;
+      RECT 10.070 4.350 10.370 4.850 ;
+      RECT 20.070 4.350 20.370 4.850 ;
+      RECT 30.070 4.350 30.370 4.850 ;
+      RECT 10.120 4.850 10.320 7.770 ;
+      RECT 20.120 4.850 20.320 7.770 ;
+      RECT 30.120 4.850 30.320 7.770 ;
+      RECT 7.570 6.560 7.870 7.060 ;
+      RECT 17.570 6.560 17.870 7.060 ;
+      RECT 27.570 6.560 27.870 7.060 ;
+      RECT 11.270 6.750 11.650 7.130 ;
+      RECT 21.270 6.750 21.650 7.130 ;
+      RECT 31.270 6.750 31.650 7.130 ;
+      RECT 7.620 7.060 7.820 8.220 ;
+      RECT 17.620 7.060 17.820 8.220 ;
+      RECT 27.620 7.060 27.820 8.220 ;
+      RECT 11.340 7.130 11.580 7.840 ;
+      RECT 21.340 7.130 21.580 7.840 ;
+      RECT 31.340 7.130 31.580 7.840 ;
+      RECT 11.270 7.840 11.650 8.220 ;
+      RECT 21.270 7.840 21.650 8.220 ;
+      RECT 31.270 7.840 31.650 8.220 ;
+      RECT 11.340 8.220 11.580 16.750 ;
+      RECT 21.340 8.220 21.580 16.750 ;
+      RECT 31.340 8.220 31.580 16.750 ;
+      RECT 8.040 8.390 8.340 8.890 ;
+      RECT 18.040 8.390 18.340 8.890 ;
+      RECT 28.040 8.390 28.340 8.890 ;
+      RECT 10.870 9.250 11.110 9.850 ;
+      RECT 20.870 9.250 21.110 9.850 ;
+      RECT 30.870 9.250 31.110 9.850 ;
+      RECT 10.280 10.060 10.780 10.360 ;
+      RECT 20.280 10.060 20.780 10.360 ;
+      RECT 30.280 10.060 30.780 10.360 ;
+      RECT 6.390 10.510 6.890 10.810 ;
+      RECT 16.390 10.510 16.890 10.810 ;
+      RECT 26.390 10.510 26.890 10.810 ;
+      RECT 9.515 13.350 10.180 13.650 ;
+      RECT 19.515 13.350 20.180 13.650 ;
+      RECT 29.515 13.350 30.180 13.650 ;
+      RECT 10.070 14.350 10.370 14.850 ;
+      RECT 20.070 14.350 20.370 14.850 ;
+      RECT 30.070 14.350 30.370 14.850 ;
+      RECT 10.120 14.850 10.320 17.770 ;
+      RECT 20.120 14.850 20.320 17.770 ;
+      RECT 30.120 14.850 30.320 17.770 ;
+      RECT 7.570 16.560 7.870 17.060 ;
+      RECT 17.570 16.560 17.870 17.060 ;
+      RECT 27.570 16.560 27.870 17.060 ;
+      RECT 11.270 16.750 11.650 17.130 ;
+      RECT 21.270 16.750 21.650 17.130 ;
+      RECT 31.270 16.750 31.650 17.130 ;
+      RECT 7.620 17.060 7.820 18.220 ;
+      RECT 17.620 17.060 17.820 18.220 ;
+      RECT 27.620 17.060 27.820 18.220 ;
+      RECT 11.340 17.130 11.580 17.840 ;
+      RECT 21.340 17.130 21.580 17.840 ;
+      RECT 31.340 17.130 31.580 17.840 ;
+      RECT 11.270 17.840 11.650 18.220 ;
+      RECT 21.270 17.840 21.650 18.220 ;
+      RECT 31.270 17.840 31.650 18.220 ;
+      RECT 11.340 18.220 11.580 26.750 ;
+      RECT 21.340 18.220 21.580 26.750 ;
+      RECT 31.340 18.220 31.580 26.750 ;
+      RECT 8.040 18.390 8.340 18.890 ;
+      RECT 18.040 18.390 18.340 18.890 ;
+      RECT 28.040 18.390 28.340 18.890 ;
+      RECT 10.870 19.250 11.110 19.850 ;
+      RECT 20.870 19.250 21.110 19.850 ;
+      RECT 30.870 19.250 31.110 19.850 ;
+      RECT 10.280 20.060 10.780 20.360 ;
+      RECT 20.280 20.060 20.780 20.360 ;
+      RECT 30.280 20.060 30.780 20.360 ;
+      RECT 6.390 20.510 6.890 20.810 ;
+      RECT 16.390 20.510 16.890 20.810 ;
+      RECT 26.390 20.510 26.890 20.810 ;
+      RECT 9.515 23.350 10.180 23.650 ;
+      RECT 19.515 23.350 20.180 23.650 ;
+      RECT 29.515 23.350 30.180 23.650 ;
+      RECT 10.070 24.350 10.370 24.850 ;
+      RECT 20.070 24.350 20.370 24.850 ;
+      RECT 30.070 24.350 30.370 24.850 ;
+      RECT 10.120 24.850 10.320 27.770 ;
+      RECT 20.120 24.850 20.320 27.770 ;
+      RECT 30.120 24.850 30.320 27.770 ;
+      RECT 7.570 26.560 7.870 27.060 ;
+      RECT 17.570 26.560 17.870 27.060 ;
+      RECT 27.570 26.560 27.870 27.060 ;
+      RECT 11.270 26.750 11.650 27.130 ;
+      RECT 21.270 26.750 21.650 27.130 ;
+      RECT 31.270 26.750 31.650 27.130 ;
+      RECT 7.620 27.060 7.820 28.220 ;
+      RECT 17.620 27.060 17.820 28.220 ;
+      RECT 27.620 27.060 27.820 28.220 ;
+      RECT 11.340 27.130 11.580 27.840 ;
+      RECT 21.340 27.130 21.580 27.840 ;
+      RECT 31.340 27.130 31.580 27.840 ;
+      RECT 11.270 27.840 11.650 28.220 ;
+      RECT 21.270 27.840 21.650 28.220 ;
+      RECT 31.270 27.840 31.650 28.220 ;
+      RECT 11.340 28.220 11.580 31.800 ;
+      RECT 21.340 28.220 21.580 33.600 ;
+      RECT 31.340 28.220 31.580 33.600 ;
+      RECT 8.040 28.390 8.340 28.890 ;
+      RECT 18.040 28.390 18.340 28.890 ;
+      RECT 28.040 28.390 28.340 28.890 ;
+      RECT 10.870 29.250 11.110 29.850 ;
+      RECT 20.870 29.250 21.110 29.850 ;
+      RECT 30.870 29.250 31.110 29.850 ;
+      RECT 10.280 30.060 10.780 30.360 ;
+      RECT 20.280 30.060 20.780 30.360 ;
+      RECT 30.280 30.060 30.780 30.360 ;
+      RECT 6.390 30.510 6.890 30.810 ;
+      RECT 16.390 30.510 16.890 30.810 ;
+      RECT 26.390 30.510 26.890 30.810 ;
       RECT 8.770 32.800 8.795 33.000 ;
       RECT 9.035 32.800 9.060 33.000 ;
       RECT 18.770 32.800 19.060 33.000 ;
@@ -452,22 +443,22 @@ MACRO pixel_array_3x3
     LAYER Metal5 ;
       RECT 1.800 7.500 31.800 7.740 ;
       RECT 1.800 7.950 31.800 8.190 ;
-      RECT 1.800 8.550 31.800 8.790 ;
-      RECT 1.800 9.500 31.800 9.740 ;
-      RECT 1.800 9.970 31.800 10.210 ;
-      RECT 1.800 10.580 31.800 10.820 ;
+      RECT 1.800 8.520 31.800 8.760 ;
+      RECT 1.800 9.430 31.800 9.670 ;
+      RECT 1.800 10.090 31.800 10.330 ;
+      RECT 1.800 10.540 31.800 10.780 ;
       RECT 1.800 17.500 31.800 17.740 ;
       RECT 1.800 17.950 31.800 18.190 ;
-      RECT 1.800 18.550 31.800 18.790 ;
-      RECT 1.800 19.500 31.800 19.740 ;
-      RECT 1.800 19.970 31.800 20.210 ;
-      RECT 1.800 20.580 31.800 20.820 ;
+      RECT 1.800 18.520 31.800 18.760 ;
+      RECT 1.800 19.430 31.800 19.670 ;
+      RECT 1.800 20.090 31.800 20.330 ;
+      RECT 1.800 20.540 31.800 20.780 ;
       RECT 1.800 27.500 31.800 27.740 ;
       RECT 1.800 27.950 31.800 28.190 ;
-      RECT 1.800 28.550 31.800 28.790 ;
-      RECT 1.800 29.500 31.800 29.740 ;
-      RECT 1.800 29.970 31.800 30.210 ;
-      RECT 1.800 30.580 31.800 30.820 ;
+      RECT 1.800 28.520 31.800 28.760 ;
+      RECT 1.800 29.430 31.800 29.670 ;
+      RECT 1.800 30.090 31.800 30.330 ;
+      RECT 1.800 30.540 31.800 30.780 ;
   END
 END pixel_array_3x3
 
