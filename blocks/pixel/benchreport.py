@@ -311,6 +311,20 @@ def _misses(d: dict, sp) -> list[str]:
                 "larger than ΔV_fz costs dark pedestal, and without the model's leakage the fat zero cannot be "
                 "restored at all: every drain in the pixel (AB, TX2) is at VDD, so nothing can refill the PD "
                 "(item 7; a fill-and-spill needs a pulsed drain rail, a pin and layout change).", ""]
+    tm = F.get("tx2min", {}).get("clear_residual")
+    cr = [r for r in d["rows"]["residual"] if r.get("ok") and r["point"] == clear_worst_point().label]
+    if tm is not None and sp["clear_residual"].passes(abs(tm)):
+        out += [f"**Planted fault 'TX2 at minimum width' is not caught by the clear residual** (item 8): at "
+                f"{clear_worst_point().label} the clear residual is {tm:.3f} % with TX2 at "
+                f"{KIT_MIN_W_HV_NMOS * 1e6:g} µm"
+                + (f" against {cr[0]['clear_residual']:.3f} % nominal" if cr else "")
+                + ". A 20 ke- packet leaves the storage in drift (TX2 at 2.95 V over an SN near 0.5 V: "
+                "Vgs − Vth ≈ 1.5 V, tens of µA) within 60 ns even at minimum width (0.75x the drive); "
+                "what the residual row sees at 60-160 ns is a dark-versus-lit difference of the pedestal "
+                "left on the SN diffusions, which does not scale with TX2's width. Shortening the clear "
+                "below ~60 ns puts it on the 10 ns control edges. A check that does catch the fault must "
+                "time the clear itself (SN2 within 1 mV of its clear level) against t_clear, or TX2 must be "
+                "drawn well above the minimum with a drive-limited clear.", ""]
     return out
 
 

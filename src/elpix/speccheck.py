@@ -48,7 +48,7 @@ def run_bench(block: str, name: str, points, timeout: float = 900.0,
 def run_mc(block: str, runs: int, master: int, timeout: float = 600.0) -> dict:
     mod = _bench(block, "mc")
     if hasattr(mod, "check_figures"):    # the block's MC: {row key: {where: figure}}
-        return mod.check_figures(check_points(block), runs, master, timeout=timeout)
+        return mod.check_figures(check_points(block), runs, master)
     seeds = [mc_seed(master, k) for k in range(runs)]
     res = runner.run(mod.jobs(check_points(block)[0], seeds), workdir(block, f"check_mc_{master}_{runs}"), timeout=timeout)
     out = mod.evaluate(res)

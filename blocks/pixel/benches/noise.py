@@ -387,21 +387,24 @@ def shot_records(r: Result, seed: int, tstop: float) -> dict[str, str]:
 
 
 def run(points, workdir, timeout: float = 900):
-    """The spec check's form: the full form (FULL_FRAMES per point) plus the total temporal
-    dark noise (TOTAL_FRAMES per point)."""
-    return runner.run(jobs(points, form="full", ac_dir=Path(workdir) / "ac", total=True),
+    """The spec check's form: the full form (FULL_FRAMES per point, the row held against the
+    limit) plus the total temporal dark noise (info row; TOTAL_FRAMES at the first check
+    point only: a shot-noise frame costs ~4-5 readout frames, the CI budget)."""
+    return runner.run(jobs(points, form="full", ac_dir=Path(workdir) / "ac", total=list(points[:1])),
                       workdir, timeout=timeout, progress=False)
 
 
 def jobs(points, form: str | None = None, frames: int | None = None,
-         ac_dir: Path | None = None, total: bool = False, total_frames: int = TOTAL_FRAMES) -> list[Job]:
+         ac_dir: Path | None = None, total: bool | list = False, total_frames: int = TOTAL_FRAMES) -> list[Job]:
+    """total: True (every point) or a list of the points that also get the total-noise frames."""
     """Run the small-signal decks (needed to size the sources), then return the transient
     frames (FRAMES_PER_JOB seeds per ngspice process) and the gain runs of every point."""
     n = frames or frames_for(form)
     ac_dir = ac_dir or bench_workdir("pixel", "noise") / "ac"
+    tot_pts = list(points) if total is True else list(total or [])
     pre = ac_jobs(points)
-    if total:
-        pre += det_jobs(points)
+    if tot_pts:
+        pre += det_jobs(tot_pts)
     done = runner.run(pre, ac_dir, timeout=1500, progress=False)
     acs = [r for r in done if r.name.startswith("noiseac_")]
     dets = {r.job.meta["point"]: r for r in done if r.name.startswith("noisedet_")}
@@ -428,7 +431,7 @@ def jobs(points, form: str | None = None, frames: int | None = None,
             out.append(Job(f"noisetr_{p.tag}_s{ss[0]}", deck, tstop=f.t["tstop"],
                            meta={"point": p, "kind": "tr", "t": f.t, "seeds": ss, "ac": ac,
                                  "na": na, "namp": namp, "nt": nt}))
-        if total:
+        if p in tot_pts:
             rd = dets.get(p)
             if rd is None or not rd.ok:
                 out.append(Job(f"noisedet_fail_{p.tag}", "* deterministic frame failed\n.end\n",
@@ -635,6 +638,7 @@ def figures(rows) -> dict:
     if not rows or not all(r["ok"] and r["agree"] for r in rows):
         return {"read_noise": float("nan"), "total_temporal_dark_noise": float("nan")}
     out = {"read_noise": max(r["read_noise_e"] for r in rows)}
-    if all("tot_e" in r for r in rows):
-        out["total_temporal_dark_noise"] = max(r["tot_e"] for r in rows)
+    tots = [r["tot_e"] for r in rows if "tot_e" in r]
+    if tots:
+        out["total_temporal_dark_noise"] = max(tots)
     return out

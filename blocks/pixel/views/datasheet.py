@@ -381,7 +381,10 @@ def model_section() -> list[str]:
     meta = model.cards_meta()
     if meta:
         out += [f"Cards fitted to the **{meta.get('fitted_to')}** view on the benches "
-                f"{', '.join(meta.get('benches', []))} (free parameters: {', '.join(meta.get('free', []))}).", ""]
+                f"{', '.join(meta.get('benches', []))} (free parameters: {', '.join(meta.get('free', []))}; "
+                f"paired figures: {', '.join(meta.get('figures', []))}). Fit state: **{meta.get('state', '?')}**"
+                + (f" (worst paired figure: {'; '.join(meta['worst_paired_error'])})" if meta.get("worst_paired_error") else "")
+                + ".", ""]
     p = model_results_path(BLOCK)
     if not p.exists():
         return out + ["Model comparison: **not run** (`elpix views --block pixel --only model`).", ""]

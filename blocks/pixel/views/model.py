@@ -232,17 +232,25 @@ def fit(points=POINTS, iters: int = 8, log=print) -> dict:
         return _batch(req, f"s{n[0]}")
     evaluate.targets = ref
 
-    best = vamodel.fit_secant(evaluate, x0, PAIRS, iters=iters, log=log)
-    out = dict(old)
+    def save(best, final=False):
+        out = dict(old)
+        for p in best:
+            out[card_name(p)] = {k: best[p][0][k] for k in defaults}
+        meta = {"fitted_to": "schematic", "benches": ["gain", "settling"],
+                "points": [p.label for p in points], "free": [x[0] for x in PAIRS],
+                "figures": [x[1] for x in PAIRS],
+                "worst_paired_error": [f"{p.label}: {100 * best[p][1]:.2f} %" for p in best],
+                "state": ("converged" if all(b[1] <= 0.005 for b in best.values()) else "not converged")
+                + ("" if final else ", stopped early (best so far)")}
+        vamodel.dump_cards(PARAMS, "Fitted cards of pixel_model.va, one per PVT point (card name = point tag).\n"
+                           "Written by `elpix views --fit` (blocks/pixel/views/model.py); never edited by hand.",
+                           meta, out)
+        return out
+
+    best = vamodel.fit_secant(evaluate, x0, PAIRS, iters=iters, log=log, on_step=save)
+    out = save(best, final=True)
     for p in points:
-        out[card_name(p)] = {k: best[p][0][k] for k in defaults}
         log(f"{p.label}: worst paired figure off by {100 * best[p][1]:.2f} %")
-    meta = {"fitted_to": "schematic", "benches": ["gain", "settling"],
-            "points": [p.label for p in points], "free": [x[0] for x in PAIRS],
-            "figures": [x[1] for x in PAIRS]}
-    vamodel.dump_cards(PARAMS, "Fitted cards of pixel_model.va, one per PVT point (card name = point tag).\n"
-                       "Written by `elpix views --fit` (blocks/pixel/views/model.py); never edited by hand.",
-                       meta, out)
     return out
 
 

@@ -89,7 +89,7 @@ def check(r) -> dict:
     return {"fails": fails, **worst}
 
 
-def run(point, n: int, master: int, chunk: int = 50, timeout: float = 1800.0) -> dict:
+def run(point, n: int, master: int, chunk: int = 50, timeout: float = 3600.0) -> dict:
     jobs = [deck(f"bf_{point.tag}_s{master}_{c}", point, min(chunk, n - c), mc_seed(master, 1000 + c // chunk))
             for c in range(0, n, chunk)]
     res = runner.run(jobs, workdir("sram", f"bruteforce_{master}_{n}"), timeout=timeout, progress=False)

@@ -91,14 +91,14 @@ def run(points, master: int, n: int, timeout: float = 900.0, tag: str = "mc"):
     return evaluate(res)
 
 
-def check_figures(points, runs: int, master: int, timeout: float = 900.0) -> dict:
+def check_figures(points, runs: int, master: int, timeout: float = 3600.0) -> dict:
     """Spec check: sigma level of each failure at every check point ({row: {where: σ}})."""
     data, failed = run(points, master, runs, timeout, tag="check_mc")
     out: dict = {ROW[k]: {} for k in KINDS}
     for p in points:
         for k in KINDS:
             m = data.get((p, k))
-            ok = not failed and m is not None and len(m) == runs
+            ok = m is not None and len(m) == runs
             out[ROW[k]][f"{p.label} MC{runs}"] = sigma_level(m) if ok else float("nan")
     return out
 

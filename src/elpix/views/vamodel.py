@@ -99,7 +99,7 @@ def wrapper(cell: str, pins: list[str], va: Path, params: dict[str, float], out:
 
 
 def fit_secant(evaluate, x0s: dict, pairs: list[tuple], iters: int = 8, tol: float = 0.005,
-               log=print) -> dict:
+               log=print, on_step=None) -> dict:
     """Parameter extraction by Broyden iteration on paired parameters and figures:
     pairs = [(param, figure, space, slope0, (lo, hi))], each parameter tied to the figure it
     dominates; space "log" (figure ~ param^slope) or "lin" (d figure / d param = slope).
@@ -164,6 +164,8 @@ def fit_secant(evaluate, x0s: dict, pairs: list[tuple], iters: int = 8, tol: flo
             cap = np.array([0.7 if lg else 0.3 for lg in logp])
             dx = np.clip(dx, -cap, cap)
             cur[c] = to_params(cur[c], x + dx)
+        if on_step:                 # e.g. save the best cards so far (a long fit can be stopped)
+            on_step(best)
         if done:
             break
     return best

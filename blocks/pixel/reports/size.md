@@ -18,7 +18,7 @@ Kit parameters read from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models (mos_tt);
 | Storage capacity | 4.56e+04 | e- |  |  | (CoxA+Cd·A+C_SN)·Δψs − fat-zero pedestal 5784 e- (C_PD·(vtxx−vtxr) − C_SN·(clear − onset)) |
 | Gate-swing capacity vs 3.0 V supply | 2.574e+04 | e- |  |  | (min(clear 2.11 V + Vth, 3.0 V − 0.3 V) − vhold)/CG − pedestal: the floating gate may rise to 2.70 V |
 | Charge capacity | 2.574e+04 | e- | ≥20000 e- (≥20,000 e-, INL ≤1% of full scale) | +29 % | min(storage, gate swing) |
-| Column settling (row-off gap: row select, SHR→SHS) | 122.5 | ns | ≤300 ns (≤300 ns) | +59 % | C∫dV/(I_SF(V)−I) to 1 mV: row select from 0.34 V (previous row's full scale 1.59 V − I·t_gap/C = 1.25 V) to the reset level 0.84 V: 120 ns; signal step 0.75 V up: 122 ns; small-signal τ = C/(gm+gmb) = 19.6 ns |
+| Column settling (row-off gap: row select, SHR→SHS) | 122.7 | ns | ≤300 ns (≤300 ns) | +59 % | C∫dV/(I_SF(V)−I) to 1 mV: row select from 0.05 V (previous row's full scale 1.59 V − I·t_gap/C = 1.75 V) to the reset level 0.84 V: 123 ns; signal step 0.75 V up: 122 ns; small-signal τ = C/(gm+gmb) = 19.6 ns |
 | CDS read noise (gate floating) | 4.399 | e- rms | ≤10 e- rms (≤10 e- rms) | +56 % | thermal 2·(2/3)kT/C·(gm+gm,snk)/(gm+gmb) = 58 µV + SF 1/f (S_vg·f)/f through |2sin(πfTcds)|², Tcds = 0.94 µs: 62 µV (column, gate held: 2.92 e-), × bootstrap k = (gm+gmb)/(gm(1−Cgs/C_FG)+gmb) = 1.50 (Cgs 2.14 fF of C_FG 5.33 fF), ÷Asf÷CG; S_vg·f = 6.22e-10 V² is the 1/f level of the kit's PSP model (one .noise point of the SF alone, fitted below 10 kHz) |
 | Total temporal dark noise (readout + barrier resets) | 60.96 | e- rms |  |  | √(read² + kT·C_PD/q² (PD reset + transfer, C_PD = 17.3 fF: 52.8 e-) + kT·(CoxA+C_SN)/2q² (SN drain before the transfer: 30.1 e-)); paper: 8 e- read noise |
 | SN leakage at 85 °C (physical) | 5.747 | fA |  |  | JUNCAP2 at V_SN = 0.92 V: bottom 2.28 fA/µm² × ΣW·z1 = 1.32 fA, STI edge 1.11 fA/µm × Σpd = 2.62 fA, gate edge 1.06 fA/µm × ΣW = 1.81 fA (diffusions: TX drain, SG drain+source, TX2 source); TX/TX2 subthreshold 0.000 fA. The model's GMIN (1 fS drain-source) is not silicon and is left out |
@@ -29,4 +29,4 @@ Kit parameters read from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models (mos_tt);
 
 Rows with a limit are held against blocks/pixel/spec.toml; the hand analysis is the bound the benches are compared with (reports/milestone1.md).
 
-<!-- elpix-stamp: command="elpix size --block pixel --report blocks/pixel/reports/size.md" inputs=5502e2350403cfc6 -->
+<!-- elpix-stamp: command="elpix size --block pixel --report blocks/pixel/reports/size.md" inputs=aba9f3f8c0d97b99 -->

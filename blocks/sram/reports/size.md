@@ -14,16 +14,16 @@ Written by `elpix size --block sram`. Kit constants from $PDK_ROOT/ihp-sg13g2/li
 | RBL development budget | 3.03 | ns | 0.5 x read cycle - 1.6 ns decode/sense | read_time | 3 | ≤3 ns | yes |
 | RBL capacitance | 21.2 | fF | 64 rows x 0.3 fF wire + 2 fF sense (junctions of the 64 cells come on top in the bench) |  |  |  |  |
 | read current required | 4.681 | µA | C_RBL x 1.32 V/2 / t_dev + 63 x 1 nA leakage; limit = 2x for the wire estimate before extraction | read_current | 9 | ≥9 µA | yes |
-| hand read current (tt, 1.0 V) | 39.5 | µA | 0.6 x Idsat 65.8 µA of one RD device (kit DC run); the bench (tt/27/1.0) gives ~31 µA, 25 % less: the access device's source sits ~0.15 V above ground (lost Vgs and body effect), which the textbook factor ignores |  |  |  |  |
-| hand RBL development (tt, 1.0 V) | 0.2683 | ns | C_RBL x VDD/2 / I_read (wire + sense only; the bench adds the cells' junctions) |  |  |  |  |
+| hand read current (tt, 1.0 V) | 38.43 | µA | 0.6 x Idsat 64.0 µA of one RD device (kit DC run); the bench (tt/27/1.0) gives ~31 µA, 25 % less: the access device's source sits ~0.15 V above ground (lost Vgs and body effect), which the textbook factor ignores |  |  |  |  |
+| hand RBL development (tt, 1.0 V) | 0.2758 | ns | C_RBL x VDD/2 / I_read (wire + sense only; the bench adds the cells' junctions) |  |  |  |  |
 | sense margin required | 150 | mV | 6 x 10 mV mismatch + 90 mV corner shift of the trip | rbl_sense_margin | 150 | ≥150 mV | yes |
 | cell write time budget | 2.167 | ns | 0.5 x write cycle - 3 ns decode/WWL rise/driver | write_time | 2.1 | ≤2.1 ns | yes |
-| σVt pull-down / pull-up / pass gate | 19.75 | mV | kit delvto_mm / sqrt(WL): PD 19.7, PU 15.8, PG 21.6 mV |  |  |  |  |
-| σ hold SNM (hand) | 10.24 | mV | σ(VM) 14.5 mV (r = 2.24) / sqrt 2; MC at 1.0 V gives ~7 mV: the butterfly's lobe shrinks less than the trip shift since the curves are steep there |  |  |  |  |
-| hold SNM required | 111.5 | mV | 6σ + 50 mV rail noise | hold_snm | 110 | ≥110 mV | yes |
-| retention SNM required (0.6 V) | 46.88 | mV | 6σ at 0.6 V (σ_SNM scaled with VDD: the curves' gain falls) + 10 mV | snm_retention | 50 | ≥50 mV | yes |
-| σ write margin (hand) | 27.2 | mV | sqrt(σPG² + (σPU/2)² + σVM²); MC at 1.0 V gives ~22 mV |  |  |  |  |
-| write margin required | 163.2 | mV | 6σ (the WWL reaches VDD statically: no droop term) | write_margin | 160 | ≥160 mV | yes |
+| σVt pull-down / pull-up / pass gate | 20.09 | mV | kit delvto_mm / sqrt(WL): PD 20.1, PU 15.8, PG 21.6 mV |  |  |  |  |
+| σ hold SNM (hand) | 10.37 | mV | σ(VM) 14.7 mV (r = 2.20) / sqrt 2; MC at 1.0 V gives ~7 mV: the butterfly's lobe shrinks less than the trip shift since the curves are steep there |  |  |  |  |
+| hold SNM required | 112.2 | mV | 6σ + 50 mV rail noise | hold_snm | 110 | ≥110 mV | yes |
+| retention SNM required (0.6 V) | 47.31 | mV | 6σ at 0.6 V (σ_SNM scaled with VDD: the curves' gain falls) + 10 mV | snm_retention | 50 | ≥50 mV | yes |
+| σ write margin (hand) | 27.29 | mV | sqrt(σPG² + (σPU/2)² + σVM²); MC at 1.0 V gives ~22 mV |  |  |  |  |
+| write margin required | 163.8 | mV | 6σ (the WWL reaches VDD statically: no droop term) | write_margin | 160 | ≥160 mV | yes |
 | per-bit failure for 99.9 % buffer yield | 3.908e-08 |  | -ln(0.999) / 25600 bit |  |  |  |  |
 | sigma level required | 5.371 | σ | one-sided; 5σ (the issue's Vmin criterion) gives 99.27 % buffer yield; hold held at 6σ | write_sigma | 5 | ≥5 σ | yes |
 | active power (est.) | 3.871 | mW | 25600 bit x 100 fJ per bi-line time |  |  |  |  |
@@ -33,4 +33,4 @@ Written by `elpix size --block sram`. Kit constants from $PDK_ROOT/ihp-sg13g2/li
 A row marked NO: spec.toml no longer follows from its derivation (fix one or the other, with a reason).
 read_sigma uses the same 5σ as write_sigma; hold_sigma 6σ; vdd 1.0..1.32 V is the issue's goal and 1.2 V +10 %.
 
-<!-- elpix-stamp: command="elpix size --block sram --report blocks/sram/reports/size.md" inputs=2f1f1ba3945efcd8 -->
+<!-- elpix-stamp: command="elpix size --block sram --report blocks/sram/reports/size.md" inputs=21bca8bd20610f0f -->
