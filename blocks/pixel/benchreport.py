@@ -71,7 +71,9 @@ def tx2_min_netlist() -> Path:
 
 
 def clear_worst_point() -> Point:
-    return Point("mos_ss", -20.0, 2.97)
+    """The TX2 clear is slowest hot (measured: at 90 ns the 20 ke- signal is incomplete at
+    ss/85/2.97, complete at ss/-20/2.97)."""
+    return Point("mos_ss", 85.0, 2.97)
 
 
 def measure(matrix: bool = False, noise_frames: int | None = None, total_frames: int | None = None) -> dict:
@@ -124,7 +126,8 @@ def measure(matrix: bool = False, noise_frames: int | None = None, total_frames:
     for k in (0.5, 0.75, 1.0, 1.5):
         tc = round(tc0 * k)
         rr = go(f"clear {tc} ns", lambda: plain(residual, residual.jobs(
-            [clear_worst_point(), Point("mos_ss", 85.0, 2.97)], charges=(residual.Q_FS,), frames=1,
+            [clear_worst_point(), Point("mos_ff", 85.0, 3.63), Point("mos_ss", -20.0, 2.97)],
+            charges=(residual.Q_FS,), frames=1,
             t_clear=tc * 1e-9, prefix=f"clr{tc}"), f"clear_{tc}"))
         search[tc] = {r["point"].label: (r["clear_residual"] if r["ok"] else None) for r in rr}
     out["clear_search"] = search
@@ -240,10 +243,10 @@ def render(d: dict) -> str:
         f"and back-to-back frames: INL {_f(F['chargesweep_comp'].get('inl'))} %, capacity "
         f"{_f(F['chargesweep_comp'].get('fwc'), '{:.0f}')} e-, transfer residual "
         f"{_f(F['residual_comp'].get('transfer_residual'))} % | see §fat zero |",
-        f"| 8 clear time | 1 µs, residual 0.01 % (TX2 min-width fault passes) | t_clear = {tm['t_clear']} ns: "
+        f"| 8 clear time | 1 µs, residual 0.01 % (TX2 min-width fault passes) | t_clear = {tm['t_clear']} ns (search below): "
         f"clear residual {_f(F['residual'].get('clear_residual'))} %; TX2 at the kit minimum "
         f"{KIT_MIN_W_HV_NMOS * 1e6:g} µm: {_f(F['tx2min'].get('clear_residual'))} % at {clear_worst_point().label} | "
-        "the clear is the shortest that keeps ≥ 10 % margin at the worst point |",
+        "a planted fault must make its row miss; see §rows that miss |",
         "",
         "## Spec-check points, every bench",
         "",
@@ -318,13 +321,14 @@ def _misses(d: dict, sp) -> list[str]:
                 f"{clear_worst_point().label} the clear residual is {tm:.3f} % with TX2 at "
                 f"{KIT_MIN_W_HV_NMOS * 1e6:g} µm"
                 + (f" against {cr[0]['clear_residual']:.3f} % nominal" if cr else "")
-                + ". A 20 ke- packet leaves the storage in drift (TX2 at 2.95 V over an SN near 0.5 V: "
-                "Vgs − Vth ≈ 1.5 V, tens of µA) within 60 ns even at minimum width (0.75x the drive); "
-                "what the residual row sees at 60-160 ns is a dark-versus-lit difference of the pedestal "
-                "left on the SN diffusions, which does not scale with TX2's width. Shortening the clear "
-                "below ~60 ns puts it on the 10 ns control edges. A check that does catch the fault must "
-                "time the clear itself (SN2 within 1 mV of its clear level) against t_clear, or TX2 must be "
-                "drawn well above the minimum with a drive-limited clear.", ""]
+                + f" at t_clear = {drive.operating_point()['timing']['t_clear']} ns. The clear-time search above "
+                "gives the shortest clear that passes at the clear's worst point with >= 10 % margin; only a "
+                "t_clear on the drive-limited part of that curve makes the 0.75x-drive TX2 miss. Measured while "
+                "searching (helper run, 20 ke-): at ss/-20/2.97 the clear residual is 0.74/0.59/0.47/0.38/0.10 % "
+                "at 60/70/80/90/160 ns and 0.60/0.43/0.22 % with TX2 at minimum width at 60/70/90 ns (not "
+                "drive-limited there: the packet leaves in drift within 60 ns); hot (ss/85, ff/85) the packet on "
+                "the TX-side diffusion SN crosses the floating SG's channel to SN2 slowly, and 90-160 ns leave "
+                "the signal incomplete (1.3-3.1 %).", ""]
     return out
 
 

@@ -46,8 +46,8 @@ Analysis (EMVA 1288 release 4, linear sensor model), at the column
   K             slope of (s2 - s2_dark) against (mu - mu_dark) through the origin, weighted
                 by 1 / var(s2_k), over 0 < mu - mu_dark <= 70 % of saturation: CG at the
                 column (V/e-); at SG: K times dS_fg/dS_col (same runs)
-  K_match       the same slope over the injected-charge gain bench's own charge range
-                (0 < q <= Q_MATCH = 15 ke-): the cross-check against that bench's column CG
+  K_match       the same slope over the part of the EMVA range inside the injected-charge
+                gain bench's own charge range (q <= Q_MATCH = 15 ke-): the cross-check against that bench's column CG
                 (|K_match / CG_col - 1| <= GAIN_TOL = 5 %). The two benches then measure the
                 same range; over the EMVA range K reads lower where the storage compresses
                 (the PTC slope is the differential gain S' + 2 S'' q, the gain bench a secant
@@ -183,14 +183,46 @@ def jobs(points, form_: str | None = None) -> list[Job]:
     return out
 
 
+def run_reusing(js: list[Job], workdir: Path, timeout: float) -> list[Result]:
+    """runner.run, except that a job whose deck is byte-identical to the deck already
+    simulated in `workdir` (its .cir, same raw-file names) and whose raw file is complete is
+    read back instead of simulated again (the report only: ELPIX_PTC_REUSE=1). Same deck,
+    same simulator, same models -> the same run; anything else is simulated."""
+    import re
+    if os.environ.get("ELPIX_PTC_REUSE") != "1":
+        return runner.run(js, workdir, timeout=timeout)
+    workdir = Path(workdir)
+    netf = Path(sim_netlist("pixel"))         # the deck includes it by path: it must be older
+    done, todo = {}, []
+    for j in js:
+        net, raw = workdir / f"{j.name}.cir", workdir / f"{j.name}.data.raw"
+        deck = re.sub(r"@RAW_(\w+)@", lambda m: f"{j.name}.data_{m.group(1)}.raw", j.deck)
+        deck = deck.replace("@RAW@", raw.name)
+        try:
+            if (net.read_text() != deck or not raw.exists()
+                    or raw.stat().st_mtime < netf.stat().st_mtime):
+                raise FileNotFoundError
+            data = runner.read_raw(raw)
+            extra = {m.stem.split(".data_", 1)[1]: runner.read_raw(m)
+                     for m in sorted(workdir.glob(f"{j.name}.data_*.raw"))}
+            if j.tstop is not None and data["time"][-1] < j.tstop * (1 - 1e-6):
+                raise FileNotFoundError
+            done[j.name] = Result(j, True, "", 0.0, data, extra)
+        except (FileNotFoundError, KeyError):
+            todo.append(j)
+    ran = {r.name: r for r in runner.run(todo, workdir, timeout=timeout)} if todo else {}
+    print(f"  {workdir.name}: {len(done)} runs read back (identical decks), {len(ran)} simulated")
+    return [done.get(j.name) or ran[j.name] for j in js]
+
+
 def run(points, workdir: Path, timeout: float = 600.0, form_: str | None = None) -> list[Result]:
     fm = form(form_)
-    res = runner.run(jobs(points, fm), workdir, timeout=timeout)
+    res = run_reusing(jobs(points, fm), workdir, timeout)
     for r in res:
         r.job.meta["form"] = fm
     if fm == "full":                      # genuine transient frames with the same draws
         val = validation_jobs(points, res)
-        res += runner.run(val, workdir, timeout=timeout)
+        res += run_reusing(val, workdir, timeout)
     return res
 
 
@@ -292,7 +324,7 @@ def calibrate(p, rs: list[Result]) -> dict:
     g2 = (gain.cds(cal["cal2"])[1] - cds[0][1]) / Q_CAL2
     t1 = w["win1"][1] + 5e-9
     t2 = w["win2"][1] + 20e-9
-    cn = "cn"                                              # v(xpix.<clear node>), ptc.cir.j2
+    cn = "v(cn)"                                           # v(xpix.<clear node>), ptc.cir.j2
     c_sn1 = Q_CAL1 * Q_E / abs(_at(dark, cn, t1) - _at(cal["cal1"], cn, t1))
     c_sn2 = Q_CAL2 * Q_E / abs(_at(dark, cn, t2) - _at(cal["cal2"], cn, t2))
     kt = K_B * (p.temp + 273.15)
@@ -380,7 +412,7 @@ def ptc_fit(q, mu, s2, n: int) -> dict:
     a0, k2 = cov @ (A.T @ (W * s2[sel]))
     # matched range: the injected-charge gain bench fits 0..Q_MATCH through the origin; the
     # PTC over the same charge range measures the same thing (the cross-check)
-    mm = (q > 0) & (q <= Q_MATCH)
+    mm = rng & (q <= Q_MATCH)                      # inside both benches' ranges
     wm = 1.0 / (var_s2[mm] + var_s2[0])
     Km = float(np.sum(wm * dm[mm] * dv[mm]) / np.sum(wm * dm[mm] ** 2))
     Km_se = float(1.0 / np.sqrt(np.sum(wm * dm[mm] ** 2)))
@@ -479,7 +511,7 @@ def _validate(p, val: list[Result], cal, rn, S, q) -> list[dict]:
 def table(rows, spec):
     info = {i["key"]: i for i in spec.info}
     pap = lambda k: info[k]["paper"] if k in info else "-"      # noqa: E731
-    head = ["PVT", "frames/level", "CG@col PTC µV/e- [95 %]", "PTC 0..15 ke- [95 %]",
+    head = ["PVT", "frames/level", "CG@col PTC µV/e- [95 %]", "PTC <= 15 ke- [95 %]",
             "CG@col gain bench", "diff %", "CG@SG PTC", "paper", "dark noise e- [95 %]", "PTC intercept e-", "paper",
             "saturation e-", "paper", "DR dB", "paper", "pass"]
     body, ok_all = [], True
@@ -578,7 +610,7 @@ def lag_rows(timeout: float = 900.0) -> list[dict]:
     from elpix.corners import Point
     from . import residual
     pts = [Point(*p) for p in LAG_POINTS]
-    res = runner.run(residual.jobs(pts), workdir("pixel", "ptc_lag"), timeout=timeout)
+    res = run_reusing(residual.jobs(pts), workdir("pixel", "ptc_lag"), timeout)
     return residual.evaluate(res)
 
 
@@ -605,8 +637,8 @@ def lag_table(rows) -> tuple[list, list]:
 def shutter_rows(points, timeout: float = 900.0) -> list[dict]:
     from elpix.bench import workdir
     from . import shutter
-    res = runner.run(shutter.jobs(points, over=shutter.OVER_REPORT), workdir("pixel", "ptc_shutter"),
-                     timeout=timeout)
+    res = run_reusing(shutter.jobs(points, over=shutter.OVER_REPORT), workdir("pixel", "ptc_shutter"),
+                      timeout)
     return shutter.evaluate(res)
 
 
@@ -655,7 +687,7 @@ def report(sp, path: Path, command: str = "elpix sim ptc --report blocks/pixel/r
                    f"{ex['frames'] - 1} degrees of freedom). Levels: "
                    f"{', '.join(f'{q / 1000:g}' for q in ex['q'])} ke-.\n")
     out += ["## PTC figures (column; CG at SG through dS_FG/dS_col of the same runs)\n", _md(head, body), "",
-            f"Cross-check: PTC gain over the gain bench's charge range (0..{Q_MATCH // 1000} ke-) against "
+            f"Cross-check: PTC gain over the EMVA range cut at the gain bench's range ({Q_MATCH // 1000} ke-) against "
             f"the injected-charge gain bench, |diff| <= {GAIN_TOL:.0%}: "
             + ("all points agree." if ok else "**a point disagrees**.") + " The EMVA-range gain "
             "(0..70 % of saturation) is lower where the storage compresses: "

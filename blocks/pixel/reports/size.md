@@ -19,8 +19,8 @@ Kit parameters read from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models (mos_tt);
 | Gate-swing capacity vs 3.0 V supply | 2.574e+04 | e- |  |  | (min(clear 2.11 V + Vth, 3.0 V − 0.3 V) − vhold)/CG − pedestal: the floating gate may rise to 2.70 V |
 | Charge capacity | 2.574e+04 | e- | ≥20000 e- (≥20,000 e-, INL ≤1% of full scale) | +29 % | min(storage, gate swing) |
 | Column settling (row-off gap: row select, SHR→SHS) | 122.7 | ns | ≤300 ns (≤300 ns) | +59 % | C∫dV/(I_SF(V)−I) to 1 mV: row select from 0.05 V (previous row's full scale 1.59 V − I·t_gap/C = 1.75 V) to the reset level 0.84 V: 123 ns; signal step 0.75 V up: 122 ns; small-signal τ = C/(gm+gmb) = 19.6 ns |
-| CDS read noise (gate floating) | 4.399 | e- rms | ≤10 e- rms (≤10 e- rms) | +56 % | thermal 2·(2/3)kT/C·(gm+gm,snk)/(gm+gmb) = 58 µV + SF 1/f (S_vg·f)/f through |2sin(πfTcds)|², Tcds = 0.94 µs: 62 µV (column, gate held: 2.92 e-), × bootstrap k = (gm+gmb)/(gm(1−Cgs/C_FG)+gmb) = 1.50 (Cgs 2.14 fF of C_FG 5.33 fF), ÷Asf÷CG; S_vg·f = 6.22e-10 V² is the 1/f level of the kit's PSP model (one .noise point of the SF alone, fitted below 10 kHz) |
-| Total temporal dark noise (readout + barrier resets) | 60.96 | e- rms |  |  | √(read² + kT·C_PD/q² (PD reset + transfer, C_PD = 17.3 fF: 52.8 e-) + kT·(CoxA+C_SN)/2q² (SN drain before the transfer: 30.1 e-)); paper: 8 e- read noise |
+| CDS read noise (gate floating) | 4.574 | e- rms | ≤10 e- rms (≤10 e- rms) | +54 % | thermal 2·(2/3)kT/C·(gm+gm,snk)/(gm+gmb) = 58 µV + SF 1/f (S_vg·f)/f through |2sin(πfTcds)|², Tcds = 1.85 µs: 67 µV (column, gate held: 3.04 e-), × bootstrap k = (gm+gmb)/(gm(1−Cgs/C_FG)+gmb) = 1.50 (Cgs 2.14 fF of C_FG 5.33 fF), ÷Asf÷CG; S_vg·f = 6.22e-10 V² is the 1/f level of the kit's PSP model (one .noise point of the SF alone, fitted below 10 kHz) |
+| Total temporal dark noise (readout + barrier resets) | 60.98 | e- rms |  |  | √(read² + kT·C_PD/q² (PD reset + transfer, C_PD = 17.3 fF: 52.8 e-) + kT·(CoxA+C_SN)/2q² (SN drain before the transfer: 30.1 e-)); paper: 8 e- read noise |
 | SN leakage at 85 °C (physical) | 5.747 | fA |  |  | JUNCAP2 at V_SN = 0.92 V: bottom 2.28 fA/µm² × ΣW·z1 = 1.32 fA, STI edge 1.11 fA/µm × Σpd = 2.62 fA, gate edge 1.06 fA/µm × ΣW = 1.81 fA (diffusions: TX drain, SG drain+source, TX2 source); TX/TX2 subthreshold 0.000 fA. The model's GMIN (1 fS drain-source) is not silicon and is left out |
 | Hold droop, 10 ms at 85 °C | 12.52 | mV | ≤5 mV (≤5 mV) | -150 % | I_SN × 10 ms × η/Cread (the SN charge reaches the floating gate as a signal) |
 | Transfer residual (PD lag), back-to-back, 85 °C | 6.596 | % FS | ≤0.5 % (≤0.5%) | -1219 % | C_PD·[V_end(dark) − V_end(20 ke-)]/20 ke-, V_end = V_b + nVt·ln(t_x/τ0 + e^(−ΔV0/nVt)); C_PD = 17.3 fF (dantenna cj0 at 1.2 V), t_x = 500 ns, ΔV0 dark = 0 (no fat zero in steady state); 27 °C: 5.15 %; first frame with the fat zero (vtxx−vtxr)/n: 0.419 % |
@@ -29,4 +29,4 @@ Kit parameters read from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models (mos_tt);
 
 Rows with a limit are held against blocks/pixel/spec.toml; the hand analysis is the bound the benches are compared with (reports/milestone1.md).
 
-<!-- elpix-stamp: command="elpix size --block pixel --report blocks/pixel/reports/size.md" inputs=aba9f3f8c0d97b99 -->
+<!-- elpix-stamp: command="elpix size --block pixel --report blocks/pixel/reports/size.md" inputs=f41ff6a2e8d04803 -->
