@@ -91,6 +91,10 @@ def test_faults_plant_exactly():
 CI_FORM = {"mos_tt": "ci_checker", "mos_ss": "ci_checker_inv", "mos_ff": "ci_walk1"}
 # the planted faults, all in one netlist, at tt with the checkerboard; each must show its
 # own signature: (rows that must read wrong, bit that must be wrong or None for any)
+# At speed: at the bench's 4 ns the pull-up-less cell (a 1 written to VDD - Vth only) was
+# still read right, only late (sense 1.51 ns against 0.79 ns healthy, run of 2026-12-16);
+# at the estimated minimum cycle (2.8 ns, high phase 1.4 ns) its slow read must fail.
+FAULT_T = 2.8e-9
 SIGNATURE = {"sram_fault_stuck": ({6}, 9), "sram_fault_decoder": ({4, 5}, None),
              "sram_fault_pullup": ({9}, 2)}
 
@@ -105,7 +109,7 @@ def _ci_jobs():
     lvs.parent.mkdir(parents=True, exist_ok=True)
     lvs.write_text(faults.plant_all(macro.build_netlist(16, 16), cases))
     net = sim_netlist("sram", lvs.stem, lvs)
-    jobs.append(pattern.deck(f"faults_{pts[0].tag}", pts[0], form="ci_checker", netlist=net))
+    jobs.append(pattern.deck(f"faults_{pts[0].tag}", pts[0], form="ci_checker", netlist=net, T=FAULT_T))
     return jobs
 
 

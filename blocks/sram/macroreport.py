@@ -30,6 +30,7 @@ from elpix.report import table, write_report  # noqa: E402
 from sram import macro  # noqa: E402
 from sram.benches import pattern  # noqa: E402
 
+CI_FORM = {"mos_tt": "ci_checker", "mos_ss": "ci_checker_inv", "mos_ff": "ci_walk1"}  # tests/test_sram_array.py
 KIT_MACRO = "RM_IHPSG13_2P_256x16_c2_bm_bist"
 KIT_CORNERS = {"ss": "slow_1p08V_125C", "tt": "typ_1p20V_25C", "ff": "fast_1p32V_m55C"}
 CMD = "python blocks/sram/macroreport.py --run"
@@ -80,7 +81,7 @@ def body(res: dict, rows: int, cols: int) -> tuple[str, str]:
     rows_ = [
         ["pattern test (CI form)"] + [("pass" if res.get(p.label, {}).get("ok") else "FAIL") +
                                       f" ({res.get(p.label, {}).get('n_reads', 0)} words, "
-                                      f"{res.get(p.label, {}).get('form', '-')})" for p in pts],
+                                      f"{res.get(p.label, {}).get('form') or CI_FORM[p.corner]})" for p in pts],
         row("clock period of the run (ns)", "T", 1e9),
         row("read access CLK rise -> DO (ns)", "t_access", 1e9),
         row("  of which CLK rise -> sense out (ns)", "t_sense", 1e9),

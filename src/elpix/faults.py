@@ -289,6 +289,8 @@ def run(block: str, report: Path | None = None, only: list[str] | None = None) -
          "faults": {f.name: {"check": f.check, "caught": caught_of[f.name], "words": f.words,
                              "fault": res[f.name][0].__dict__,
                              "clean": res[f.name][1].__dict__,
+                             "masked_by_unmet": (f.check == "spec" and not res[f.name][1].passes
+                                                 and f.row in unmet.listed(block, made[f.name].get("clean_view", "schematic"))),
                              "note": made[f.name].get("note", "")} for f in faults}}, indent=1))
     if report:
         write_report(report, text, block, f"make faults (python -m elpix.faults --block {block} --report)")

@@ -391,6 +391,10 @@ def model_section() -> list[str]:
     d = json.loads(p.read_text())
     body = []
     for r in d["rows"]:
+        if not all(isinstance(r[k], (int, float)) and math.isfinite(r[k]) for k in ("schematic", "model")):
+            body.append([r["point"], r["key"], "not run", "not run", "-", "info" if not r["tol_pct"] else
+                         f"±{r['tol_pct']:g} %", "" if not r["tol_pct"] else "**NO**"])
+            continue
         tol = f"±{r['tol_pct']:g} %" if r["tol_pct"] else "info"
         ok = "" if r["ok"] is None else ("yes" if r["ok"] else "**NO**")
         body.append([r["point"], r["key"], _g(r["schematic"]), _g(r["model"]), _g(r["dev_pct"], "+.2f"), tol, ok])

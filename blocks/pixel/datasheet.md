@@ -62,9 +62,7 @@ Row-driver levels (`operating_point.toml` [levels]; "vdd" = the supply):
 | vabh | 1.5 | V, AB high (ITR hold/readout): PD parked below the TX-reset barrier |
 | vabl | 1.0 | V, AB overflow level (IWR exposure and hold): anti-blooming drain of the PD |
 | vabr | 1.9 | V, AB reset pulse (IWR): PD drained to AB's barrier (exposure start) |
-| vfill | 0.0 | V, VRST during a fill-and-spill (FG pulled down: SN charge pushed into the PD) |
-| fill | 0 | 1 = fill-and-spill before the ITR global reset (fat zero without leakage) |
-| vtxl | 1.0 | V, TX during exposure: overflow barrier (anti-blooming into the drained SN); keeps the PD above ~0.12 V where the kit's dantenna model stops converging |
+| vtxl | 1.0 | V, TX during exposure: overflow barrier (anti-blooming into the drained SN); keeps the PD above ~0.12 V where the kit's dantenna model stops converging. Revision B kept it: a barrier close enough to the reset level to bound the 5x5 µm PD's full well below the storage (1.6 V: 25 ke-) leaks the signal over it in subthreshold (exp(-0.23 V/Vt): ~10 ke- per 500 ns at 85 °C) |
 | vtxr | 1.9 | V, TX level of the global reset pulse (sets the PD start level) |
 | vtxx | 2.0 | V, TX level of the global transfer: vtxx - vtxr = fat-zero step (C_PD·0.1 V); revision B (5x5 um PD, 4x C_PD): 1.96 V leaves INL 0.97 % (no margin), 2.0 V gives 0.45 % over 0..20 ke- and a 190-250 mV dark pedestal (2.12 V: 450 mV, capacity 10 ke- at ss/85) |
 | vtx2h | 2.95 | V, TX2 high: soft clear of SN; highest fixed rail below VDDmin 2.97 V (a higher clear level lowers the dark CDS offset, which adds to the settling step) |
@@ -89,17 +87,20 @@ Frame timing (`operating_point.toml` [timing], ns):
 | t_vrst | 300 | VRST ramp between vhold and vxfer |
 | t_hold | 600 | storage hold before the row is read (charge packets are injected here) |
 | t_rst_settle | 800 | RST off -> SHR |
-| t_clear | 1000 | TX2 clear pulse |
+| t_clear | 1000 | TX2 clear pulse. Item 8 (shortest clear with margin) is NOT closed: with the revision-B strip (SG between SN and SN2, no contact on SN) the packet on the TX-side diffusion leaves across the floating SG's channel, slowest hot: at 90/130/160 ns the 20 ke- signal is incomplete at ss/85/2.97 (254-256 of ~443 mV) and the clear residual is 1.3-3.1 % at ss/85 and ff/85 (0.10-0.38 % at ss/-20, 80-160 ns); 1000 ns clears fully at every point measured. The clear-time search (benchreport.py) must find the shortest between 160 and 1000 ns. |
 | t_shs_settle | 800 | TX2 off -> SHS |
 | t_row_setup | 200 | ROW on -> RST off (the row's FG held at vhold while the column settles) |
 | t_row_hold | 20 | RST on -> ROW off (break before make: RST edge first) |
-| t_row_gap | 500 | ROW off -> next ROW on: the 5 uA sink pulls the column down by at least I*t/C = 1.25 V, more than the largest bounded swing (full scale limited by the overflow barrier, settling bench), so the next row is always approached from below by its own SF (row-off gap, revision B) |
+| t_row_gap | 700 | ROW off -> next ROW on: the 5 uA sink pulls the column down by I*t/C = 1.75 V, more than the largest swing (SHS 2.37 V of an over-exposed pixel at ff/85/3.63 down to the next row's 0.87 V reset level: 1.5 V, 600 ns; at 500 ns that row was still approached from above, 188 ns select), so every row is approached from below by its own SF (row-off gap, revision B) |
 | t_drain | 500 | TX2 high (SN drained) before a transfer that does not follow an ITR exposure |
-| t_fill | 200 | fill-and-spill: FG held low (fill), then high (spill) this long each |
 
 ### Timing diagram (from the sequencer)
 
-Not run: no figure yet (`elpix views --block pixel --figures` makes it).
+![Timing diagram (from the sequencer)](views/figures/timing.png)
+
+Outputs of the Verilog sequencer (rtl/sequencer.v, Verilator in ngspice d_cosim), one frame, timing from operating_point.toml.
+
+Reproduce: `elpix views --block pixel --figures`. **Made at earlier inputs** (spec/netlist/operating point/unmet list changed since): rerun the command.
 
 
 ## 4. Specification
@@ -131,32 +132,68 @@ Worst case over the spec check's points (block.toml `check_points`) per view; ma
 | Parasitic light sensitivity, integrate-then-read (electrical path; bound at the simulator floor) | - | - | -55.9 dB (1:600) | not run | not run | - | info |
 | Shutter efficiency, integrate-while-read (electrical path) | - | - | 99.84 % | not run | not run | - | info |
 | Parasitic light sensitivity, integrate-while-read (electrical path) | - | - | -55.9 dB (1:600) | not run | not run | - | info |
+| Hold droop as simulated (with the PSP103 GMIN current) | - | - | - | not run | not run | - | info |
+| Total temporal dark noise (readout + barrier resets of PD and SN) | - | - | 8 e- (paper's read noise) | not run | not run | - | info |
 
 Unmet rows (unmet.toml):
 
 - **Read noise** (schematic): limit ≤10 e- rms, worst 11.1 e- rms at ff/85/3.63 — SF noise through the floating gate's Cgs follow-up; revision B (smaller SF) under way
-- **Transfer residual** (schematic): limit ≤0.5 %, worst 0.75 % at ss/85/2.97 — non-pinned photodiode lag through the TX barrier at 85 °C
-- **Hold droop, 10 ms at 85 °C** (schematic): limit ≤5 mV, worst 6.8 mV at 85 °C points — SN junction and gate-edge leakage at 85 °C
+- **Transfer residual** (schematic): limit ≤0.5 %, worst 2.16 % FS (20 ke-; 1.04 % at 5 ke-) at tt/27/3.3 (85 °C points not finished in the helper's run) — non-pinned 5x5 µm photodiode (4x C_PD) empties by subthreshold emission through TX; back-to-back frames have no fat zero (every drain is at VDD: no fill source); needs a pulsed drain rail
+- **Hold droop, 10 ms at 85 °C** (schematic): limit ≤5 mV, worst 12.0 mV physical (7.1 mV as simulated, with the PSP103 GMIN current) at ff/85/3.63 — 6.6-6.8 fA into SN at 85 °C (STI-edge 4.0, gate-edge 1.5, bottom 1.2 fA; pre-layout diffusions) at CG 27-28 µV/e-; droop x noise is fixed by the leakage: both rows with 10 % margin need < ~2.5 fA (benches.md)
 
 ## 5. Verilog-A behavioural model
 
 `views/pixel_model.va` (OpenVAF -> OSDI, loaded in ngspice with `pre_osdi`); parameter cards in `views/pixel_model_params.toml`, one per PVT point below. Use: `.include` the wrapper written by `elpix views` (build/views/model/pixel_model_<point>.spice, subckt `pixel` with the pins above). It models the storage gate as a MOS capacitor on the floating gate (CDS gain, dark level, saturation by the gate swing and the clear level, partial readout by a lowered TX2 level), the reset, the transfer/anti-blooming channels, the source follower and row switch (settling into the column), and the photodiode's dark current.
 
-Model comparison: **not run** (`elpix views --block pixel --only model`).
+Cards fitted to the **schematic** view on the benches gain, settling (free parameters: cfg, n_sf, vt_sf, c_pd, c_rst, k_sf; paired figures: cg_sg, sf_ratio, col_shr, dark_fg, step_release, t_signal). Fit state: **not converged, stopped early (best so far, step 2 of the Broyden fit)** (worst paired figure: tt/27C/3.3V: 72.39 %; ss/-20C/2.97V: 42.56 %; ff/85C/3.63V: 56.56 %).
+
+Model against the transistor-level schematic on the block's own benches (same decks):
+
+| PVT | figure | schematic | model | dev % | tolerance | within |
+|---|---|---|---|---|---|---|
+| tt/27C/3.3V | cg_sg | 27.54 | 23.8 | -13.60 | ±3 % | **NO** |
+| tt/27C/3.3V | cg_col | 23.29 | 19.91 | -14.49 | ±3 % | **NO** |
+| tt/27C/3.3V | settling | 186.6 | 183 | -1.93 | ±10 % | yes |
+| tt/27C/3.3V | dark_col | 0.7251 | 0.2093 | -71.13 | info |  |
+| tt/27C/3.3V | partial_first_pct | not run | not run | - | info |  |
+| ss/-20C/2.97V | cg_sg | 27.43 | 26.84 | -2.15 | ±3 % | yes |
+| ss/-20C/2.97V | cg_col | 22.68 | 21.02 | -7.33 | ±3 % | **NO** |
+| ss/-20C/2.97V | settling | 168.4 | 159 | -5.60 | ±10 % | yes |
+| ss/-20C/2.97V | dark_col | 0.6301 | 0.3671 | -41.74 | info |  |
+| ss/-20C/2.97V | partial_first_pct | not run | not run | - | info |  |
+| ff/85C/3.63V | cg_sg | 25.95 | 40.09 | +54.48 | ±3 % | **NO** |
+| ff/85C/3.63V | cg_col | 22.16 | 34.8 | +57.07 | ±3 % | **NO** |
+| ff/85C/3.63V | settling | 209.4 | 179.8 | -14.13 | ±10 % | **NO** |
+| ff/85C/3.63V | dark_col | 0.85 | 0.5898 | -30.61 | info |  |
+| ff/85C/3.63V | partial_first_pct | not run | not run | - | info |  |
+
+Speed-up on the 3x3 frame bench (sequencer co-simulated, tt/27C/3.3V): transistor level 130.5 s CPU, model 30.2 s CPU: **4.3×** (one ngspice process each; CPU time, so other load does not count).
 
 ## 6. Figures
 
 ### CDS transfer curve and INL
 
-Not run: no figure yet (`elpix views --block pixel --figures` makes it).
+![CDS transfer curve and INL](views/figures/transfer_inl.png)
+
+Chargesweep bench (photo-charge through the photodiode and TX), schematic view, tt.
+
+Reproduce: `elpix views --block pixel --figures`. **Made at earlier inputs** (spec/netlist/operating point/unmet list changed since): rerun the command.
 
 ### Conversion gain over the PVT matrix
 
-Not run: no figure yet (`elpix views --block pixel --figures` makes it).
+![Conversion gain over the PVT matrix](views/figures/cg_matrix.png)
+
+Gain bench (dark and 10 ke- packets) at all 45 points of block.toml's matrix, schematic view.
+
+Reproduce: `elpix views --block pixel --figures`. **Made at earlier inputs** (spec/netlist/operating point/unmet list changed since): rerun the command.
 
 ### Noise spectrum
 
-Not run: no figure yet (`elpix views --block pixel --figures` makes it).
+![Noise spectrum](views/figures/noise.png)
+
+Noise bench (.noise and transient), schematic, tt.
+
+Reproduce: `elpix views --block pixel --figures`.
 
 ### Column settling
 
@@ -164,11 +201,19 @@ Not run: no figure yet (`elpix views --block pixel --figures` makes it).
 
 ### Monte Carlo histogram
 
-Not run: no figure yet (`elpix views --block pixel --figures` makes it).
+![Monte Carlo histogram](views/figures/mc_hist.png)
+
+Fixed-seed mismatch Monte Carlo (kit _mismatch sections).
+
+Reproduce: `elpix views --block pixel --figures`.
 
 ### Layout, photodiode outlined
 
-Not run: no figure yet (`elpix views --block pixel --figures` makes it).
+![Layout, photodiode outlined](views/figures/layout_pd.png)
+
+Generated pixel cell (10 µm pitch); red outline: photodiode (25.00 µm², fill factor 25.0 %).
+
+Reproduce: `elpix views --block pixel --figures`. **Made at earlier inputs** (spec/netlist/operating point/unmet list changed since): rerun the command.
 
 
 ## 7. Known limitations
@@ -191,4 +236,4 @@ Not run: no figure yet (`elpix views --block pixel --figures` makes it).
 | model comparison / fit / speed-up | `elpix views --block pixel --only model [--fit] [--speedup]` |
 | layout | `elpix layout --array 3x3 --check` |
 
-<!-- elpix-stamp: command="elpix views --block pixel" inputs=313d99467bdbbfbc -->
+<!-- elpix-stamp: command="elpix views --block pixel" inputs=f41ff6a2e8d04803 -->
