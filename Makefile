@@ -26,7 +26,7 @@ test: setup
 
 # long tier: full sweeps and the 400-run Monte Carlo (outside CI)
 test-all: setup
-	$(BIN)/pytest -q -m "slow or not slow"
+	ELPIX_TIER=long $(BIN)/pytest -q -m "slow or not slow"
 
 size: setup
 	$(BIN)/elpix size

@@ -94,6 +94,8 @@ def test_extracted_spec_rows_reconciled_with_unmet_list(signed):
     ok, text, res = signed
     ext = json.loads((BUILD / "results" / "pixel_extracted.json").read_text())
     for r in spec.load("pixel").rows:
+        if r.bench == "model":      # the Verilog-A view's rows: tests/test_views.py
+            continue
         assert r.key in ext["rows"], f"row {r.key} not measured on the extracted view\n{text}"
     verdicts = {k: v["pass"] for k, v in ext["rows"].items() if v["pass"] is not None}
     assert not unmet.reconcile("pixel", "extracted", verdicts), text

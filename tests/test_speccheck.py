@@ -12,6 +12,8 @@ def test_every_spec_row_measured_and_reconciled_with_unmet_list():
     ok, text = check("pixel", runs=20, master=11)
     res = json.loads((BUILD / "results" / "pixel_schematic.json").read_text())
     for r in spec.load("pixel").rows:
+        if r.bench == "model":      # the Verilog-A view's rows: tests/test_views.py
+            continue
         assert r.key in res["rows"], f"row '{r.key}' has no measured figure\n{text}"
     verdicts = {k: v["pass"] for k, v in res["rows"].items() if v["pass"] is not None}
     probs = unmet.reconcile("pixel", "schematic", verdicts)

@@ -103,16 +103,24 @@ def test_model_has_a_card_per_point():
         assert set(cards[mod.card_name(p)]) == set(defaults), "card and .va parameters differ"
 
 
-@pytest.mark.parametrize("key", ["cg_sg", "cg_col", "settling"])
-def test_model_agrees_with_transistor_level(model_cmp, key):
+def test_model_agreement_reconciled_with_unmet_list(model_cmp):
+    """CG (at SG and column) and settling of the model vs the transistor-level pixel at each
+    of the model's points, held against the spec rows model_cg_dev / model_settling_dev
+    (3 % / 10 %, issue 17). A miss must be in unmet.toml (view "model"), and a listed row
+    that now passes fails: the figure is never dropped from the check."""
     mod, rows = model_cmp
-    mine = [r for r in rows if r["key"] == key]
-    assert len(mine) == len(mod.POINTS)
-    for r in mine:
+    sp = spec.load(BLOCK)
+    worst = {"model_cg_dev": 0.0, "model_settling_dev": 0.0}
+    for r in rows:
+        row = {"cg_sg": "model_cg_dev", "cg_col": "model_cg_dev", "settling": "model_settling_dev"}.get(r["key"])
+        if row is None:
+            continue
         assert not r["error"], f"{r['point'].label}: {r['error']}"
-        assert abs(r["dev_pct"]) <= r["tol_pct"], (
-            f"{key} at {r['point'].label}: model {r['model']:.4g} vs schematic {r['schematic']:.4g} "
-            f"({r['dev_pct']:+.2f} %, tolerance {r['tol_pct']} %)")
+        dev = abs(r["dev_pct"])
+        worst[row] = max(worst[row], dev if dev == dev else float("inf"))
+    verdicts = {k: sp[k].passes(v) for k, v in worst.items()}
+    probs = unmet.reconcile(BLOCK, "model", verdicts)
+    assert not probs, "\n".join(probs) + f"\nworst deviations: {worst}"
 
 
 # ------------------------------------------------------------------ datasheet

@@ -164,7 +164,15 @@ def analyse(kit: K.Kit, vdd: float = 3.3, temp_c: float = 27.0) -> tuple[list[Li
                   "paper's formula: no parasitics on the floating gate"))
 
     # --- readout capacitance and conversion gain ---------------------------------------
-    c_sg = A * cox * cd / (cox + cd)
+    # Revision B: at SHS the SG channel is NOT an isolated depletion capacitor. TX2 turning
+    # off leaves SN/SN2 floating at about the SG's inversion onset (bench tt: SN 1.60 V, FG
+    # 2.51 V), so the channel holds a weak inversion layer in equilibrium with SN and SN
+    # follows FG (measured dV_SN/dV_FG = 0.67 small-signal, 0.72 between the 0 and 5 ke-
+    # SHS levels). Charge balance of the floating SN+channel: CoxA(dVg - dψ) = (Cd·A + C_SN)dψ,
+    # so dψ/dVg = CoxA/(CoxA+Cd·A+C_SN) and the gate sees CoxA in series with (Cd·A + C_SN),
+    # not Cox‖Cd (build/H AC deck: SG 3.15 of C_FG 4.39 fF; Cox‖Cd alone gave 1.71 fF).
+    f_sn = coxa / (coxa + cd * A + c_nj)
+    c_sg = coxa * (cd * A + c_nj) / (coxa + cd * A + c_nj)
     vsb_sf = v_read - vth(0.8)
     a_sf = 1 / (1 + gamma / (2 * math.sqrt(2 * phif + max(vsb_sf, 0.0))))
     # SF at 5 uA is near weak inversion: inversion coefficient ic = I/(2n·β·Vt²) splits its
@@ -179,10 +187,10 @@ def analyse(kit: K.Kit, vdd: float = 3.3, temp_c: float = 27.0) -> tuple[list[Li
     # RST is a PMOS (p+ drain in NWell on FG): its junction is estimated with the NMOS n+/psub
     # parameters of the same model card (same order; the benches, not this line, give CG)
     c_rst = cj(rst["w"], v_read, 1) + cov * rst["w"]
-    c_sgov = cov * 2 * sg["w"]
+    c_sgov = cov * 2 * sg["w"] * (1 - f_sn)   # the SG overlaps face SN/SN2, which follow FG by f_sn
     cread = c_sg + c_sf + c_rst + c_sgov + C_WIRE
     L.append(Line("Cread", cread * 1e15, "fF",
-                  f"SG Cox‖Cd {c_sg*1e15:.2f} + SF Cgd+(1−Asf)Cgs+Cgb {c_sf*1e15:.2f} (ic = {ic:.2f}) + RST junction+overlap {c_rst*1e15:.2f}"
+                  f"SG CoxA in series with (Cd·A+C_SN) {c_sg*1e15:.2f} (channel tied to the floating SN at SHS, SN follows FG by {f_sn:.2f}) + SF Cgd+(1−Asf)Cgs+Cgb {c_sf*1e15:.2f} (ic = {ic:.2f}) + RST junction+overlap {c_rst*1e15:.2f}"
                   f" + SG overlaps {c_sgov*1e15:.2f} + wiring {C_WIRE*1e15:.2f} (estimate)"))
     cg = Q * eta / cread
     L.append(Line("Conversion gain at SG", cg * 1e6, "µV/e-", "q·η/Cread", key="cg_sg"))

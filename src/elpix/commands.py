@@ -142,7 +142,7 @@ def sim_all(a, points) -> int:
     import math
     from .speccheck import _worst
     sp = spec.load(a.block)
-    names = sorted({r.bench for r in sp.rows if r.bench not in ("all", "mc", "layout")}
+    names = sorted({r.bench for r in sp.rows if r.bench not in ("all", "mc", "layout", "model")}
                    | {i["bench"] for i in sp.info})
     mods = {n: _bench(a.block, n) for n in names}
     t0 = time.time()

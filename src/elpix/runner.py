@@ -55,7 +55,10 @@ class Result:
         return self.job.name
 
     def __getitem__(self, key: str) -> np.ndarray:
-        return self.data[key.lower()]
+        k = key.lower()
+        if k not in self.data and f"i({k})" in self.data:
+            k = f"i({k})"      # a `let` of a device current is written as i(name)
+        return self.data[k]
 
 
 def read_raw(path: Path) -> dict[str, np.ndarray]:

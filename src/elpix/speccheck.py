@@ -82,7 +82,7 @@ def check(block: str = "pixel", runs: int = 20, master: int = 11, benches: list[
     sp = spec.load(block)
     points = check_points(block)
     labels = ", ".join(p.label for p in points)
-    names = sorted({r.bench for r in sp.rows if r.bench not in ("all", "mc", "layout")}
+    names = sorted({r.bench for r in sp.rows if r.bench not in ("all", "mc", "layout", "model")}
                    | {i["bench"] for i in sp.info})
     if benches:
         names = [n for n in names if n in benches]

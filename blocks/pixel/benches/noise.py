@@ -390,7 +390,14 @@ def run(points, workdir, timeout: float = 900):
     """The spec check's form: the full form (FULL_FRAMES per point, the row held against the
     limit) plus the total temporal dark noise (info row; TOTAL_FRAMES at the first check
     point only: a shot-noise frame costs ~4-5 readout frames, the CI budget)."""
-    return runner.run(jobs(points, form="full", ac_dir=Path(workdir) / "ac", total=list(points[:1])),
+    # CI tier (default): the short form, 40 independent frames per point (95 % interval
+    # -18/+28 %, printed) and 20 total-noise frames, because 200 frames x 4 points plus the
+    # shot-noise frames took > 15 min on 8 cores, over the CI budget. ELPIX_TIER=long (the
+    # long tier, `make test-all` / `make reports`) holds the 200-frame figure (+-10 %).
+    import os
+    long = os.environ.get("ELPIX_TIER", "ci") == "long"
+    return runner.run(jobs(points, form="full" if long else "short", ac_dir=Path(workdir) / "ac",
+                           total=list(points[:1]), total_frames=TOTAL_FRAMES if long else 20),
                       workdir, timeout=timeout, progress=False)
 
 

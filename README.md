@@ -1,64 +1,75 @@
 # elpix
 
 ```
-make setup     # fresh machine: venv in .venv, installs the elpix package and its Python deps
-make test      # the CI test tier (.ci/run runs exactly these two)
+make setup     # fresh machine: .venv (elpix + Python deps) and .venv-pex (klayout-pex, Python >= 3.12)
+make test      # the CI test tier (.ci/run runs exactly these two, then prints the unmet list)
 ```
 
 elpix builds silicon-ready analog/mixed-signal IP on the open IHP SG13G2 kit
 (`$PDK_ROOT/ihp-sg13g2`; the Makefile defaults `PDK_ROOT` to `/opt/pdk` and always sets
-`PDK=ihp-sg13g2`). First block: a 7T global-shutter pixel with in-pixel CDS on a resettable
-floating storage gate (3.3 V devices). Next: an 8T SRAM line buffer, then a column amplifier
-with auto-zero, each as a new folder under `blocks/`.
+`PDK=ihp-sg13g2`). Blocks, one folder each under `blocks/`:
+
+- `pixel`: global-shutter pixel with in-pixel CDS on a resettable floating storage gate
+  (3.3 V devices), revision B: open silicide-blocked 5x5 µm photodiode, contact-free
+  TX|SG|TX2 storage strip under a light shield, 1.5 µm source follower, row-off gap,
+  integrate-then-read and integrate-while-read sequencer modes.
+- `sram`: 8T SRAM line buffer (decoupled read port) on sg13_lv at 1.2 V and below: bitcell,
+  margins and Monte Carlo yield, 16x16 macro with periphery at transistor level, pattern
+  test, Liberty.
+- next: a column amplifier with auto-zero (a new folder, not new machinery).
+
+## The one list of unmet figures
+
+`unmet.toml` is the only place a missed figure may be tracked (block, row, view, limit,
+worst, where, since, why). `elpix check` and `elpix signoff` reconcile every verdict with
+it: a miss that is not listed fails CI, and a listed row that passes fails CI until the
+entry is removed. `.ci/run` prints the list with its row count at the end of every run.
+**No release is tagged while the list holds a row**: `make release` refuses.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `elpix size` | hand analysis of the pixel from the kit's model files, every row with its derivation and margin (`blocks/pixel/reports/size.md`) |
-| `elpix sim BENCH --corner mos_ss,mos_tt,mos_ff,mos_sf,mos_fs --temp -20,27,85 --vdd 2.97,3.3,3.63` | one bench over PVT, in parallel with a progress bar; table against the spec (limit, brief, paper), PNG in `build/plots/`; exit 1 on a miss. Benches: `gain`, `chargesweep` (CDS transfer curve, best-fit INL, capacity), `residual` (transfer and clear residual), `partial` (partial readout), `droop` (10 ms hold at 85 °C), `settling` (2 pF / 5 µA column), `noise` (.noise and trnoise CDS read noise), `shutter` (shutter efficiency, dark signal), `frame` (3x3 array driven by the Verilog sequencer through d_cosim) |
-| `elpix check [--runs 20 --seed 11]` | spec check: every row of `blocks/pixel/spec.toml` at tt/27/3.3, ss/-20/2.97 and ff/85/3.63 plus the fixed-seed Monte Carlo, brief and paper figures beside ours; writes `build/reports/pixel_speccheck.md`; CI runs it |
-| `elpix mc --runs 40 --seed 11` | fixed-seed mismatch Monte Carlo of the dark CDS output (same seed, same numbers) + histogram PNG in `build/plots/` |
-| `elpix layout --array 3x3 [--check]` | pixel and array GDS (`build/gds/`), pictures (`build/layout/`); `--check` adds the kit DRC (full deck, `--no_density`), the kit LVS (deep) and our layout check (ring, dummies, FG shield) |
-| `make drc CELL=pixel` / `make lvs CELL=array ARRAY=3x3` | one kit check on one generated cell, verdict read from the kit's report |
-| `elpix netlist` | rewrite each block's LVS netlist from its xschem schematic |
-| `elpix signoff`, `elpix views` | not built yet (open issues 6, 7); they exit 2 and say so |
-| `make mc-long` | the 400-run Monte Carlo (long tier, outside CI) |
+| `elpix size [--block B] [--report F]` | hand analysis from the kit's model files, every row with its derivation |
+| `elpix sim BENCH [--block B] --corner .. --temp .. --vdd ..` | one bench over PVT in parallel with progress; table against the spec; `sim all` runs every bench of the spec table over the matrix |
+| `elpix check [--block B] [--runs 20 --seed 11]` | spec check: every row at the block's check points (`block.toml`) + fixed-seed Monte Carlo; writes `build/results/<block>_schematic.json` |
+| `elpix mc [--block B] --runs N --seed S` | fixed-seed mismatch Monte Carlo + histogram |
+| `elpix layout [--block B] --array RxC [--check]` | GDS (build/gds), pictures; `--check`: kit DRC (full deck, `--no_density`), kit LVS (deep), our layout check; prints pitch and optical fill factor |
+| `elpix signoff [--block B]` / `make signoff` | DRC (+antenna), LVS, kpex extraction (CC pixel, RC array), Magic cross-check of FG, spec check re-run on the extracted view; table schematic vs extracted |
+| `make faults` | the seven planted pixel faults, each against the clean design in the same run; table |
+| `elpix views [--block pixel]` / `make views` | xschem symbols, LEF, Verilog-A model (OpenVAF), generated datasheet |
+| `elpix sim ptc` | photon-transfer curve of the transistor-level pixel (CG, noise, saturation, DR) |
+| `make mc-long`, `make test-all`, `make sram-reports` | long tier (400-run MC, full matrices, SRAM yield), outside CI |
+| `make release` | refuses while `unmet.toml` holds a row |
 
-Bad input (unknown corner, temperature outside -40..125 °C, no `PDK_ROOT`, missing
-ngspice) prints one line and exits 2.
+Bad input (unknown block or corner, temperature or supply outside the block's range, array
+outside 1..64, runs <= 0, no `PDK_ROOT`, missing ngspice/kpex/magic) prints one line and exits 2.
 
-## Layout of the repository
+## Repository layout
 
 ```
-src/elpix/            shared engine: kit discovery + model-file reader (kit.py), PVT points (corners.py),
-                      the one ngspice runner (runner.py, spicelib backend, parallel, time-outs),
-                      spec table (spec.py), benches plumbing (bench.py), Monte Carlo (montecarlo.py),
-                      xschem netlisting (netlist.py), Verilator co-simulation (cosim.py), CLI
-blocks/pixel/         one block: spec.toml (the specification table), operating_point.toml (levels, timing),
-                      schematic/pixel.sch (xschem, kit symbols), netlist/pixel.spice (LVS netlist written
-                      from it), benches/*.cir.j2 (ngspice decks with control scripts) + *.py (measures),
-                      drive.py (frame stimulus), size.py (hand analysis), rtl/ (sequencer), reports/
-tests/                pytest; tests/cases/ holds test inputs we wrote (planted faults), tests/fixtures/ files
-                      taken from elsewhere
-build/                everything generated (git-ignored): run folders with a run-time copy of the kit's
-                      .spiceinit, raw files, logs, plots, GDS
+src/elpix/      shared engine (knows no block by name): kit discovery (kit.py), block
+                declarations (blockcfg.py), PVT points (corners.py), ngspice runner (runner.py),
+                spec table (spec.py), spec check (speccheck.py), unmet list (unmet.py), Monte
+                Carlo, netlisting, DRC/LVS (drc.py, lvs.py), extraction (pex.py), sign-off,
+                planted faults (faults.py), views (views/), reports with freshness stamps
+blocks/<b>/     one block: block.toml (devices, PVT, check points), spec.toml (the spec table),
+                schematic/, netlist/, benches/, layout/, rtl/, views/, reports/, datasheet.md
+tests/          pytest; tests/cases/ test inputs we wrote (planted faults), tests/fixtures/ taken
+build/          everything generated (git-ignored); ELPIX_BUILD moves it
 ```
+
+Every committed report ends with a stamp naming the command that wrote it and a hash of
+its block's inputs; `tests/test_reports.py` fails on a stale one.
 
 ## Notes on packages and tools
-- All named Python packages are served (numpy, scipy, spicelib 1.6, klayout, jinja2, pytest,
-  matplotlib); psutil is added to silence the kit PCells' warning.
-- spicelib runs `ngspice -b -r`; our decks write their own raw file from the control script
-  (`write`), and every figure is measured in Python from it (`.meas` is ignored in that mode).
-- The kit's `dantenna` is an antenna-diode model whose reverse current (about 2 pA/µm² at 27 °C,
-  10 pA/µm² at 85 °C) is orders of magnitude above a real photodiode's. Benches use
-  sub-microsecond exposures and subtract dark runs; see `blocks/pixel/reports/milestone1.md`.
-
-## Status of the pixel (see `blocks/pixel/reports/benches.md`)
-- Met at tt, ss/-20/2.97, ff/85/3.63 and ss/85/2.97: conversion gain, capacity/INL, clear
-  residual, settling, Monte Carlo σ, pitch; DRC 0 / LVS match on pixel and arrays.
-- Not met yet (tracked in CI, not waived): transfer residual at 85 °C (up to 0.75 %), hold
-  droop (up to 6.8 mV), read noise (up to 11.1 e- by the transient).
-- The transient-noise record is drawn by numpy from a fixed seed and fed as a PWL with
-  TRNOISE's spectrum: ngspice 45's TRNOISE gave a new record every run here despite
-  `setseed` and `.options seed`.
+- Python packages from PyPI: numpy, scipy, spicelib 1.6, klayout, jinja2, pytest,
+  matplotlib, psutil; klayout-pex 0.6.12 in its own Python >= 3.12 venv (`.venv-pex`).
+- spicelib runs `ngspice -b -r`; decks write their own raw file and every figure is
+  measured in Python from it.
+- The kit's `dantenna` is an antenna-diode model; its reverse current (about 2 pA/µm² at
+  27 °C, 10 pA/µm² at 85 °C) is orders of magnitude above a real photodiode's. At 85 °C it
+  dominates the 25 µm² photodiode of revision B; see blocks/pixel/reports/benches.md.
+- The kit LVS deck extracts `dantenna` only where its recognition layer is not under
+  SalBlock; our LVS and extraction compare an LVS view of the GDS with SalBlock lifted inside
+  the diode's recognition layer (nothing else changed); DRC reads the real GDS.
