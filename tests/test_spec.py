@@ -17,7 +17,9 @@ BRIEF = {
 BRIEF_LIMITS = {"vdd": (2.97, 3.63), "pitch": (None, 10.0), "cg_sg": (20.0, None), "fwc": (20000, None),
                 "inl": (None, 1.0), "read_noise": (None, 10.0), "transfer_residual": (None, 0.5),
                 "clear_residual": (None, 0.5), "hold_droop": (None, 5.0), "settling": (None, 300.0),
-                "mc_sigma_dark": (None, 2.0)}
+                "mc_sigma_dark": (None, 2.0),
+                # issue 17's model-agreement tolerances (not in the brief's table)
+                "model_cg_dev": (None, 3.0), "model_settling_dev": (None, 10.0)}
 
 
 def test_every_brief_row_kept():

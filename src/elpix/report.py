@@ -33,10 +33,13 @@ from pathlib import Path  # noqa: E402
 _STAMP = re.compile(r'<!-- elpix-stamp: command="([^"]*)" inputs=([0-9a-f]+|record) -->')
 
 
-def inputs_hash(block: str) -> str:
+def inputs_hash(block: str, with_unmet: bool = False) -> str:
+    """Hash of what a block's results depend on; a datasheet also shows the unmet list."""
     from . import BLOCKS, REPO
     b = BLOCKS / block
-    files = [b / "spec.toml", b / "block.toml", b / "operating_point.toml", REPO / "unmet.toml"]
+    files = [b / "spec.toml", b / "block.toml", b / "operating_point.toml"]
+    if with_unmet:
+        files.append(REPO / "unmet.toml")
     files += sorted((b / "netlist").glob("*.spice"))
     h = hashlib.sha256()
     for f in files:
@@ -46,15 +49,19 @@ def inputs_hash(block: str) -> str:
     return h.hexdigest()[:16]
 
 
-def stamp(block: str, command: str) -> str:
-    return f'\n<!-- elpix-stamp: command="{command}" inputs={inputs_hash(block)} -->\n'
+def _shows_unmet(path) -> bool:
+    return Path(path).name == "datasheet.md"
+
+
+def stamp(block: str, command: str, with_unmet: bool = False) -> str:
+    return f'\n<!-- elpix-stamp: command="{command}" inputs={inputs_hash(block, with_unmet)} -->\n'
 
 
 def write_report(path, text: str, block: str, command: str) -> Path:
     """Write a committed report with its stamp (command + inputs hash)."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text.rstrip("\n") + "\n" + stamp(block, command))
+    path.write_text(text.rstrip("\n") + "\n" + stamp(block, command, _shows_unmet(path)))
     return path
 
 
@@ -65,6 +72,6 @@ def freshness(path, block: str) -> str | None:
         return "no elpix-stamp line (which command wrote it?)"
     if m.group(2) == "record":
         return None
-    if m.group(2) != inputs_hash(block):
+    if m.group(2) != inputs_hash(block, _shows_unmet(path)):
         return f"stale: inputs changed since `{m.group(1)}` wrote it; re-run that command"
     return None
