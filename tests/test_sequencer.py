@@ -18,8 +18,13 @@ BUILD = REPO / "build"
 CASES = [c for f in sorted((REPO / "tests" / "cases").glob("sequencer_mutants*.json"))
          for c in json.loads(f.read_text())["mutants"]]
 
-needs_iverilog = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                                    reason="iverilog/vvp not installed")
+def needs_iverilog(fn):
+    return fn          # the tools are part of the machine: test_tools_present fails if not, no skip
+
+
+def test_tools_present():
+    missing = [t for t in ("iverilog", "vvp", "ngspice", "verilator", "g++") if shutil.which(t) is None]
+    assert not missing and cosim.VLNGGEN.exists(), f"missing: {missing}"
 
 
 def _verdict(proc) -> tuple[bool, str]:
@@ -108,9 +113,7 @@ def test_checker_catches_broken_variant(case):
     assert f"FAIL: {case['rule']} " in out, f"expected rule {case['rule']}:\n{out}"
 
 
-needs_cosim = pytest.mark.skipif(
-    any(shutil.which(t) is None for t in ("ngspice", "verilator", "g++")) or not cosim.VLNGGEN.exists(),
-    reason="ngspice/verilator/vlnggen not installed")
+needs_cosim = needs_iverilog
 
 
 @needs_cosim

@@ -1,6 +1,6 @@
 # Pixel layout, revision B (issue 13): results
 
-Reproduce: `.venv/bin/python blocks/pixel/layout/layout_report.py` (this report and its pictures; about 4 min).
+Reproduce: `.venv/bin/python blocks/pixel/layout/layout_report.py` (this report and its pictures; about 3 min).
 Also `.venv/bin/elpix layout --array 3x3 --check`, `make drc CELL=array ARRAY=4x4`.
 CI: `tests/test_layout.py` (DRC/LVS of the pixel, 3x3 and a size variant, LVS of 1x1; LVS
 catches a changed SF width and a changed photodiode size; layout check clean and on ten
@@ -17,18 +17,11 @@ faulty copies; optical fill factor >= 20 %; LVS view).
 
 | cell | kit DRC (full deck, --no_density) | kit LVS (deep) | layout check |
 |---|---|---|---|
-| pixel | 0 errors / 862 rule categories | **MISMATCH**: pixel: device $3 <-> MTX2: Mismatch; pixel: device $2 <-> MSG: Mismatch; pixel: net $11 <-> -: Mismatch | PASS |
-| 1x1 array | 0 errors / 862 rule categories | **MISMATCH**: pixel: device $3 <-> MTX2: Mismatch; pixel: device $2 <-> MSG: Mismatch; pixel: net $11 <-> -: Mismatch | PASS |
-| 3x3 array | 0 errors / 862 rule categories | **MISMATCH**: pixel: device $3 <-> MTX2: Mismatch; pixel: device $2 <-> MSG: Mismatch; pixel: net $11 <-> -: Mismatch | PASS |
-| 4x4 array | 0 errors / 862 rule categories | **MISMATCH**: pixel: device $3 <-> MTX2: Mismatch; pixel: device $2 <-> MSG: Mismatch; pixel: net $11 <-> -: Mismatch | PASS |
+| pixel | 0 errors / 862 rule categories | match | PASS |
+| 1x1 array | 0 errors / 862 rule categories | match | PASS |
+| 3x3 array | 0 errors / 862 rule categories | match | PASS |
+| 4x4 array | 0 errors / 862 rule categories | match | PASS |
 
-
-**The schematic netlist names both sides of MSG as one net** (`MMSG SN FG SN`): in the
-contact-free chain SN1 (TX | SG) and SN2 (SG | TX2) are two diffusions joined only by the SG
-channel, so LVS cannot match until the netlist reads `MMSG SN FG SN2` and `MMTX2 VDD TX2 SN2`.
-Diagnostic (not a sign-off figure), LVS against a copy of the netlist with only that change
-(`pixel_sn_split.spice` under the build folder): pixel match, 3x3 array
-match.
 
 Layout check on faulty copies of the 3x3 array (each must fail):
 
@@ -92,4 +85,4 @@ Layout check on faulty copies of the 3x3 array (each must fail):
 ![pixel, open photodiode outlined in magenta](layout_pixel.png)
 ![3x3 array](layout_array_3x3.png)
 
-<!-- elpix-stamp: command=".venv/bin/python blocks/pixel/layout/layout_report.py" inputs=a77c5afe50c0fe45 -->
+<!-- elpix-stamp: command=".venv/bin/python blocks/pixel/layout/layout_report.py" inputs=271902e6fe014f93 -->

@@ -33,4 +33,4 @@ Written by `elpix size --block sram`. Kit constants from $PDK_ROOT/ihp-sg13g2/li
 A row marked NO: spec.toml no longer follows from its derivation (fix one or the other, with a reason).
 read_sigma uses the same 5σ as write_sigma; hold_sigma 6σ; vdd 1.0..1.32 V is the issue's goal and 1.2 V +10 %.
 
-<!-- elpix-stamp: command="elpix size --block sram --report blocks/sram/reports/size.md" inputs=21bca8bd20610f0f -->
+<!-- elpix-stamp: command="elpix size --block sram --report blocks/sram/reports/size.md" inputs=c26c821da8d1e6dd -->
