@@ -30,7 +30,9 @@ def sim(a) -> int:
         return sim_all(a, points)
     mod = _bench(a.block, a.bench)
     sp = spec.load(a.block)
-    if a.report and hasattr(mod, "report"):    # a bench that writes its own stamped report
+    import inspect
+    rows_report = hasattr(mod, "report") and next(iter(inspect.signature(mod.report).parameters)) == "rows"
+    if a.report and hasattr(mod, "report") and not rows_report:   # writes its own stamped report
         out = mod.report(sp, Path(a.report), f"elpix sim {a.bench} --block {a.block} --report {a.report}",
                          timeout=a.timeout)        # at the points it documents (its docstring)
         print(f"report: {out}")
@@ -50,8 +52,13 @@ def sim(a) -> int:
         png = BUILD / "plots" / f"{a.block}_{a.bench}.png"
         mod.plot(rows, png)
         print(f"plot: {png}")
-    if a.report:
-        Path(a.report).write_text(f"# {a.block} {a.bench}\n\n{table(head, body, md=True)}\n")
+    if a.report and rows_report:             # a stamped report from this run's rows
+        mod.report(rows, sp, Path(a.report), f"elpix sim {a.bench} --block {a.block} --corner {a.corner} "
+                   f"--temp={a.temp} --vdd {a.vdd} --report {a.report}")
+    elif a.report:
+        from .report import write_report
+        write_report(a.report, f"# {a.block} {a.bench}\n\n{table(head, body, md=True)}\n", a.block,
+                     f"elpix sim {a.bench} --block {a.block} --report {a.report}")
     print("PASS" if ok else "FAIL: at least one point misses its limit or did not run")
     return 0 if ok else 1
 

@@ -42,4 +42,4 @@ Notes
 - The kit's macro is a 256-word single-bank design with column muxing and BIST: its access
   time is for 256 words; ours is for 16 words (bit line of 16 cells).
 
-<!-- elpix-stamp: command="python blocks/sram/macroreport.py --run" inputs=21bca8bd20610f0f -->
+<!-- elpix-stamp: command="python blocks/sram/macroreport.py --run" inputs=c26c821da8d1e6dd -->
