@@ -28,17 +28,19 @@ def needs_cosim(fn):
     return wrapped
 
 
+# transfer residual at tt/27/3.3 (where this CI frame runs), 20 ke-, two-frame sequence of the
+# residual bench: 2.16 % FS (revision B, unmet.toml lists the row; its worst is at 85 °C)
+LAG_TT_PCT = 2.16
+
+
 def _tolerance() -> float:
-    """2 % (issue 4), plus the transfer residual while that row is in the one list of unmet
-    figures: a pixel read in frame n carries up to that residual (in % of full scale) of
-    frame n-1's transfer, which the single-pixel prediction does not see. When the row is
+    """2 % (issue 4), plus the tt transfer residual while that row is in the one list of
+    unmet figures: a pixel read in frame n carries up to that residual (in % of full scale)
+    of frame n-1's transfer, which the single-pixel prediction does not see. When the row is
     met and leaves the list, the bound is 2 % again."""
-    import re
     from elpix import unmet
-    lag = [e for e in unmet.load() if e.block == "pixel" and e.row == "transfer_residual"]
-    if not lag:
-        return frame.TOL_PCT
-    return frame.TOL_PCT + float(re.search(r"[0-9.]+", lag[0].worst).group())
+    listed = any(e.block == "pixel" and e.row == "transfer_residual" for e in unmet.load())
+    return frame.TOL_PCT + (LAG_TT_PCT if listed else 0.0)
 
 
 def _rows(points, name):
