@@ -60,8 +60,8 @@ def spec_table(block: str, res: dict[str, dict | None]) -> tuple[str, list[str]]
                     margin = f"{r.margin(val):+.1f}"
             if not row.get("pass"):
                 status.append(f"misses ({v})")
-        for v in VIEWS:
-            e = listed.get((r.key, v))
+        for v in list(VIEWS) + sorted({vv for (k, vv) in listed if k == r.key} - set(VIEWS)):
+            e = listed.get((r.key, v))      # any view the list names (schematic, extracted, model)
             if e:
                 status.append(f"**UNMET** ({v}, unmet.toml since {e.since})")
                 notes.append(f"- **{r.name}** ({v}): limit {e.limit}, worst {e.worst} at {e.where} — {e.why}")

@@ -107,39 +107,47 @@ Reproduce: `elpix views --block pixel --figures`. **Made at earlier inputs** (sp
 
 Worst case over the spec check's points (block.toml `check_points`) per view; margin of the latest view that ran (extracted once the sign-off has run). A row the project has not met is marked **UNMET** from unmet.toml; a column without results says *not run*.
 
-- schematic: **not run** (no build/results/…_schematic.json)
+- schematic: points tt/27C/3.3V, ss/-20C/2.97V, ff/85C/3.63V, ss/85C/2.97V; Monte Carlo 20 runs, seed 11; rows measured: 22
 - extracted: **not run** (no build/results/…_extracted.json)
 
 | parameter | limit | brief | paper | schematic (worst, where) | extracted (worst, where) | margin % | status |
 |---|---|---|---|---|---|---|---|
-| Analog supply | 2.97..3.63 V | 3.3 V ±10% | 3.3 V | not run | not run | - | not run |
-| Pixel pitch | ≤10 µm | ≤10 µm | 7 µm | not run | not run | - | not run |
-| Conversion gain at SG | ≥20 µV/e- | ≥20 µV/e- | 40 / 46 µV/e- (SSG / BSG) | not run | not run | - | not run |
-| Charge capacity | ≥20000 e- | ≥20,000 e-, INL ≤1% of full scale | 30,000 e- | not run | not run | - | not run |
-| Charge capacity: INL | ≤1 % FS | ≥20,000 e-, INL ≤1% of full scale | - | not run | not run | - | not run |
-| Read noise | ≤10 e- rms | ≤10 e- rms | 8 e- | not run | not run | - | **UNMET** (schematic, unmet.toml since 2026-12-16) |
-| Transfer residual | ≤0.5 % | ≤0.5% | no lag seen | not run | not run | - | **UNMET** (schematic, unmet.toml since 2026-12-16) |
-| Clear residual | ≤0.5 % | ≤0.5% | no lag seen | not run | not run | - | not run |
-| Hold droop, 10 ms at 85 °C | ≤5 mV | ≤5 mV | <0.1 mV/ms at 80 °C (BSG) | not run | not run | - | **UNMET** (schematic, unmet.toml since 2026-12-16) |
-| Column settling to 1 mV, 2 pF load, 5 µA bias | ≤300 ns | ≤300 ns | - | not run | not run | - | not run |
-| Monte Carlo σ of dark CDS output | ≤2 mV | ≤2 mV | DSNU 2.5 mV rms (1 MPix sensor) | not run | not run | - | not run |
-| Shutter efficiency | - | - | 99.84 % | not run | not run | - | info |
-| Dark signal (photodiode, kit dantenna model) | - | - | <0.1 mV/ms at 80 °C (BSG) | not run | not run | - | info |
-| Conversion gain by PTC (at SG, EMVA range 0..70 % of saturation) | - | - | 40 / 46 µV/e- (SSG / BSG) | not run | not run | - | info |
-| Temporal dark noise by PTC intercept (readout + charge-domain barrier events) | - | - | 8 e- | not run | not run | - | info |
-| Saturation capacity by PTC (variance maximum) | - | - | 30,000 e- | not run | not run | - | info |
-| Linear dynamic range by PTC (saturation / dark noise) | - | - | 71 dB | not run | not run | - | info |
-| Parasitic light sensitivity, integrate-then-read (electrical path; bound at the simulator floor) | - | - | -55.9 dB (1:600) | not run | not run | - | info |
-| Shutter efficiency, integrate-while-read (electrical path) | - | - | 99.84 % | not run | not run | - | info |
-| Parasitic light sensitivity, integrate-while-read (electrical path) | - | - | -55.9 dB (1:600) | not run | not run | - | info |
-| Hold droop as simulated (with the PSP103 GMIN current) | - | - | - | not run | not run | - | info |
-| Total temporal dark noise (readout + barrier resets of PD and SN) | - | - | 8 e- (paper's read noise) | not run | not run | - | info |
+| Analog supply | 2.97..3.63 V | 3.3 V ±10% | 3.3 V | 2.97..3.63 V | not run | - | met |
+| Pixel pitch | ≤10 µm | ≤10 µm | 7 µm | 10 µm (layout) | not run | +0.0 | met |
+| Conversion gain at SG | ≥20 µV/e- | ≥20 µV/e- | 40 / 46 µV/e- (SSG / BSG) | 26.21 µV/e- (ff/85C/3.63V) | not run | +31.0 | met |
+| Charge capacity | ≥20000 e- | ≥20,000 e-, INL ≤1% of full scale | 30,000 e- | 5000 e- (ss/85C/2.97V) | not run | -75.0 | misses (schematic); **UNMET** (schematic, unmet.toml since 2026-12-16) |
+| Charge capacity: INL | ≤1 % FS | ≥20,000 e-, INL ≤1% of full scale | - | 12.78 % FS (ss/85C/2.97V) | not run | -1178.1 | misses (schematic); **UNMET** (schematic, unmet.toml since 2026-12-16) |
+| Read noise | ≤10 e- rms | ≤10 e- rms | 8 e- | 10.14 e- rms (ss/85C/2.97V) | not run | -1.4 | misses (schematic); **UNMET** (schematic, unmet.toml since 2026-12-16) |
+| Transfer residual | ≤0.5 % | ≤0.5% | no lag seen | 74 % (ss/85C/2.97V) | not run | -14700.1 | misses (schematic); **UNMET** (schematic, unmet.toml since 2026-12-16) |
+| Clear residual | ≤0.5 % | ≤0.5% | no lag seen | 2.926 % (ff/85C/3.63V) | not run | -485.3 | misses (schematic); **UNMET** (schematic, unmet.toml since 2026-12-16) |
+| Hold droop, 10 ms at 85 °C | ≤5 mV | ≤5 mV | <0.1 mV/ms at 80 °C (BSG) | 97.05 mV (ss/85C/2.97V) | not run | -1841.0 | misses (schematic); **UNMET** (schematic, unmet.toml since 2026-12-16) |
+| Column settling to 1 mV, 2 pF load, 5 µA bias | ≤300 ns | ≤300 ns | - | 213.8 ns (ff/85C/3.63V) | not run | +28.7 | met |
+| Monte Carlo σ of dark CDS output | ≤2 mV | ≤2 mV | DSNU 2.5 mV rms (1 MPix sensor) | 22.66 mV (tt/27C/3.3V MC) | not run | -1033.1 | misses (schematic); **UNMET** (schematic, unmet.toml since 2026-12-16) |
+| Verilog-A model: CG error vs transistor level | ≤3 % | - | - | not run | not run | - | **UNMET** (model, unmet.toml since 2026-12-16) |
+| Verilog-A model: settling error vs transistor level | ≤10 % | - | - | not run | not run | - | **UNMET** (model, unmet.toml since 2026-12-16) |
+| Shutter efficiency | - | - | 99.84 % | tt/27C/3.3V: 100, ss/-20C/2.97V: 100, ff/85C/3.63V: 100, ss/85C/2.97V: 100 % | not run | - | info |
+| Dark signal (photodiode, kit dantenna model) | - | - | <0.1 mV/ms at 80 °C (BSG) | tt/27C/3.3V: 1.24e+04, ss/-20C/2.97V: 2.79e+03, ff/85C/3.63V: 5.07e+04, ss/85C/2.97V: 4.91e+04 mV/ms | not run | - | info |
+| Conversion gain by PTC (at SG, EMVA range 0..70 % of saturation) | - | - | 40 / 46 µV/e- (SSG / BSG) | tt/27C/3.3V: 26.5, ss/-20C/2.97V: 26.8, ff/85C/3.63V: 25.6, ss/85C/2.97V: nan µV/e- | not run | - | info |
+| Temporal dark noise by PTC intercept (readout + charge-domain barrier events) | - | - | 8 e- | tt/27C/3.3V: 66.4, ss/-20C/2.97V: 59.3, ff/85C/3.63V: 76.9, ss/85C/2.97V: nan e- rms | not run | - | info |
+| Saturation capacity by PTC (variance maximum) | - | - | 30,000 e- | tt/27C/3.3V: 1.04e+04, ss/-20C/2.97V: 1.01e+04, ff/85C/3.63V: 1.07e+04, ss/85C/2.97V: nan e- | not run | - | info |
+| Linear dynamic range by PTC (saturation / dark noise) | - | - | 71 dB | tt/27C/3.3V: 43.9, ss/-20C/2.97V: 44.8, ff/85C/3.63V: 42.9, ss/85C/2.97V: nan dB | not run | - | info |
+| Parasitic light sensitivity, integrate-then-read (electrical path; bound at the simulator floor) | - | - | -55.9 dB (1:600) | tt/27C/3.3V: -107, ss/-20C/2.97V: -122, ff/85C/3.63V: -92.5, ss/85C/2.97V: -101 dB | not run | - | info |
+| Shutter efficiency, integrate-while-read (electrical path) | - | - | 99.84 % | tt/27C/3.3V: 100, ss/-20C/2.97V: 100, ff/85C/3.63V: 100, ss/85C/2.97V: 100 % | not run | - | info |
+| Parasitic light sensitivity, integrate-while-read (electrical path) | - | - | -55.9 dB (1:600) | tt/27C/3.3V: -145, ss/-20C/2.97V: -182, ff/85C/3.63V: -91.9, ss/85C/2.97V: -106 dB | not run | - | info |
+| Hold droop as simulated (with the PSP103 GMIN current) | - | - | - | ff/85C/3.63V: 27.7, ss/85C/2.97V: 104 mV | not run | - | info |
+| Total temporal dark noise (readout + barrier resets of PD and SN) | - | - | 8 e- (paper's read noise) | 8504 e- rms (tt/27C/3.3V) | not run | - | info |
 
 Unmet rows (unmet.toml):
 
-- **Read noise** (schematic): limit ≤10 e- rms, worst 11.1 e- rms at ff/85/3.63 — SF noise through the floating gate's Cgs follow-up; revision B (smaller SF) under way
-- **Transfer residual** (schematic): limit ≤0.5 %, worst 2.16 % FS (20 ke-; 1.04 % at 5 ke-) at tt/27/3.3 (85 °C points not finished in the helper's run) — non-pinned 5x5 µm photodiode (4x C_PD) empties by subthreshold emission through TX; back-to-back frames have no fat zero (every drain is at VDD: no fill source); needs a pulsed drain rail
-- **Hold droop, 10 ms at 85 °C** (schematic): limit ≤5 mV, worst 12.0 mV physical (7.1 mV as simulated, with the PSP103 GMIN current) at ff/85/3.63 — 6.6-6.8 fA into SN at 85 °C (STI-edge 4.0, gate-edge 1.5, bottom 1.2 fA; pre-layout diffusions) at CG 27-28 µV/e-; droop x noise is fixed by the leakage: both rows with 10 % margin need < ~2.5 fA (benches.md)
+- **Charge capacity** (schematic): limit ≥20000 e-, worst 5000 e- at ss/85/2.97 — revision B: the kit dantenna's 85 °C reverse current (225-340 pA on 25 µm², an antenna-diode model) fills the storage in dark; the PD itself saturates near 10 ke- (PTC)
+- **Charge capacity: INL** (schematic): limit ≤1 % FS, worst 12.8 % FS (0..20 ke-) at ss/85/2.97 — storage saturates below 20 ke- at 85 °C (same cause as fwc)
+- **Read noise** (schematic): limit ≤10 e- rms, worst 10.14 e- rms (CI short form, 40 frames, 95 % interval -18/+28 %) at ss/85/2.97 — 1.5 µm SF at 85 °C; the 200-frame figure is the long tier's
+- **Transfer residual** (schematic): limit ≤0.5 % FS, worst 74 % FS at ss/85/2.97 — two-frame sequence at 85 °C: dark leakage refills the non-pinned PD and clips the second transfer; 2.2 % FS at tt (20 ke-)
+- **Clear residual** (schematic): limit ≤0.5 %, worst 2.93 % at ff/85/3.63 — SN/SN2 clear with the storage overfilled by the 85 °C PD leakage; at ss/-20 the clear needs about 80 ns
+- **Hold droop, 10 ms at 85 °C** (schematic): limit ≤5 mV, worst 97 mV physical (103.5 mV as simulated) at ss/85/2.97 — 85 °C leakage into SN/SN2 (junction, STI and gate edges) plus the PD leakage through the TX barrier
+- **Monte Carlo σ of dark CDS output** (schematic): limit ≤2 mV, worst 22.7 mV (20 runs, seed 11) at tt/27/3.3 — revision B: dark CDS spread through the split SN/SN2 storage; not yet diagnosed (0.42 mV on revision A)
+- **Verilog-A model: CG error vs transistor level** (model): limit ≤3 %, worst +57 % (CG at column) at ff/85/3.63 — Verilog-A fit not converged on the revision-B pixel (single SN node; the pixel now has SN and SN2 and the kit dantenna's 85 °C leakage); `elpix views --fit`
+- **Verilog-A model: settling error vs transistor level** (model): limit ≤10 %, worst -14 % at ff/85/3.63 — same fit as model_cg_dev
 
 ## 5. Verilog-A behavioural model
 
@@ -147,27 +155,7 @@ Unmet rows (unmet.toml):
 
 Cards fitted to the **schematic** view on the benches gain, settling (free parameters: cfg, n_sf, vt_sf, c_pd, c_rst, k_sf; paired figures: cg_sg, sf_ratio, col_shr, dark_fg, step_release, t_signal). Fit state: **not converged, stopped early (best so far, step 2 of the Broyden fit)** (worst paired figure: tt/27C/3.3V: 72.39 %; ss/-20C/2.97V: 42.56 %; ff/85C/3.63V: 56.56 %).
 
-Model against the transistor-level schematic on the block's own benches (same decks):
-
-| PVT | figure | schematic | model | dev % | tolerance | within |
-|---|---|---|---|---|---|---|
-| tt/27C/3.3V | cg_sg | 27.54 | 23.8 | -13.60 | ±3 % | **NO** |
-| tt/27C/3.3V | cg_col | 23.29 | 19.91 | -14.49 | ±3 % | **NO** |
-| tt/27C/3.3V | settling | 186.6 | 183 | -1.93 | ±10 % | yes |
-| tt/27C/3.3V | dark_col | 0.7251 | 0.2093 | -71.13 | info |  |
-| tt/27C/3.3V | partial_first_pct | not run | not run | - | info |  |
-| ss/-20C/2.97V | cg_sg | 27.43 | 26.84 | -2.15 | ±3 % | yes |
-| ss/-20C/2.97V | cg_col | 22.68 | 21.02 | -7.33 | ±3 % | **NO** |
-| ss/-20C/2.97V | settling | 168.4 | 159 | -5.60 | ±10 % | yes |
-| ss/-20C/2.97V | dark_col | 0.6301 | 0.3671 | -41.74 | info |  |
-| ss/-20C/2.97V | partial_first_pct | not run | not run | - | info |  |
-| ff/85C/3.63V | cg_sg | 25.95 | 40.09 | +54.48 | ±3 % | **NO** |
-| ff/85C/3.63V | cg_col | 22.16 | 34.8 | +57.07 | ±3 % | **NO** |
-| ff/85C/3.63V | settling | 209.4 | 179.8 | -14.13 | ±10 % | **NO** |
-| ff/85C/3.63V | dark_col | 0.85 | 0.5898 | -30.61 | info |  |
-| ff/85C/3.63V | partial_first_pct | not run | not run | - | info |  |
-
-Speed-up on the 3x3 frame bench (sequencer co-simulated, tt/27C/3.3V): transistor level 130.5 s CPU, model 30.2 s CPU: **4.3×** (one ngspice process each; CPU time, so other load does not count).
+Model comparison: **not run** (`elpix views --block pixel --only model`).
 
 ## 6. Figures
 
@@ -193,7 +181,7 @@ Reproduce: `elpix views --block pixel --figures`. **Made at earlier inputs** (sp
 
 Noise bench (.noise and transient), schematic, tt.
 
-Reproduce: `elpix views --block pixel --figures`.
+Reproduce: `elpix views --block pixel --figures`. **Made at earlier inputs** (spec/netlist/operating point/unmet list changed since): rerun the command.
 
 ### Column settling
 
@@ -205,7 +193,7 @@ Not run: no figure yet (`elpix views --block pixel --figures` makes it).
 
 Fixed-seed mismatch Monte Carlo (kit _mismatch sections).
 
-Reproduce: `elpix views --block pixel --figures`.
+Reproduce: `elpix views --block pixel --figures`. **Made at earlier inputs** (spec/netlist/operating point/unmet list changed since): rerun the command.
 
 ### Layout, photodiode outlined
 
@@ -222,7 +210,7 @@ Reproduce: `elpix views --block pixel --figures`. **Made at earlier inputs** (sp
 - **Not simulated:** optical response (quantum efficiency, crosstalk, fill-factor effects), photodiode lag of a pinned diode (this is an n+ diode), radiation, ageing, the column circuits and ADC beyond the 2 pF / 5 µA load, substrate noise coupling, and rows of a full-size array (the array benches use 3x3).
 - **Global phases are timed from drive.py / the sequencer**; other timing needs the benches rerun.
 - **Rows marked UNMET** come from the project's one list of unmet figures (unmet.toml) and are shown, never left out.
-- **Rows without a result in this build** (not run): Analog supply, Pixel pitch, Conversion gain at SG, Charge capacity, Charge capacity: INL, Read noise, Transfer residual, Clear residual, Hold droop, 10 ms at 85 °C, Column settling to 1 mV, 2 pF load, 5 µA bias, Monte Carlo σ of dark CDS output.
+- **Rows without a result in this build** (not run): Verilog-A model: CG error vs transistor level, Verilog-A model: settling error vs transistor level.
 - **Extracted view not run**: no build/results/pixel_extracted.json (the sign-off writes it); every figure above is pre-layout.
 
 ## 8. Reproduce
@@ -236,4 +224,4 @@ Reproduce: `elpix views --block pixel --figures`. **Made at earlier inputs** (sp
 | model comparison / fit / speed-up | `elpix views --block pixel --only model [--fit] [--speedup]` |
 | layout | `elpix layout --array 3x3 --check` |
 
-<!-- elpix-stamp: command="elpix views --block pixel" inputs=f41ff6a2e8d04803 -->
+<!-- elpix-stamp: command="elpix views --block pixel" inputs=b708d46ed6ebc5f9 -->

@@ -61,4 +61,4 @@ PLS = signal from photo-charge generated while the frame is stored / signal of t
 | ss/85C/2.97V | itr | 251.4 | -1.04e-05 / 100.00104 | -7.37e-07 / 100.00007 | -9.42e-08 / 100.00001 | >= 99.99909 | <= -100.8 | 9.1e-06 | 99.84 % | 4.906e+04 |
 | ss/85C/2.97V | iwr | 397.4 | 4.76e-06 / 99.99952 | 4.47e-07 / 99.99996 | 3.69e-08 / 100.00000 | >= 99.99952 | <= -106.4 | 4.8e-06 | 99.84 % | - |
 
-<!-- elpix-stamp: command="elpix sim ptc --block pixel --report blocks/pixel/reports/ptc.md" inputs=f41ff6a2e8d04803 -->
+<!-- elpix-stamp: command="elpix sim ptc --block pixel --report blocks/pixel/reports/ptc.md" inputs=271902e6fe014f93 -->
