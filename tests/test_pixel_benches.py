@@ -90,7 +90,9 @@ def test_droop_gmin_removed_and_split_closes(droop_rows):
         assert abs(s["closure"]) < 0.05 * abs(s["physical"]) + 1e-18, s
         parts = sum(s["parts"].values())
         assert abs(parts - s["opp_sum"]) < 0.05 * abs(s["opp_sum"]) + 1e-18, (parts, s["opp_sum"])
-        assert r[f"droop_q{q}"] > r[f"droop_model_q{q}"]   # GMIN opposes the junction leakage
+        # the GMIN current is taken out of the figure (its sign against the junction leakage
+        # depends on where SN sits: at 85 °C revision B's SN is pulled near ground, see unmet.toml)
+        assert abs(r[f"droop_q{q}"] - r[f"droop_model_q{q}"]) > 1e-3, (r[f"droop_q{q}"], r[f"droop_model_q{q}"])
 
 
 def test_tx2_min_width_netlist_is_the_planted_fault():

@@ -108,44 +108,50 @@ Reproduce: `elpix views --block pixel --figures`. **Made at earlier inputs** (sp
 Worst case over the spec check's points (block.toml `check_points`) per view; margin of the latest view that ran (extracted once the sign-off has run). A row the project has not met is marked **UNMET** from unmet.toml; a column without results says *not run*.
 
 - schematic: points tt/27C/3.3V, ss/-20C/2.97V, ff/85C/3.63V, ss/85C/2.97V; Monte Carlo 20 runs, seed 11; rows measured: 22
-- extracted: **not run** (no build/results/…_extracted.json)
+- extracted: points tt/27C/3.3V, ss/-20C/2.97V, ff/85C/3.63V, ss/85C/2.97V; Monte Carlo 20 runs, seed 11; rows measured: 22
 
 | parameter | limit | brief | paper | schematic (worst, where) | extracted (worst, where) | margin % | status |
 |---|---|---|---|---|---|---|---|
-| Analog supply | 2.97..3.63 V | 3.3 V ±10% | 3.3 V | 2.97..3.63 V | not run | - | met |
-| Pixel pitch | ≤10 µm | ≤10 µm | 7 µm | 10 µm (layout) | not run | +0.0 | met |
-| Conversion gain at SG | ≥20 µV/e- | ≥20 µV/e- | 40 / 46 µV/e- (SSG / BSG) | 26.21 µV/e- (ff/85C/3.63V) | not run | +31.0 | met |
-| Charge capacity | ≥20000 e- | ≥20,000 e-, INL ≤1% of full scale | 30,000 e- | 5000 e- (ss/85C/2.97V) | not run | -75.0 | misses (schematic); **UNMET** (schematic, unmet.toml since 2026-12-16) |
-| Charge capacity: INL | ≤1 % FS | ≥20,000 e-, INL ≤1% of full scale | - | 12.78 % FS (ss/85C/2.97V) | not run | -1178.1 | misses (schematic); **UNMET** (schematic, unmet.toml since 2026-12-16) |
-| Read noise | ≤10 e- rms | ≤10 e- rms | 8 e- | 10.14 e- rms (ss/85C/2.97V) | not run | -1.4 | misses (schematic); **UNMET** (schematic, unmet.toml since 2026-12-16) |
-| Transfer residual | ≤0.5 % | ≤0.5% | no lag seen | 74 % (ss/85C/2.97V) | not run | -14700.1 | misses (schematic); **UNMET** (schematic, unmet.toml since 2026-12-16) |
-| Clear residual | ≤0.5 % | ≤0.5% | no lag seen | 2.926 % (ff/85C/3.63V) | not run | -485.3 | misses (schematic); **UNMET** (schematic, unmet.toml since 2026-12-16) |
-| Hold droop, 10 ms at 85 °C | ≤5 mV | ≤5 mV | <0.1 mV/ms at 80 °C (BSG) | 97.05 mV (ss/85C/2.97V) | not run | -1841.0 | misses (schematic); **UNMET** (schematic, unmet.toml since 2026-12-16) |
-| Column settling to 1 mV, 2 pF load, 5 µA bias | ≤300 ns | ≤300 ns | - | 213.8 ns (ff/85C/3.63V) | not run | +28.7 | met |
-| Monte Carlo σ of dark CDS output | ≤2 mV | ≤2 mV | DSNU 2.5 mV rms (1 MPix sensor) | 22.66 mV (tt/27C/3.3V MC) | not run | -1033.1 | misses (schematic); **UNMET** (schematic, unmet.toml since 2026-12-16) |
+| Analog supply | 2.97..3.63 V | 3.3 V ±10% | 3.3 V | 2.97..3.63 V | 2.97..3.63 V | - | met |
+| Pixel pitch | ≤10 µm | ≤10 µm | 7 µm | 10 µm (layout) | 10 µm (layout) | +0.0 | met |
+| Conversion gain at SG | ≥20 µV/e- | ≥20 µV/e- | 40 / 46 µV/e- (SSG / BSG) | 26.21 µV/e- (ff/85C/3.63V) | 20.36 µV/e- (ss/85C/2.97V) | +1.8 | met |
+| Charge capacity | ≥20000 e- | ≥20,000 e-, INL ≤1% of full scale | 30,000 e- | 5000 e- (ss/85C/2.97V) | 5000 e- (ss/85C/2.97V) | -75.0 | misses (schematic); misses (extracted); **UNMET** (schematic, unmet.toml since 2026-12-16); **UNMET** (extracted, unmet.toml since 2026-12-16) |
+| Charge capacity: INL | ≤1 % FS | ≥20,000 e-, INL ≤1% of full scale | - | 12.78 % FS (ss/85C/2.97V) | 10.14 % FS (ss/85C/2.97V) | -914.4 | misses (schematic); misses (extracted); **UNMET** (schematic, unmet.toml since 2026-12-16); **UNMET** (extracted, unmet.toml since 2026-12-16) |
+| Read noise | ≤10 e- rms | ≤10 e- rms | 8 e- | 10.14 e- rms (ss/85C/2.97V) | 12.78 e- rms (ss/85C/2.97V) | -27.8 | misses (schematic); misses (extracted); **UNMET** (schematic, unmet.toml since 2026-12-16); **UNMET** (extracted, unmet.toml since 2026-12-16) |
+| Transfer residual | ≤0.5 % | ≤0.5% | no lag seen | 74 % (ss/85C/2.97V) | 65.33 % (ss/85C/2.97V) | -12965.6 | misses (schematic); misses (extracted); **UNMET** (schematic, unmet.toml since 2026-12-16); **UNMET** (extracted, unmet.toml since 2026-12-16) |
+| Clear residual | ≤0.5 % | ≤0.5% | no lag seen | 2.926 % (ff/85C/3.63V) | 0.3968 % (ff/85C/3.63V) | +20.6 | misses (schematic); **UNMET** (schematic, unmet.toml since 2026-12-16) |
+| Hold droop, 10 ms at 85 °C | ≤5 mV | ≤5 mV | <0.1 mV/ms at 80 °C (BSG) | 97.05 mV (ss/85C/2.97V) | 158.5 mV (ss/85C/2.97V) | -3069.8 | misses (schematic); misses (extracted); **UNMET** (schematic, unmet.toml since 2026-12-16); **UNMET** (extracted, unmet.toml since 2026-12-16) |
+| Column settling to 1 mV, 2 pF load, 5 µA bias | ≤300 ns | ≤300 ns | - | 213.8 ns (ff/85C/3.63V) | 206.7 ns (ff/85C/3.63V) | +31.1 | met |
+| Monte Carlo σ of dark CDS output | ≤2 mV | ≤2 mV | DSNU 2.5 mV rms (1 MPix sensor) | 22.66 mV (tt/27C/3.3V MC) | 15.83 mV (tt/27C/3.3V MC) | -691.5 | misses (schematic); misses (extracted); **UNMET** (schematic, unmet.toml since 2026-12-16); **UNMET** (extracted, unmet.toml since 2026-12-16) |
 | Verilog-A model: CG error vs transistor level | ≤3 % | - | - | not run | not run | - | **UNMET** (model, unmet.toml since 2026-12-16) |
 | Verilog-A model: settling error vs transistor level | ≤10 % | - | - | not run | not run | - | **UNMET** (model, unmet.toml since 2026-12-16) |
-| Shutter efficiency | - | - | 99.84 % | tt/27C/3.3V: 100, ss/-20C/2.97V: 100, ff/85C/3.63V: 100, ss/85C/2.97V: 100 % | not run | - | info |
-| Dark signal (photodiode, kit dantenna model) | - | - | <0.1 mV/ms at 80 °C (BSG) | tt/27C/3.3V: 1.24e+04, ss/-20C/2.97V: 2.79e+03, ff/85C/3.63V: 5.07e+04, ss/85C/2.97V: 4.91e+04 mV/ms | not run | - | info |
-| Conversion gain by PTC (at SG, EMVA range 0..70 % of saturation) | - | - | 40 / 46 µV/e- (SSG / BSG) | tt/27C/3.3V: 26.5, ss/-20C/2.97V: 26.8, ff/85C/3.63V: 25.6, ss/85C/2.97V: nan µV/e- | not run | - | info |
-| Temporal dark noise by PTC intercept (readout + charge-domain barrier events) | - | - | 8 e- | tt/27C/3.3V: 66.4, ss/-20C/2.97V: 59.3, ff/85C/3.63V: 76.9, ss/85C/2.97V: nan e- rms | not run | - | info |
-| Saturation capacity by PTC (variance maximum) | - | - | 30,000 e- | tt/27C/3.3V: 1.04e+04, ss/-20C/2.97V: 1.01e+04, ff/85C/3.63V: 1.07e+04, ss/85C/2.97V: nan e- | not run | - | info |
-| Linear dynamic range by PTC (saturation / dark noise) | - | - | 71 dB | tt/27C/3.3V: 43.9, ss/-20C/2.97V: 44.8, ff/85C/3.63V: 42.9, ss/85C/2.97V: nan dB | not run | - | info |
-| Parasitic light sensitivity, integrate-then-read (electrical path; bound at the simulator floor) | - | - | -55.9 dB (1:600) | tt/27C/3.3V: -107, ss/-20C/2.97V: -122, ff/85C/3.63V: -92.5, ss/85C/2.97V: -101 dB | not run | - | info |
-| Shutter efficiency, integrate-while-read (electrical path) | - | - | 99.84 % | tt/27C/3.3V: 100, ss/-20C/2.97V: 100, ff/85C/3.63V: 100, ss/85C/2.97V: 100 % | not run | - | info |
-| Parasitic light sensitivity, integrate-while-read (electrical path) | - | - | -55.9 dB (1:600) | tt/27C/3.3V: -145, ss/-20C/2.97V: -182, ff/85C/3.63V: -91.9, ss/85C/2.97V: -106 dB | not run | - | info |
-| Hold droop as simulated (with the PSP103 GMIN current) | - | - | - | ff/85C/3.63V: 27.7, ss/85C/2.97V: 104 mV | not run | - | info |
-| Total temporal dark noise (readout + barrier resets of PD and SN) | - | - | 8 e- (paper's read noise) | 8504 e- rms (tt/27C/3.3V) | not run | - | info |
+| Shutter efficiency | - | - | 99.84 % | tt/27C/3.3V: 100, ss/-20C/2.97V: 100, ff/85C/3.63V: 100, ss/85C/2.97V: 100 % | tt/27C/3.3V: 100, ss/-20C/2.97V: 100, ff/85C/3.63V: 100, ss/85C/2.97V: 100 % | - | info |
+| Dark signal (photodiode, kit dantenna model) | - | - | <0.1 mV/ms at 80 °C (BSG) | tt/27C/3.3V: 1.24e+04, ss/-20C/2.97V: 2.79e+03, ff/85C/3.63V: 5.07e+04, ss/85C/2.97V: 4.91e+04 mV/ms | tt/27C/3.3V: 9.66e+03, ss/-20C/2.97V: 2.12e+03, ff/85C/3.63V: 3.89e+04, ss/85C/2.97V: 3.7e+04 mV/ms | - | info |
+| Conversion gain by PTC (at SG, EMVA range 0..70 % of saturation) | - | - | 40 / 46 µV/e- (SSG / BSG) | tt/27C/3.3V: 26.5, ss/-20C/2.97V: 26.8, ff/85C/3.63V: 25.6, ss/85C/2.97V: nan µV/e- | tt/27C/3.3V: 20.1, ss/-20C/2.97V: 20.3, ff/85C/3.63V: 20.5, ss/85C/2.97V: nan µV/e- | - | info |
+| Temporal dark noise by PTC intercept (readout + charge-domain barrier events) | - | - | 8 e- | tt/27C/3.3V: 66.4, ss/-20C/2.97V: 59.3, ff/85C/3.63V: 76.9, ss/85C/2.97V: nan e- rms | tt/27C/3.3V: 66.3, ss/-20C/2.97V: 59.3, ff/85C/3.63V: 71.7, ss/85C/2.97V: nan e- rms | - | info |
+| Saturation capacity by PTC (variance maximum) | - | - | 30,000 e- | tt/27C/3.3V: 1.04e+04, ss/-20C/2.97V: 1.01e+04, ff/85C/3.63V: 1.07e+04, ss/85C/2.97V: nan e- | tt/27C/3.3V: 2.56e+04, ss/-20C/2.97V: 1.51e+04, ff/85C/3.63V: 2.03e+04, ss/85C/2.97V: nan e- | - | info |
+| Linear dynamic range by PTC (saturation / dark noise) | - | - | 71 dB | tt/27C/3.3V: 43.9, ss/-20C/2.97V: 44.8, ff/85C/3.63V: 42.9, ss/85C/2.97V: nan dB | tt/27C/3.3V: 51.7, ss/-20C/2.97V: 48.2, ff/85C/3.63V: 49.1, ss/85C/2.97V: nan dB | - | info |
+| Parasitic light sensitivity, integrate-then-read (electrical path; bound at the simulator floor) | - | - | -55.9 dB (1:600) | tt/27C/3.3V: -107, ss/-20C/2.97V: -122, ff/85C/3.63V: -92.5, ss/85C/2.97V: -101 dB | tt/27C/3.3V: -96.3, ss/-20C/2.97V: -101, ff/85C/3.63V: -87.4, ss/85C/2.97V: -94.8 dB | - | info |
+| Shutter efficiency, integrate-while-read (electrical path) | - | - | 99.84 % | tt/27C/3.3V: 100, ss/-20C/2.97V: 100, ff/85C/3.63V: 100, ss/85C/2.97V: 100 % | tt/27C/3.3V: 100, ss/-20C/2.97V: 100, ff/85C/3.63V: 100, ss/85C/2.97V: 100 % | - | info |
+| Parasitic light sensitivity, integrate-while-read (electrical path) | - | - | -55.9 dB (1:600) | tt/27C/3.3V: -145, ss/-20C/2.97V: -182, ff/85C/3.63V: -91.9, ss/85C/2.97V: -106 dB | tt/27C/3.3V: -115, ss/-20C/2.97V: -116, ff/85C/3.63V: -97.3, ss/85C/2.97V: -95.6 dB | - | info |
+| Hold droop as simulated (with the PSP103 GMIN current) | - | - | - | ff/85C/3.63V: 27.7, ss/85C/2.97V: 104 mV | ff/85C/3.63V: 35.5, ss/85C/2.97V: 163 mV | - | info |
+| Total temporal dark noise (readout + barrier resets of PD and SN) | - | - | 8 e- (paper's read noise) | 8504 e- rms (tt/27C/3.3V) | 1.138e+04 e- rms (tt/27C/3.3V) | - | info |
 
 Unmet rows (unmet.toml):
 
 - **Charge capacity** (schematic): limit ≥20000 e-, worst 5000 e- at ss/85/2.97 — revision B: the kit dantenna's 85 °C reverse current (225-340 pA on 25 µm², an antenna-diode model) fills the storage in dark; the PD itself saturates near 10 ke- (PTC)
+- **Charge capacity** (extracted): limit ≥20000 e-, worst 5000 e- at ss/85/2.97 — as the schematic view: the 85 °C dantenna leakage fills the storage
 - **Charge capacity: INL** (schematic): limit ≤1 % FS, worst 12.8 % FS (0..20 ke-) at ss/85/2.97 — storage saturates below 20 ke- at 85 °C (same cause as fwc)
+- **Charge capacity: INL** (extracted): limit ≤1 % FS, worst 10.1 % FS at ss/85/2.97 — as the schematic view
 - **Read noise** (schematic): limit ≤10 e- rms, worst 10.14 e- rms (CI short form, 40 frames, 95 % interval -18/+28 %) at ss/85/2.97 — 1.5 µm SF at 85 °C; the 200-frame figure is the long tier's
+- **Read noise** (extracted): limit ≤10 e- rms, worst 12.8 e- rms (CI short form) at ss/85/2.97 — extracted CG 20.4 µV/e- (FG wiring 1.6 fF) raises the input-referred noise
 - **Transfer residual** (schematic): limit ≤0.5 % FS, worst 74 % FS at ss/85/2.97 — two-frame sequence at 85 °C: dark leakage refills the non-pinned PD and clips the second transfer; 2.2 % FS at tt (20 ke-)
+- **Transfer residual** (extracted): limit ≤0.5 % FS, worst 65 % FS at ss/85/2.97 — as the schematic view
 - **Clear residual** (schematic): limit ≤0.5 %, worst 2.93 % at ff/85/3.63 — SN/SN2 clear with the storage overfilled by the 85 °C PD leakage; at ss/-20 the clear needs about 80 ns
 - **Hold droop, 10 ms at 85 °C** (schematic): limit ≤5 mV, worst 97 mV physical (103.5 mV as simulated) at ss/85/2.97 — 85 °C leakage into SN/SN2 (junction, STI and gate edges) plus the PD leakage through the TX barrier
+- **Hold droop, 10 ms at 85 °C** (extracted): limit ≤5 mV, worst 158.5 mV physical at ss/85/2.97 — as the schematic view, with the drawn junctions back-annotated
 - **Monte Carlo σ of dark CDS output** (schematic): limit ≤2 mV, worst 22.7 mV (20 runs, seed 11) at tt/27/3.3 — revision B: dark CDS spread through the split SN/SN2 storage; not yet diagnosed (0.42 mV on revision A)
+- **Monte Carlo σ of dark CDS output** (extracted): limit ≤2 mV, worst 15.8 mV (20 runs, seed 11) at tt/27/3.3 — as the schematic view
 - **Verilog-A model: CG error vs transistor level** (model): limit ≤3 %, worst +57 % (CG at column) at ff/85/3.63 — Verilog-A fit not converged on the revision-B pixel (single SN node; the pixel now has SN and SN2 and the kit dantenna's 85 °C leakage); `elpix views --fit`
 - **Verilog-A model: settling error vs transistor level** (model): limit ≤10 %, worst -14 % at ff/85/3.63 — same fit as model_cg_dev
 
@@ -211,7 +217,6 @@ Reproduce: `elpix views --block pixel --figures`. **Made at earlier inputs** (sp
 - **Global phases are timed from drive.py / the sequencer**; other timing needs the benches rerun.
 - **Rows marked UNMET** come from the project's one list of unmet figures (unmet.toml) and are shown, never left out.
 - **Rows without a result in this build** (not run): Verilog-A model: CG error vs transistor level, Verilog-A model: settling error vs transistor level.
-- **Extracted view not run**: no build/results/pixel_extracted.json (the sign-off writes it); every figure above is pre-layout.
 
 ## 8. Reproduce
 
@@ -224,4 +229,4 @@ Reproduce: `elpix views --block pixel --figures`. **Made at earlier inputs** (sp
 | model comparison / fit / speed-up | `elpix views --block pixel --only model [--fit] [--speedup]` |
 | layout | `elpix layout --array 3x3 --check` |
 
-<!-- elpix-stamp: command="elpix views --block pixel" inputs=b708d46ed6ebc5f9 -->
+<!-- elpix-stamp: command="elpix views --block pixel" inputs=ed656ec55a2a9824 -->

@@ -38,4 +38,4 @@ returns either the old or the new word). Timing at the three corners:
 - Liberty: blocks/sram/liberty/sram_16x16_<corner>.lib (python blocks/sram/libgen.py).
 - Layout, LEF, extraction: not yet (see the issue's open items).
 
-<!-- elpix-stamp: command="python blocks/sram/macroreport.py --run" inputs=9239502efba9ffc5 -->
+<!-- elpix-stamp: command="python blocks/sram/macroreport.py --run" inputs=95d7513e298c4931 -->
