@@ -73,3 +73,16 @@ its block's inputs; `tests/test_reports.py` fails on a stale one.
 - The kit LVS deck extracts `dantenna` only where its recognition layer is not under
   SalBlock; our LVS and extraction compare an LVS view of the GDS with SalBlock lifted inside
   the diode's recognition layer (nothing else changed); DRC reads the real GDS.
+
+## Status (2026-12-16; figures from the clean-clone CI run, reports in blocks/*/reports/)
+- **Pixel revision B is not yet a product.** Schematic and extracted, at tt, ss/-20/2.97,
+  ff/85/3.63 and ss/85/2.97: CG 26.2 (schematic) / 20.4 µV/e- (extracted, ss/85), settling
+  214 / 207 ns, pitch 10.0 µm, DRC 0 and LVS match. Seven rows miss (unmet.toml): at 85 °C the
+  kit dantenna's reverse current on the 25 µm² photodiode (an antenna-diode model, not a
+  photodiode) fills the storage in dark (capacity 5 ke-, lag 65-74 % FS, droop ~100 mV), and the
+  dark CDS Monte Carlo σ is 16-23 mV at tt (0.42 mV on revision A; not yet diagnosed).
+- **SRAM**: bitcell rows met at tt/27/1.2, ss/125/1.0, ff/-40/1.32 except the cell area (10.3
+  against 5.4 µm²); 16x16 macro passes its CI pattern at the three points (access 2.3 / 6.7 /
+  2.2 ns at the run's clock); no macro layout, LEF or extraction yet.
+- CI (`bash .ci/run`) took 35 min on 8 cores; on 2 cores it is estimated well over the 60-minute
+  rule (not measured: the machine was loaded all session).
